@@ -1,0 +1,23 @@
+* ----------------------------------------------------------------------------
+* bias_switch.spice
+* P-well bias transmission gate in its own deep n-well
+* ----------------------------------------------------------------------------
+
+.subckt bias_switch rail pw body on on_b vdd
+
+* Pass devices
+xn     pw     on     rail   body   sky130_fd_pr__nfet_g5v0d10v5 l=0.5  w=160 nf=16 ad=48    as=51    pd=69    ps=84    ; sixteen 10 um fingers, 41 ohm at ss and -40 C with body at pw
+xp     pw     on_b   rail   vdd    sky130_fd_pr__pfet_g5v0d10v5 l=0.5  w=2   nf=1   ad=0.58  as=0.58  pd=4.58  ps=4.58  ; kept small, see below
+
+* The PMOS sees at most 0.6 V of gate drive with its body at vdd, so it stays
+* off at every rail and the NMOS carries the p-well. It is kept small because
+* its drain junction couples the vdd ripple into the p-well.
+
+* Own p-well junction, estimate
+* A fixed capacitor stands in for the 268 um2, 67 um well junction, from the
+* kit's typical cj and cjsw at 1.3 V reverse bias. The kit's pw2dn diode has a
+* series resistance of a few picoohms, which leaves microamperes of false
+* current in ngspice.
+cwell  body   vdd    88f
+
+.ends bias_switch

@@ -1,0 +1,116 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst
+.. Review findings of the snapsense plan and their cover
+.. ----------------------------------------------------------------------------
+
+=========================
+snapsense design review
+=========================
+
+1 Findings
+==========
+
+The plan was read against the specification and its locked limits before any
+circuit was drawn up, and again later by a second reading. Every finding below
+has a failing case that can be shown. The table gives the fix that the design
+carries and the testbench run, test or pending row that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - The model of the bitline differential integrated the cell current at a
+       fixed bitline voltage and overshot by 20 to 140% once the bitline swung
+       far at the fast corners.
+     - The model integrates C_BL(V) dV/dt = -I_cell(V_wl, V_bl) from a
+       two-dimensional cell table at each corner and bias. The sense delay is
+       one value, set from the slowest read.
+     - The sense delay is set from the read testbench at fs and ss. The model
+       is not built yet and stands in pending (model_bitline_differential).
+   * - R2
+     - high
+     - In this kit sf has the fast NMOS and fs the slow NMOS. Taking sf as a
+       slow die would have put forward bias on the strongest NMOS.
+     - sf bins as fast (RBB) and fs as slow (FBB). fs is the slowest read and
+       hardest write, sf the read-disturb corner.
+     - calibrate at sf and fs (project rows calibration_rbb_at_sf and
+       calibration_fbb_at_fs), read and march at every corner.
+   * - R3
+     - high
+     - With the replica gate at vss the monitor falls by about 2 mV in a 2 us
+       window at tt, too little to bin, and a longer window cannot be
+       simulated with the ripple.
+     - The replica gate sits on the +0.3 V rail and its drain capacitance is
+       counted in the monitor node.
+     - replica at every corner (project rows replica_current_*), calibrate.
+   * - R4
+     - medium
+     - Replica fingers of 7 um or more invert the slow and fast corners of the
+       kit's subthreshold current.
+     - Replica fingers are 1 to 3 um wide. Project rows bound the replica
+       current at each corner so that the bins keep their order.
+     - replica at every corner (project rows replica_current_*).
+   * - R5
+     - high
+     - Without a column select on the write drivers a write to one column
+       wrote the other, and nothing drove the mux selects.
+     - Each write driver has its own column select. The mux select is decoded
+       from csel, clk and se in precharge_mux.
+     - march at every corner (function_typical, function).
+   * - R6
+     - medium
+     - A forced calibration with a reference at a rail leaves a comparator
+       without regeneration, and a random bias is latched unnoticed.
+     - Forced references sit 0.3 V either side of vpre, win rises a few ns
+       after cal, and every testbench checks sel_fbb, sel_zbb and sel_rbb
+       against the corner's bin and voids its run on a mismatch.
+     - bias check in read, march, idd_read, sa_offset and sa_resolve;
+       calibrate at sf and ff at 1.98 V.
+   * - R7
+     - medium
+     - The FBB switch NMOS with its body at vrbb has little overdrive at ss,
+       1.62 V, -40 C, so the p-well is held weakly and the deep n-well couples
+       the supply ripple into it.
+     - The FBB switch NMOS has its body on the p-well node.
+     - read and march print pwell_ripple_mv (project row pwell_ripple_at_ss).
+   * - R8
+     - low
+     - Three independent converters and switches make before they break, and
+       two rails are joined for about a nanosecond at a bias change.
+     - Each switch's enable is gated by the converted gates of the other two.
+     - calibrate prints the charge drawn from each rail at the cal edges.
+   * - R9
+     - high
+     - A write driver enabled by we and column select alone stays on into the
+       precharge when we changes after the clock rises, and the following read
+       of opposite data in that column starts with a wrong differential.
+     - The write driver is gated by clk, and we, din and csel change only while
+       clk is low.
+     - march holds we into each precharge and reads opposite data in the same
+       column right after 60 of its 64 writes (function_typical, function).
+   * - R10
+     - high
+     - Recalibrating a die that holds FBB steps the p-well from +0.3 V to 0 V
+       as cal rises and couples the step into the released monitor, which can
+       turn FBB into ZBB at ss.
+     - rst_n is asserted with cal low until the p-well has settled at 0 V,
+       then cal rises.
+     - calibrate runs a second calibration from FBB at ss (project row
+       recalibration_fbb_at_ss).
+   * - R11
+     - medium
+     - With the read cycle two ripple periods long, every read sees the same
+       ripple phase and, from time zero, no supply edge falls between wordline
+       and sense enable.
+     - The read testbench runs four ripple phases: a rising and a falling edge
+       between wordline and sense enable, and each at sense enable. The worst
+       is reported.
+     - read (access_ns, dv_bl_mv over the four phases), sa_resolve (both edge
+       polarities at se).

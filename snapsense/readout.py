@@ -1,0 +1,126 @@
+# ----------------------------------------------------------------------------
+# readout.py
+# Read access, bitline differential and march bits from waveforms
+# ----------------------------------------------------------------------------
+
+import argparse
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from snapsense import stimulus
+from snapsense.waveform import Waveform, WaveformError, crossings, first_crossing, load
+
+READ_SIGNALS = ["clk", "se", "wl", "csel", "expect", "dout", "bl0", "blb0", "bl1", "blb1"]
+MARCH_SIGNALS = ["clk", "se", "wl", "csel", "expect", "dout"]
+READ_PHASES = 4
+
+
+def load_columns(time, columns):
+    return Waveform(time, dict(columns))
+
+
+@dataclass
+class Read:
+    t_se: float
+    column: int
+    expected: int
+    bit: int
+    access: float = None
+    differential: float = None
+
+
+def reads(wave, vdd, bitlines=True):
+    """One Read for each rising sense enable, in time order."""
+    half = vdd / 2
+    time = wave.time
+    found = []
+    for t_se in crossings(time, wave["se"], half, rising=True):
+        t_end = first_crossing(time, wave["clk"], half, rising=False, after=t_se)
+        if t_end is None:
+            raise WaveformError(f"no clock fall after sense enable at {t_se:.4g} s")
+        t_wl = crossings(time, wave["wl"], half, rising=True)
+        t_wl = t_wl[t_wl < t_se]
+        if not len(t_wl):
+            raise WaveformError(f"no wordline ahead of sense enable at {t_se:.4g} s")
+        t_wl = float(t_wl[-1])
+
+        read = Read(
+            t_se=float(t_se),
+            column=int(wave.at("csel", t_se) > half),
+            expected=int(wave.at("expect", t_se) > half),
+            bit=int(wave.at("dout", t_end) > half),
+        )
+        t_dout = first_crossing(time, wave["dout"], half, rising=bool(read.expected), after=t_wl,
+                                before=t_end)
+        if t_dout is not None:
+            read.access = t_dout - t_wl
+        if bitlines:
+            bl = wave.at(f"bl{read.column}", t_se)
+            blb = wave.at(f"blb{read.column}", t_se)
+            read.differential = (bl - blb) if read.expected else (blb - bl)
+        found.append(read)
+    return found
+
+
+def read_figures(waves, vdd):
+    """Worst access and smallest bitline differential over every read that moves dout.
+
+    A read that returns the wrong bit, or leaves dout where the previous read
+    put it when it should have moved, is an error.
+    """
+    accesses, differentials = [], []
+    for wave in waves:
+        found = reads(wave, vdd)
+        if len(found) != len(stimulus.READ_PLAN):
+            raise WaveformError(f"{len(found)} reads, expected {len(stimulus.READ_PLAN)}")
+        for index, read in enumerate(found):
+            if read.bit != read.expected:
+                raise WaveformError(f"read at {read.t_se:.4g} s gave {read.bit}, expected {read.expected}")
+            differentials.append(read.differential)
+            if index and found[index - 1].expected != read.expected:
+                if read.access is None:
+                    raise WaveformError(f"dout did not move in the read at {read.t_se:.4g} s")
+                accesses.append(read.access)
+    return max(accesses), min(differentials)
+
+
+def march_figures(wave, vdd):
+    found = reads(wave, vdd, bitlines=False)
+    expected = sum(1 for cycle in stimulus.march_plan() if not cycle.write)
+    if len(found) != expected:
+        raise WaveformError(f"{len(found)} reads, expected {expected}")
+    return sum(read.bit == read.expected for read in found)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="figures of the read and march testbenches")
+    parser.add_argument("bench", choices=["read", "march"])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    arguments = parser.parse_args(argv)
+    if arguments.vdd != arguments.vdd:
+        parser.error("no supply given (--vdd or SIGNOFF_VDD)")
+    directory = Path(arguments.dir)
+
+    try:
+        if arguments.bench == "read":
+            t_end = stimulus.stop_time(stimulus.READ_PLAN)
+            waves = [load(directory / f"read_phase{phase}.dat", READ_SIGNALS, t_end)
+                     for phase in range(READ_PHASES)]
+            access, differential = read_figures(waves, arguments.vdd)
+            print(f"access_ns = {access * 1e9:.4f}")
+            print(f"dv_bl_mv = {differential * 1e3:.2f}")
+        else:
+            t_end = stimulus.stop_time(stimulus.march_plan())
+            wave = load(directory / "march.dat", MARCH_SIGNALS, t_end)
+            print(f"bits_ok = {march_figures(wave, arguments.vdd)}")
+    except WaveformError as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,243 @@
+# ----------------------------------------------------------------------------
+# stimulus.py
+# Cycle plans and PWL sources for the read and march testbenches
+# ----------------------------------------------------------------------------
+
+import argparse
+from dataclasses import dataclass
+from pathlib import Path
+
+ROWS = 16
+COLUMNS = 2
+
+# Cycle timing
+T_CYCLE = 20e-9
+T_HIGH = 10e-9
+WL_DELAY = 1e-9
+SENSE_DELAY = 0.6e-9
+WRITE_WL_END = 9e-9
+INPUT_CHANGE = 15e-9
+EDGE = 100e-12
+SOURCE_OHMS = 50
+
+# Forced calibration ahead of the first cycle
+RESET_END = 5e-9
+CAL_RISE = 10e-9
+WIN_RISE = 14e-9
+CAL_FALL = 18e-9
+WIN_FALL = 24e-9
+T_BIAS_CHECK = 140e-9
+T_FIRST_CYCLE = 150e-9
+
+
+@dataclass(frozen=True)
+class Cycle:
+    write: bool
+    row: int
+    column: int
+    bit: int
+
+
+def checkerboard(row, column, inverse=False):
+    return (row + column + int(inverse)) % 2
+
+
+def march_pass(inverse):
+    """Write one pattern and read it back, each read right after a write of the
+    opposite value into the same column, with that write's we held into precharge."""
+    cycles = [Cycle(True, 0, column, checkerboard(0, column, inverse)) for column in range(COLUMNS)]
+    for row in range(1, ROWS):
+        for column in range(COLUMNS):
+            cycles.append(Cycle(True, row, column, checkerboard(row, column, inverse)))
+            cycles.append(Cycle(False, row - 1, column, checkerboard(row - 1, column, inverse)))
+    for column in range(COLUMNS):
+        cycles.append(Cycle(False, ROWS - 1, column, checkerboard(ROWS - 1, column, inverse)))
+    return cycles
+
+
+def march_plan():
+    return march_pass(False) + march_pass(True)
+
+
+def march_initial():
+    """Every cell starts opposite to the first pattern, so the first pass flips all of them."""
+    return {(row, column): 1 - checkerboard(row, column) for row in range(ROWS) for column in range(COLUMNS)}
+
+
+# Read bench: row 0 of each column holds the value that the other 15 cells
+# oppose, the worst bitline leakage; the first read only sets dout.
+READ_PLAN = [
+    Cycle(False, 1, 0, 1),
+    Cycle(False, 0, 0, 0),
+    Cycle(False, 0, 1, 1),
+    Cycle(False, 1, 1, 0),
+    Cycle(False, 1, 0, 1),
+]
+
+
+def read_initial():
+    cells = {}
+    for row in range(ROWS):
+        cells[(row, 0)] = 0 if row == 0 else 1
+        cells[(row, 1)] = 1 if row == 0 else 0
+    return cells
+
+
+RIPPLE_PERIOD = 10e-9
+RIPPLE_EDGE = 200e-12
+
+
+def ripple_delays():
+    """PULSE delays of the vdd ripple for the four read phases: a rising and a
+    falling supply edge half-way between wordline and sense enable, then at
+    sense enable. Edges are placed by their 50% points."""
+    wordline = WL_DELAY + EDGE / 2
+    sense = wordline + SENSE_DELAY
+    targets = [
+        (wordline + SENSE_DELAY / 2, True),
+        (wordline + SENSE_DELAY / 2, False),
+        (sense, True),
+        (sense, False),
+    ]
+    delays = []
+    for when, rising in targets:
+        rising_at = when if rising else when - RIPPLE_PERIOD / 2
+        delays.append((rising_at - RIPPLE_EDGE / 2) % RIPPLE_PERIOD)
+    return delays
+
+
+def stop_time(cycles):
+    return T_FIRST_CYCLE + len(cycles) * T_CYCLE
+
+
+class Signal:
+    """A digital input as a list of level changes, each a 100 ps ramp."""
+
+    def __init__(self, level=0):
+        self.changes = [(0.0, level)]
+
+    def set(self, when, level):
+        last_time, last_level = self.changes[-1]
+        if when <= last_time + EDGE:
+            raise ValueError(f"change at {when:.4g} s overlaps the one at {last_time:.4g} s")
+        if level != last_level:
+            self.changes.append((when, level))
+
+    def points(self):
+        points = [(0.0, self.changes[0][1])]
+        for when, level in self.changes[1:]:
+            points.append((when, points[-1][1]))
+            points.append((when + EDGE, level))
+        return points
+
+
+def signals_for(cycles):
+    names = ["clk", "se", "csel", "we", "din", "expect", "rst_n", "cal", "win"]
+    names += [f"wl{row}" for row in range(ROWS)]
+    signal = {name: Signal() for name in names}
+
+    signal["rst_n"].set(RESET_END, 1)
+    signal["cal"].set(CAL_RISE, 1)
+    signal["win"].set(WIN_RISE, 1)
+    signal["cal"].set(CAL_FALL, 0)
+    signal["win"].set(WIN_FALL, 0)
+
+    # inputs of the first cycle settle during the precharge ahead of it
+    first = cycles[0]
+    signal["csel"].set(T_FIRST_CYCLE - T_CYCLE + INPUT_CHANGE, first.column)
+    signal["we"].set(T_FIRST_CYCLE - T_CYCLE + INPUT_CHANGE, int(first.write))
+    signal["din"].set(T_FIRST_CYCLE - T_CYCLE + INPUT_CHANGE, first.bit)
+
+    for index, cycle in enumerate(cycles):
+        start = T_FIRST_CYCLE + index * T_CYCLE
+        wordline = signal[f"wl{cycle.row}"]
+        signal["clk"].set(start, 1)
+        wordline.set(start + WL_DELAY, 1)
+        if cycle.write:
+            wordline.set(start + WRITE_WL_END, 0)
+        else:
+            signal["se"].set(start + WL_DELAY + SENSE_DELAY, 1)
+            wordline.set(start + WL_DELAY + SENSE_DELAY, 0)
+            signal["expect"].set(start + WL_DELAY, cycle.bit)
+        signal["clk"].set(start + T_HIGH, 0)
+        signal["se"].set(start + T_HIGH, 0)
+
+        if index + 1 < len(cycles):
+            following = cycles[index + 1]
+            change = start + INPUT_CHANGE
+            signal["csel"].set(change, following.column)
+            signal["we"].set(change, int(following.write))
+            signal["din"].set(change, following.bit)
+    return signal
+
+
+def spice_value(level):
+    return "{vdd}" if level else "0"
+
+
+def format_pwl(name, signal):
+    lines = [f"v{name} {name}_drive 0 pwl("]
+    for when, level in signal.points():
+        lines.append(f"+ {when:.6e} {spice_value(level)}")
+    lines.append("+ )")
+    lines.append(f"r{name} {name}_drive {name} {SOURCE_OHMS}")
+    return lines
+
+
+def format_initial(cells):
+    lines = []
+    for (row, column), bit in sorted(cells.items()):
+        node = f"xdut.xcol{column}.xr{row}"
+        lines.append(f".ic v({node}.q)={spice_value(bit)} v({node}.qb)={spice_value(1 - bit)}")
+    return lines
+
+
+def format_ripple_phase():
+    delays = ripple_delays()
+    choice = f"{delays[-1]:.6e}"
+    for index in reversed(range(len(delays) - 1)):
+        choice = f"phase == {index} ? {delays[index]:.6e} : {choice}"
+    return [".param phase = 0", f".param ripple_delay = {{{choice}}}"]
+
+
+def write_include(path, cycles, cells, generator, ripple_phases=False):
+    lines = [
+        "* " + "-" * 76,
+        f"* {Path(path).name}",
+        f"* Generated by {generator}, do not edit",
+        "* " + "-" * 76,
+        "",
+        f".param t_stop = {stop_time(cycles):.6e}",
+        f".param t_bias_check = {T_BIAS_CHECK:.6e}",
+        f".param t_first_cycle = {T_FIRST_CYCLE:.6e}",
+        ".csparam t_end = {t_stop}",
+        ".csparam t_bias_check = {t_bias_check}",
+        ".csparam t_first = {t_first_cycle}",
+        "",
+    ]
+    if ripple_phases:
+        lines += format_ripple_phase() + [""]
+    for name, signal in signals_for(cycles).items():
+        lines += format_pwl(name, signal)
+    lines.append("")
+    lines += format_initial(cells)
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+INCLUDES = {
+    "read": (READ_PLAN, read_initial, True),
+    "march": (march_plan(), march_initial, False),
+}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="write the testbench stimulus includes")
+    parser.add_argument("directory", nargs="?", default="benches")
+    arguments = parser.parse_args()
+    for name, (cycles, initial, ripple_phases) in INCLUDES.items():
+        write_include(Path(arguments.directory) / f"{name}_stimulus.inc", cycles, initial(),
+                      "python3 -m snapsense.stimulus", ripple_phases)
+
+
+if __name__ == "__main__":
+    main()
