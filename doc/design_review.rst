@@ -71,8 +71,9 @@ carries and the testbench run, test or pending row that covers it now.
      - Forced references sit 0.3 V either side of vpre, win rises a few ns
        after cal, and every testbench checks sel_fbb, sel_zbb and sel_rbb
        against the corner's bin and voids its run on a mismatch.
-     - bias check in read, march, idd_read, sa_offset and sa_resolve;
-       calibrate at sf and ff at 1.98 V.
+     - bias check in read, march and idd_read; calibrate at sf and ff at
+       1.98 V. sa_offset and sa_resolve have no bias check yet (pending row
+       sa_bias_check).
    * - R7
      - medium
      - The FBB switch NMOS with its body at vrbb has little overdrive at ss,
@@ -85,7 +86,8 @@ carries and the testbench run, test or pending row that covers it now.
      - Three independent converters and switches make before they break, and
        two rails are joined for about a nanosecond at a bias change.
      - Each switch's enable is gated by the converted gates of the other two.
-     - calibrate prints the charge drawn from each rail at the cal edges.
+     - calibrate prints the charge drawn from vfbb and vrbb after the first
+       cal fall (rail_charge_fbb_fc, rail_charge_rbb_fc).
    * - R9
      - high
      - A write driver enabled by we and column select alone stays on into the
@@ -113,4 +115,15 @@ carries and the testbench run, test or pending row that covers it now.
        between wordline and sense enable, and each at sense enable. The worst
        is reported.
      - read (access_ns, dv_bl_mv over the four phases), sa_resolve (both edge
-       polarities at se).
+       polarities at se), calibrate (a rising and a falling supply edge at
+       each win rise).
+   * - R12
+     - high
+     - A plain StrongARM comparator on the undriven monitor node kicks it by
+       about 300 mV as it fires, which moves the trip point by up to 250 mV
+       and misbins the die.
+     - Each comparator input is sampled onto its own hold capacitor, and the
+       switches open at the rise of win before the tail fires. This changes
+       the comparator of the plan.
+     - calibrate at every corner and both supply ends (bin rows and project
+       calibration rows).

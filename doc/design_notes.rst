@@ -1,0 +1,115 @@
+.. ----------------------------------------------------------------------------
+.. design_notes.rst
+.. Design failures met, their causes and fixes
+.. ----------------------------------------------------------------------------
+
+======================
+snapsense design notes
+======================
+
+1 Failures and fixes
+====================
+
+Each failure below was met in a block testbench or an integrated run of the
+schematic. Figures come from the schematic (ngspice 45, sky130A continuous
+models) and name the testbench that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 35 40
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first StrongARM comparator moved the trip point of the monitor by
+       about 250 mV.
+     - The monitor node has no drive of its own, and the comparator's input
+       gates kicked it by about 300 mV as the latch fired.
+     - Each comparator input is sampled onto its own 35 fF hold capacitor,
+       and the switches open at the rise of win before the tail fires. The
+       trip shift with the monitor as input is under 1 mV at every corner and
+       supply end. This changes the comparator of the plan (see the design
+       review).
+   * - The comparator offset followed its previous decision by 16 mV.
+     - The set-reset latch loaded the StrongARM outputs unequally.
+     - Inverters buffer the StrongARM outputs ahead of the latch.
+   * - The monitor node was about 160 fF, not the budgeted MIM capacitor and
+       replica junctions alone.
+     - Both comparators' hold capacitors sit on the monitor while win is low.
+     - The replica was doubled to 16 fingers of 2 um (32 um). The tt discharge
+       over 2 us is 193 mV.
+   * - The replica current at tt is 0.52 nA/um, not about 0.3 nA/um.
+     - The budget was an estimate. The ratios ss : tt : ff are 0.31 : 1 : 3.14.
+     - The references were set from the measured discharges (vpre 1.2 V,
+       vref_hi 1.096 V, vref_lo 0.871 V).
+   * - A recalibration from a non-zero bias coupled the p-well step into the
+       released monitor by -21 mV from +0.3 V and +16 mV from -0.3 V (tt).
+     - The drain junctions of the replica couple the p-well to the monitor.
+     - rst_n is held low with cal low until the p-well has settled at zero
+       bias, and cal rises only then. The calibrate testbench runs this
+       second calibration at every corner.
+   * - At -40 C, tt, a comparator with both inputs near 0.55 V did not
+       regenerate.
+     - Its NMOS input pair has too little overdrive there.
+     - No fix is needed in use, because one input is always a reference at
+       0.871 V or higher. The monitor stays above 0.59 V at every corner.
+   * - The kit's p-well to deep n-well diode gave currents that did not sum to
+       zero at the microampere level (1.8 uA at ss, -40 C).
+     - Its series resistance is about 4 pOhm at these areas, which spoils the
+       solution.
+     - bias_switch carries its own well junction as a fixed 88 fF capacitor.
+       column16 still uses the kit diode, so idd_read and the rail charges
+       may be off by up to that current. This stays open.
+   * - Yosys write_spice guessed the pin order of the kit cells and left out
+       their power pins.
+     - It does not read the kit's SPICE netlist.
+     - syn/json_to_spice.py writes the gate netlist from the Yosys JSON in
+       the kit's pin order with VPWR and VPB on vdd, VGND and VNB on vss.
+   * - The whole circuit ran 7 times slower than needed.
+     - A print step of 5 ps in tran also sets the largest time step.
+     - read and march use 20 ps, idd_read 50 ps and calibrate 0.5 ns. idd_read
+       moved from 8.79 uA (5 ps) to 9.26 uA (50 ps) and 9.29 uA (20 ps).
+   * - An RBB to ZBB change undershoots the p-well to -0.46 V for a few ns.
+     - The p-well floats between break and make, and the switch's turn-off
+       charge pulls it down.
+     - Not fixed. It occurs only at a bias change, never during a read.
+
+2 Results at typical
+====================
+
+The table gives the rows run at tt with ``signoff sim`` on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Testbench and condition
+     - Figure
+   * - function_typical
+     - march, tt, 1.8 V, 27 C, ripple, ZBB
+     - 64 of 64 bits
+   * - read_supply_current
+     - idd_read, tt, 1.8 V, 27 C, no ripple
+     - 9.26 uA (limit 50 uA)
+   * - bin_zbb_at_tt
+     - calibrate, tt, 27 C, 1.62 V and 1.98 V
+     - -16 uV worst of both ripple polarities
+   * - read_access
+     - read, tt, 85 C, four ripple phases
+     - 0.87 ns
+   * - bitline_differential
+     - read, tt, 85 C
+     - 1752 mV
+
+The bitline differential of 1752 mV at a sense delay of 0.6 ns is not
+believable for a cell current of tens of microamperes on about 30 fF, so the
+measurement or the read timing is under investigation and the row stays in
+signoff/pending. The figures of every other corner are those of the whole
+run recorded in section 3.
+
+3 Results at every corner
+=========================
+
+The whole configuration was run once with ``signoff run
+signoff/snapsense.toml``. Its table, spec/table.md in the run folder, is copied
+into the README when the run completes.
