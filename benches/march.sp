@@ -22,7 +22,7 @@ save v(clk) v(se) v(csel) v(expect) v(dout) v(xdut.pw)
 + v(sel_fbb) v(sel_zbb) v(sel_rbb)
 set wr_singlescale
 set wr_vecnames
-tran 20p $&t_end
+tran 100p $&t_end
 
 * bias check
 meas tran sel_fbb_level find v(sel_fbb) at=$&t_bias_check

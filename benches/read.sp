@@ -25,7 +25,7 @@ set wr_vecnames
 foreach phase 0 1 2 3
   alterparam phase = $phase
   reset
-  tran 20p $&t_end
+  tran 50p $&t_end
 
   * bias check
   meas tran sel_fbb_level find v(sel_fbb) at=$&t_bias_check

@@ -4,12 +4,8 @@ sa_resolve: 50 mV resolved to rail through read_core with a ripple edge at sense
 * Sense amplifier resolve time under supply ripple
 * ----------------------------------------------------------------------------
 
-.include $ROOT/cells/read_core.spice
-
-.csparam vdc     = {vdd}
 .param   vsig    = 0.05
 .param   cbl     = 20f
-.param   t_start = 0
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -17,7 +13,8 @@ sa_resolve: 50 mV resolved to rail through read_core with a ripple edge at sense
 
 * Every copy of read_core has its own supply with 100 mV of ripple through
 * 1 ohm. The rise copies see a rising ripple edge centred on each sense
-* enable (3.1 ns and 23.1 ns), the fall copies a falling one.
+* enable (t_start + 3.1 ns and t_start + 23.1 ns), the fall copies a falling
+* one.
 vss          vss        0             0
 vripple_rise rise_drv   0             pulse({vdd-0.05} {vdd+0.05} {t_start+3n} 200p 200p 4.8n 10n)
 vripple_fall fall_drv   0             pulse({vdd-0.05} {vdd+0.05} {t_start+8n} 200p 200p 4.8n 10n)
@@ -30,8 +27,22 @@ rvdd_fall_zero fall_drv   vdd_fall_zero 1
 * P-well bias
 * ----------------------------------------------------------------------------
 
-* The forced calibration of the p-well bias goes here. It must end before
-* t_start, because every edge below is timed from it.
+* The whole circuit, idle, runs a short forced calibration to the corner's
+* bin through its own monitor, comparators, logic and selector, with the
+* ripple on its supply too. read_core has no device in the p-well, so the
+* copies below are timed from t_start, once cal has fallen and the selection
+* has been read.
+.param   ripple_pp    = 0.1
+.param   ripple_delay = 0
+.include $ROOT/benches/idle_stimulus.inc
+.include $ROOT/benches/snapsense_bench.inc
+.param   t_start = {t_first_cycle}
+.csparam t_stop_resolve = {t_start + 25n}
+
+vref_hi      vref_hi_drive 0          {force_hi}
+rref_hi      vref_hi_drive vref_hi    50
+vref_lo      vref_lo_drive 0          {force_lo}
+rref_lo      vref_lo_drive vref_lo    50
 
 * ----------------------------------------------------------------------------
 * Stimulus
@@ -39,11 +50,11 @@ rvdd_fall_zero fall_drv   vdd_fall_zero 1
 
 * Two read cycles. The first decides the opposite sign, so that the second
 * has to move dout across its whole swing.
-vclk         clk_drv    0             pwl(0 0 {t_start+2n} 0 {t_start+2.1n} {vdd} {t_start+12n} {vdd}
+vclk_core    clk_drv    0             pwl(0 0 {t_start+2n} 0 {t_start+2.1n} {vdd} {t_start+12n} {vdd}
 +                                         {t_start+12.1n} 0 {t_start+22n} 0 {t_start+22.1n} {vdd})
-vse          se_drv     0             pwl(0 0 {t_start+3.05n} 0 {t_start+3.15n} {vdd} {t_start+12n} {vdd}
+vse_core     se_drv     0             pwl(0 0 {t_start+3.05n} 0 {t_start+3.15n} {vdd} {t_start+12n} {vdd}
 +                                         {t_start+12.1n} 0 {t_start+23.05n} 0 {t_start+23.15n} {vdd})
-vcsel        csel       0             0
+vcsel_core   csel_core  0             0
 
 * bitline levels: the first falls by vsig in the first cycle, the second in
 * the second cycle
@@ -104,16 +115,16 @@ cblb1_fall_zero blb1_fall_zero 0             {cbl}
 * Devices under test and their loads
 * ----------------------------------------------------------------------------
 
-xcore_rise_one  bl0_rise_one blb0_rise_one bl1_rise_one blb1_rise_one clk_rise_one se_rise_one csel dout_rise_one vdd_rise_one vss read_core
+xcore_rise_one  bl0_rise_one blb0_rise_one bl1_rise_one blb1_rise_one clk_rise_one se_rise_one csel_core dout_rise_one vdd_rise_one vss read_core
 xload_rise_one  dout_rise_one vss vss vdd_rise_one vdd_rise_one load_rise_one sky130_fd_sc_hd__inv_1
 cdout_rise_one  dout_rise_one  0             5f  ; wire estimate to the next stage
-xcore_rise_zero bl0_rise_zero blb0_rise_zero bl1_rise_zero blb1_rise_zero clk_rise_zero se_rise_zero csel dout_rise_zero vdd_rise_zero vss read_core
+xcore_rise_zero bl0_rise_zero blb0_rise_zero bl1_rise_zero blb1_rise_zero clk_rise_zero se_rise_zero csel_core dout_rise_zero vdd_rise_zero vss read_core
 xload_rise_zero dout_rise_zero vss vss vdd_rise_zero vdd_rise_zero load_rise_zero sky130_fd_sc_hd__inv_1
 cdout_rise_zero dout_rise_zero 0             5f  ; wire estimate to the next stage
-xcore_fall_one  bl0_fall_one blb0_fall_one bl1_fall_one blb1_fall_one clk_fall_one se_fall_one csel dout_fall_one vdd_fall_one vss read_core
+xcore_fall_one  bl0_fall_one blb0_fall_one bl1_fall_one blb1_fall_one clk_fall_one se_fall_one csel_core dout_fall_one vdd_fall_one vss read_core
 xload_fall_one  dout_fall_one vss vss vdd_fall_one vdd_fall_one load_fall_one sky130_fd_sc_hd__inv_1
 cdout_fall_one  dout_fall_one  0             5f  ; wire estimate to the next stage
-xcore_fall_zero bl0_fall_zero blb0_fall_zero bl1_fall_zero blb1_fall_zero clk_fall_zero se_fall_zero csel dout_fall_zero vdd_fall_zero vss read_core
+xcore_fall_zero bl0_fall_zero blb0_fall_zero bl1_fall_zero blb1_fall_zero clk_fall_zero se_fall_zero csel_core dout_fall_zero vdd_fall_zero vss read_core
 xload_fall_zero dout_fall_zero vss vss vdd_fall_zero vdd_fall_zero load_fall_zero sky130_fd_sc_hd__inv_1
 cdout_fall_zero dout_fall_zero 0             5f  ; wire estimate to the next stage
 
@@ -124,7 +135,20 @@ cdout_fall_zero dout_fall_zero 0             5f  ; wire estimate to the next sta
 .control
 save se_rise_one se_rise_zero se_fall_one se_fall_zero
 +    dout_rise_one dout_rise_zero dout_fall_one dout_fall_zero
-tran 5p 25n
++    sel_fbb sel_zbb sel_rbb
+tran 5p $&t_stop_resolve 0 20p
+
+* bias check
+meas tran sel_fbb_level find v(sel_fbb) at=$&t_bias_check
+meas tran sel_zbb_level find v(sel_zbb) at=$&t_bias_check
+meas tran sel_rbb_level find v(sel_rbb) at=$&t_bias_check
+let bias_ok = ((sel_fbb_level gt vdc/2) eq (bias_target gt 0.1))
+let bias_ok = bias_ok and ((sel_rbb_level gt vdc/2) eq (bias_target lt -0.1))
+let bias_ok = bias_ok and ((sel_zbb_level gt vdc/2) eq (abs(bias_target) lt 0.1))
+echo "bias_ok = $&bias_ok"
+if bias_ok < 1
+  echo "Error: selected bias differs from the corner's bin"
+end
 
 let half   = vdc/2
 let top    = 0.9*vdc

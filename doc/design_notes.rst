@@ -67,8 +67,38 @@ models) and name the testbench that made them.
        the kit's pin order with VPWR and VPB on vdd, VGND and VNB on vss.
    * - The whole circuit ran 7 times slower than needed.
      - A print step of 5 ps in tran also sets the largest time step.
-     - read and march use 20 ps, idd_read 50 ps and calibrate 0.5 ns. idd_read
-       moved from 8.79 uA (5 ps) to 9.26 uA (50 ps) and 9.29 uA (20 ps).
+     - read and march moved to 20 ps (and later wider, below), idd_read to
+       20 ps and calibrate to 0.5 ns. idd_read moved from 8.79 uA (5 ps) to
+       9.26 uA (50 ps) and 9.29 uA (20 ps) in these trials; the later CI run
+       gave 9.89 uA (section 3).
+   * - The read testbench printed a bitline differential of 1752 mV at tt,
+       85 C, for a sense delay of 0.6 ns, which first looked like a wrong
+       measurement.
+     - The figure is real. In the first read of that run (phase 0) the low
+       bitline falls by 0.6 V in 0.1 ns and reaches vss about 0.4 ns after
+       the wordline, well ahead of sense enable. The cell current over the
+       bitline capacitance is about 9 times the estimate of 20 uA on 30 fF.
+     - None needed for the limit (100 mV or more). The sense delay stays at
+       0.6 ns, the largest that the plan allows. The budget that the bitline
+       should stay above the cell's low node at the fastest corner is not
+       met at this delay; the model (pending) is to give the cell current and
+       bitline capacitance apart and set a shorter delay from them.
+   * - In a whole CI run on this machine the march testbench did not finish
+       within signoff's 30 minutes at ss, ff, sf and fs, and the row
+       function had no figure. Only tt finished.
+     - The five march runs at 20 ps print step shared the machine with each
+       other and took about 30 minutes each; a 350 ns piece of march at tt
+       took 144 s at 20 ps, 83 s at 50 ps and 54 s at 100 ps, with four
+       trials side by side.
+     - march uses 100 ps and read 50 ps. Over that 350 ns piece the dout
+       crossings at 100 ps lie within 11 ps of those at 20 ps, and the
+       p-well ripple within 0.13 mV. read at tt, 85 C moved from 0.8719 ns
+       and 1751.9 mV (20 ps) to 0.8803 ns and 1734.0 mV (50 ps), and its run
+       at tt from 12 minutes to 4. sa_resolve keeps its 5 ps print step
+       with a 20 ps largest step: with the forced calibration of the whole
+       circuit ahead of its read_core copies, its run at ss took 10.5
+       minutes at 5 ps and 75 s at 20 ps, and the worst resolve moved from
+       490.26 ps to 491.16 ps.
    * - An RBB to ZBB change undershoots the p-well to -0.46 V for a few ns.
      - The p-well floats between break and make, and the switch's turn-off
        charge pulls it down.

@@ -71,9 +71,10 @@ carries and the testbench run, test or pending row that covers it now.
      - Forced references sit 0.3 V either side of vpre, win rises a few ns
        after cal, and every testbench checks sel_fbb, sel_zbb and sel_rbb
        against the corner's bin and voids its run on a mismatch.
-     - bias check in read, march and idd_read; calibrate at sf and ff at
-       1.98 V. sa_offset and sa_resolve have no bias check yet (pending row
-       sa_bias_check).
+     - bias check in read, march and idd_read; sa_resolve checks the
+       selection after a forced calibration of the idle circuit ahead of its
+       read_core copies; calibrate at sf and ff at 1.98 V. sa_offset has no
+       bias check yet (pending row sa_bias_check).
    * - R7
      - medium
      - The FBB switch NMOS with its body at vrbb has little overdrive at ss,

@@ -29,6 +29,13 @@ WIN_FALL = 24e-9
 T_BIAS_CHECK = 140e-9
 T_FIRST_CYCLE = 150e-9
 
+# A sense-amplifier testbench holds the whole circuit idle through its forced
+# calibration, reads the selection once cal has fallen, and starts its own
+# edges after that. read_core has no device in the p-well, so the p-well need
+# not settle first.
+T_IDLE_BIAS_CHECK = 35e-9
+T_IDLE_START = 40e-9
+
 
 @dataclass(frozen=True)
 class Cycle:
@@ -107,6 +114,8 @@ def ripple_delays():
 
 
 def stop_time(cycles):
+    if not cycles:
+        return T_IDLE_START
     return T_FIRST_CYCLE + len(cycles) * T_CYCLE
 
 
@@ -142,6 +151,9 @@ def signals_for(cycles):
     signal["cal"].set(CAL_FALL, 0)
     signal["win"].set(WIN_FALL, 0)
 
+    if not cycles:
+        return signal
+
     # inputs of the first cycle settle during the precharge ahead of it
     first = cycles[0]
     signal["csel"].set(T_FIRST_CYCLE - T_CYCLE + INPUT_CHANGE, first.column)
@@ -176,6 +188,10 @@ def spice_value(level):
 
 
 def format_pwl(name, signal):
+    points = signal.points()
+    if len(points) == 1:
+        return [f"v{name} {name}_drive 0 {spice_value(points[0][1])}",
+                f"r{name} {name}_drive {name} {SOURCE_OHMS}"]
     lines = [f"v{name} {name}_drive 0 pwl("]
     for when, level in signal.points():
         lines.append(f"+ {when:.6e} {spice_value(level)}")
@@ -208,8 +224,8 @@ def write_include(path, cycles, cells, generator, ripple_phases=False):
         "* " + "-" * 76,
         "",
         f".param t_stop = {stop_time(cycles):.6e}",
-        f".param t_bias_check = {T_BIAS_CHECK:.6e}",
-        f".param t_first_cycle = {T_FIRST_CYCLE:.6e}",
+        f".param t_bias_check = {T_BIAS_CHECK if cycles else T_IDLE_BIAS_CHECK:.6e}",
+        f".param t_first_cycle = {T_FIRST_CYCLE if cycles else T_IDLE_START:.6e}",
         ".csparam t_end = {t_stop}",
         ".csparam t_bias_check = {t_bias_check}",
         ".csparam t_first = {t_first_cycle}",
@@ -227,6 +243,7 @@ def write_include(path, cycles, cells, generator, ripple_phases=False):
 INCLUDES = {
     "read": (READ_PLAN, read_initial, True),
     "march": (march_plan(), march_initial, False),
+    "idle": ([], dict, False),
 }
 
 

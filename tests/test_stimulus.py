@@ -77,6 +77,25 @@ def test_ripple_phases_place_edges_at_sense_and_between():
     assert falling[3] == pytest.approx(sense)
 
 
+def test_idle_circuit_only_calibrates_before_start():
+    signals = stimulus.signals_for([])
+    for name, signal in signals.items():
+        if name in ("rst_n", "cal", "win"):
+            continue
+        assert signal.changes == [(0.0, 0)], f"{name} moves in the idle stimulus"
+    cal_fall = [when for when, level in signals["cal"].changes if level == 0 and when > 0]
+    assert cal_fall == [stimulus.CAL_FALL]
+    assert stimulus.CAL_FALL + stimulus.EDGE < stimulus.T_IDLE_BIAS_CHECK < stimulus.T_IDLE_START
+    assert stimulus.WIN_FALL < stimulus.T_IDLE_START
+    assert stimulus.stop_time([]) == stimulus.T_IDLE_START
+
+
+def test_constant_input_is_a_dc_source():
+    lines = stimulus.format_pwl("we", stimulus.Signal())
+    assert lines[0] == "vwe we_drive 0 0"
+    assert lines[1] == f"rwe we_drive we {stimulus.SOURCE_OHMS}"
+
+
 def test_overlapping_changes_are_refused():
     signal = stimulus.Signal()
     signal.set(1e-9, 1)
