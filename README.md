@@ -36,24 +36,69 @@ The diagram shows the blocks and the signals between them.
                                   +-------------------+         (vref_hi, vref_lo)
 ```
 
-## 2 Results
+## 2 Ports and timing
 
-The table lists each row of the specification and the project's own rows.
-Figures are from the schematic (no block is drawn yet) and come from the
-run named in doc/design_notes.rst. Rows listed in signoff/pending are not met
-or not built yet.
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| vfbb, vrbb | supply | +0.3 V and -0.3 V bias rails (vss is the zero-bias rail) |
+| clk | in | precharge while low, access while high, 50 MHz |
+| wl0..wl15 | in | wordlines, shared by both columns; the wordline falls at se |
+| se | in | sense enable, 0.6 ns after the wordline's 50% point at every corner |
+| csel, we, din | in | column select, write enable, write data; they change only while clk is low |
+| dout | out | read data, held by the sense amplifier's latch through the next precharge |
+| rst_n, cal, win | in | logic reset (zero bias), calibrate, comparator strobe |
+| vpre, vref_hi, vref_lo | in | monitor precharge 1.2 V and the bin references 1.096 V and 0.871 V |
+| sel_fbb, sel_zbb, sel_rbb | out | the latched bias, for test |
 
-| Row | Limit | Figure (corner) | State |
-|---|---|---|---|
-| function_typical | 64 bits | 64 (tt) | met, schematic |
-| read_supply_current | 50 uA max | 9.26 uA (tt) | met, schematic |
-| bin_zbb_at_tt | +-0.05 V | 0.00 V (tt) | met, schematic |
-| read_access | 4.0 ns max | 0.87 ns (tt, 85 C) | schematic, see pending |
-| bitline_differential | 100 mV min | see doc/design_notes.rst | pending |
-| model_bitline_differential | 15% max | not built | pending |
-| logic_bench, logic_reset, flow rows | 0 | not built | pending |
+A write driver drives only while clk, we and its own column select are all
+high, so a write held into the precharge cannot fight it. A calibration at
+27 C raises cal, raises win after the 2 us window and drops cal 5 ns later
+while win is still high; cal's falling edge latches the bias. Before a second
+calibration, hold rst_n low with cal low until the p-well has settled at zero
+bias (300 ns in the calibrate testbench), and raise cal only then.
 
-## 3 Use
+## 3 Results
+
+The table lists each row of the specification and the project's own rows
+with the figure at tt and the worst figure with its corner. Every figure is
+from the schematic (no block is drawn yet) and comes from one whole `signoff
+run` of commit 93a93d7 in a clean clone through .ci/run (SIGNOFF OPEN, 1704 s
+on 8 cores). Rows in signoff/pending are not built yet.
+
+| Row | Limit | At tt | Worst (where) | State |
+|---|---|---|---|---|
+| read_access | 4.0 ns max | 0.880 ns (85 C) | 1.006 ns (ss, 85 C) | met, schematic |
+| read_access_stretch | 3.0 ns max | 0.880 ns (85 C) | 1.006 ns (ss, 85 C) | met, schematic (stretch) |
+| bitline_differential | 100 mV min | 1734 mV (85 C) | 1520 mV (ss, 85 C) | met, schematic |
+| sa_offset_sigma | 12 mV max | 7.97 mV (40 samples) | tt only | met, schematic |
+| sa_resolve | 800 ps max | not run at tt | 491 ps (ss, 85 C) | met, schematic |
+| bin_fbb_at_ss | 0.25 V min | not run at tt | 0.300 V (ss, 1.98 V) | met, schematic |
+| bin_zbb_at_tt | -0.05 to 0.05 V | -16 uV (1.62 V) | -16 uV (tt, 1.62 V) | met, schematic |
+| bin_rbb_at_ff | -0.25 V max | not run at tt | -0.300 V (ff, 1.98 V) | met, schematic |
+| read_supply_current | 50 uA max | 9.89 uA | tt only | met, schematic |
+| model_bitline_differential | 15 % max | not built | not built | pending |
+| function_typical | 64 bits min | 64 | tt only | met, schematic |
+| function | 64 bits min | 64 | 64 at every corner | met, schematic |
+| logic_bench | 0 failures | not built | not built | pending |
+| logic_reset | 0 unknowns | not built | not built | pending |
+| flow_routed | 0 violations | not built | not built | pending |
+| flow_setup_slack | 0 ns min | not built | not built | pending |
+| flow_hold_slack | 0 ns min | not built | not built | pending |
+| calibration_rbb_at_sf (project) | -0.25 V max | not run at tt | -0.300 V (sf, 1.98 V) | met, schematic |
+| calibration_fbb_at_fs (project) | 0.25 V min | not run at tt | 0.300 V (fs, 1.62 V) | met, schematic |
+| recalibration_fbb_at_ss (project) | 0.25 V min | not run at tt | 0.300 V (ss, 1.98 V) | met, schematic |
+| recalibration_fbb_at_fs (project) | 0.25 V min | not run at tt | 0.300 V (fs, 1.62 V) | met, schematic |
+| replica_current_tt (project) | 0.33 to 0.84 nA/um | 0.520 nA/um | tt only | met, schematic |
+| replica_current_slow (project) | 0.25 nA/um max | not run at tt | 0.159 nA/um (ss) | met, schematic |
+| replica_current_fast (project) | 1.02 nA/um min | not run at tt | 1.633 nA/um (ff) | met, schematic |
+| pwell_ripple_at_ss (project) | 10 mV max | not run at tt | 6.93 mV (ss, -40 C) | met, schematic |
+
+The drawn and extracted core, the datasheet, the four planted faults, a bias
+check in sa_offset and a model of the p-well junction also stand in
+signoff/pending, each with its reason.
+
+## 4 Use
 
 The project needs ngspice 45, Yosys, Python 3 with numpy, scipy and pytest,
 the sky130A PDK under $PDK_ROOT, and `signoff`, the sign-off command of this
