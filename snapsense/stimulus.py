@@ -113,10 +113,16 @@ def ripple_delays():
     return delays
 
 
+def first_cycle_time(cycles):
+    return T_FIRST_CYCLE if cycles else T_IDLE_START
+
+
+def bias_check_time(cycles):
+    return T_BIAS_CHECK if cycles else T_IDLE_BIAS_CHECK
+
+
 def stop_time(cycles):
-    if not cycles:
-        return T_IDLE_START
-    return T_FIRST_CYCLE + len(cycles) * T_CYCLE
+    return first_cycle_time(cycles) + len(cycles) * T_CYCLE
 
 
 class Signal:
@@ -193,7 +199,7 @@ def format_pwl(name, signal):
         return [f"v{name} {name}_drive 0 {spice_value(points[0][1])}",
                 f"r{name} {name}_drive {name} {SOURCE_OHMS}"]
     lines = [f"v{name} {name}_drive 0 pwl("]
-    for when, level in signal.points():
+    for when, level in points:
         lines.append(f"+ {when:.6e} {spice_value(level)}")
     lines.append("+ )")
     lines.append(f"r{name} {name}_drive {name} {SOURCE_OHMS}")
@@ -224,8 +230,8 @@ def write_include(path, cycles, cells, generator, ripple_phases=False):
         "* " + "-" * 76,
         "",
         f".param t_stop = {stop_time(cycles):.6e}",
-        f".param t_bias_check = {T_BIAS_CHECK if cycles else T_IDLE_BIAS_CHECK:.6e}",
-        f".param t_first_cycle = {T_FIRST_CYCLE if cycles else T_IDLE_START:.6e}",
+        f".param t_bias_check = {bias_check_time(cycles):.6e}",
+        f".param t_first_cycle = {first_cycle_time(cycles):.6e}",
         ".csparam t_end = {t_stop}",
         ".csparam t_bias_check = {t_bias_check}",
         ".csparam t_first = {t_first_cycle}",
