@@ -12,7 +12,9 @@ CONFIG  := signoff/snapsense.toml
 
 include syn/Makefile.inc
 
-build: synth
+STIMULUS := $(foreach name,read march idle,build/stimulus/$(name)_stimulus.inc)
+
+build: synth stimulus
 
 # The march testbench at typical: checkerboard and inverse through the whole circuit
 sim: build
@@ -23,9 +25,11 @@ test: build
 	$(PYTHON3) -m pytest -q tests
 	$(SIGNOFF) run $(CONFIG)
 
-# Regenerates the committed stimulus includes after a timing change
-stimulus:
-	$(PYTHON3) -m snapsense.stimulus benches
+# PWL stimulus of the read, march and idle testbenches
+stimulus: $(STIMULUS)
+
+$(STIMULUS) &: snapsense/stimulus.py
+	$(PYTHON3) -m snapsense.stimulus build/stimulus
 
 clean:
 	rm -rf build

@@ -7,7 +7,7 @@
 
 .param ripple_pp    = 0.1
 .param ripple_delay = 0
-.include $ROOT/benches/march_stimulus.inc
+.include $ROOT/build/stimulus/march_stimulus.inc
 .include $ROOT/benches/snapsense_bench.inc
 
 vref_hi  vref_hi_drive 0 {force_hi}

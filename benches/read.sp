@@ -6,7 +6,7 @@
 * ----------------------------------------------------------------------------
 
 .param ripple_pp = 0.1
-.include $ROOT/benches/read_stimulus.inc
+.include $ROOT/build/stimulus/read_stimulus.inc
 .include $ROOT/benches/snapsense_bench.inc
 
 vref_hi  vref_hi_drive 0 {force_hi}

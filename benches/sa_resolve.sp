@@ -34,7 +34,7 @@ rvdd_fall_zero fall_drv   vdd_fall_zero 1
 * has been read.
 .param   ripple_pp    = 0.1
 .param   ripple_delay = 0
-.include $ROOT/benches/idle_stimulus.inc
+.include $ROOT/build/stimulus/idle_stimulus.inc
 .include $ROOT/benches/snapsense_bench.inc
 .param   t_start = {t_first_cycle}
 .csparam t_stop_resolve = {t_start + 25n}

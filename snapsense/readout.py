@@ -9,12 +9,18 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from snapsense import stimulus
 from snapsense.waveform import Waveform, WaveformError, crossings, first_crossing, load
 
 READ_SIGNALS = ["clk", "se", "wl", "csel", "expect", "dout", "bl0", "blb0", "bl1", "blb1"]
 MARCH_SIGNALS = ["clk", "se", "wl", "csel", "expect", "dout"]
 READ_PHASES = 4
+
+# The sense amplifier's kick on the high bitline is taken over this long after
+# sense enable, before the clock falls and the precharge restores it.
+KICK_WINDOW = 0.5e-9
 
 
 def load_columns(time, columns):
@@ -29,6 +35,7 @@ class Read:
     bit: int
     access: float = None
     differential: float = None
+    kick: float = None
 
 
 def reads(wave, vdd, bitlines=True):
@@ -60,17 +67,22 @@ def reads(wave, vdd, bitlines=True):
             bl = wave.at(f"bl{read.column}", t_se)
             blb = wave.at(f"blb{read.column}", t_se)
             read.differential = (bl - blb) if read.expected else (blb - bl)
+            high = f"bl{read.column}" if read.expected else f"blb{read.column}"
+            at_se = wave.at(high, t_se)
+            after = (time > t_se) & (time <= t_se + KICK_WINDOW)
+            read.kick = at_se - float(np.min(wave[high][after], initial=at_se))
         found.append(read)
     return found
 
 
 def read_figures(waves, vdd):
-    """Worst access and smallest bitline differential over every read that moves dout.
+    """Worst access, smallest bitline differential and largest kick over every
+    read; the access counts only where dout moves.
 
     A read that returns the wrong bit, or leaves dout where the previous read
     put it when it should have moved, is an error.
     """
-    accesses, differentials = [], []
+    accesses, differentials, kicks = [], [], []
     for wave in waves:
         found = reads(wave, vdd)
         if len(found) != len(stimulus.READ_PLAN):
@@ -79,11 +91,12 @@ def read_figures(waves, vdd):
             if read.bit != read.expected:
                 raise WaveformError(f"read at {read.t_se:.4g} s gave {read.bit}, expected {read.expected}")
             differentials.append(read.differential)
+            kicks.append(read.kick)
             if index and found[index - 1].expected != read.expected:
                 if read.access is None:
                     raise WaveformError(f"dout did not move in the read at {read.t_se:.4g} s")
                 accesses.append(read.access)
-    return max(accesses), min(differentials)
+    return max(accesses), min(differentials), max(kicks)
 
 
 def march_figures(wave, vdd):
@@ -109,9 +122,10 @@ def main(argv=None):
             t_end = stimulus.stop_time(stimulus.READ_PLAN)
             waves = [load(directory / f"read_phase{phase}.dat", READ_SIGNALS, t_end)
                      for phase in range(READ_PHASES)]
-            access, differential = read_figures(waves, arguments.vdd)
+            access, differential, kick = read_figures(waves, arguments.vdd)
             print(f"access_ns = {access * 1e9:.4f}")
             print(f"dv_bl_mv = {differential * 1e3:.2f}")
+            print(f"kick_mv = {kick * 1e3:.2f}")
         else:
             t_end = stimulus.stop_time(stimulus.march_plan())
             wave = load(directory / "march.dat", MARCH_SIGNALS, t_end)

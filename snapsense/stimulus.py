@@ -253,12 +253,14 @@ INCLUDES = {
 }
 
 
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser(description="write the testbench stimulus includes")
-    parser.add_argument("directory", nargs="?", default="benches")
-    arguments = parser.parse_args()
+    parser.add_argument("directory", nargs="?", default="build/stimulus")
+    arguments = parser.parse_args(argv)
+    directory = Path(arguments.directory)
+    directory.mkdir(parents=True, exist_ok=True)
     for name, (cycles, initial, ripple_phases) in INCLUDES.items():
-        write_include(Path(arguments.directory) / f"{name}_stimulus.inc", cycles, initial(),
+        write_include(directory / f"{name}_stimulus.inc", cycles, initial(),
                       "python3 -m snapsense.stimulus", ripple_phases)
 
 

@@ -17,10 +17,12 @@ def digital(points, time):
     return np.interp(time, times, levels)
 
 
-def read_wave(plan, accesses, differentials, dout_start=0):
+def read_wave(plan, accesses, differentials, dout_start=0, kicks=None):
     """Columns of a read file: each read moves dout access seconds after its
     wordline crosses half supply, and the selected bitlines stand apart by the
-    given differential (positive: the right way) at sense enable."""
+    given differential (positive: the right way) at sense enable. With kicks,
+    the high bitline dips by that much 0.1 ns after sense enable and is back
+    0.2 ns later."""
     t_end = stimulus.stop_time(plan)
     time = np.arange(0, t_end + STEP / 2, STEP)
     signals = stimulus.signals_for(plan)
@@ -49,6 +51,10 @@ def read_wave(plan, accesses, differentials, dout_start=0):
         window = (time >= t_wl) & (time < start + stimulus.T_HIGH)
         fall = np.clip((time - t_wl) / (t_se - t_wl), 0, 1) * differentials[read_number]
         bitlines[low] = np.where(window, VDD - fall, bitlines[low])
+        if kicks is not None:
+            high = f"blb{cycle.column}" if cycle.bit == 0 else f"bl{cycle.column}"
+            dip = np.clip(1 - np.abs(time - t_se - 0.1e-9) / 0.1e-9, 0, 1) * kicks[read_number]
+            bitlines[high] = bitlines[high] - dip
         read_number += 1
     columns["dout"] = dout
     columns.update(bitlines)

@@ -49,9 +49,26 @@ def test_worst_in_both_orders(tmp_path, order):
     differentials = [0.3] + [0.12, 0.28, 0.2, 0.25][::order]
     time, columns = synthetic.read_wave(stimulus.READ_PLAN, accesses, differentials)
     wave = readout.load_columns(time, columns)
-    access, differential = readout.read_figures([wave], synthetic.VDD)
+    access, differential, _ = readout.read_figures([wave], synthetic.VDD)
     assert access == pytest.approx(1.5e-9, abs=20e-12)
     assert differential == pytest.approx(0.12, abs=0.002)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_kick_in_both_orders(order):
+    kicks = [0.02] + [0.05, 0.19, 0.0, 0.11][::order]
+    time, columns = synthetic.read_wave(stimulus.READ_PLAN, ACCESSES, DIFFERENTIALS, kicks=kicks)
+    wave = readout.load_columns(time, columns)
+    _, differential, kick = readout.read_figures([wave], synthetic.VDD)
+    assert kick == pytest.approx(0.19, abs=0.002)
+    assert differential == pytest.approx(0.14, abs=0.002)
+
+
+def test_no_kick_reads_zero():
+    time, columns = synthetic.read_wave(stimulus.READ_PLAN, ACCESSES, DIFFERENTIALS)
+    wave = readout.load_columns(time, columns)
+    _, _, kick = readout.read_figures([wave], synthetic.VDD)
+    assert kick == pytest.approx(0, abs=1e-6)
 
 
 def test_worst_over_phases(tmp_path):
@@ -61,7 +78,7 @@ def test_worst_over_phases(tmp_path):
         time, columns = synthetic.read_wave(stimulus.READ_PLAN, accesses, DIFFERENTIALS)
         waves.append(readout.load_columns(time, columns))
     for order in (waves, waves[::-1]):
-        access, _ = readout.read_figures(order, synthetic.VDD)
+        access, _, _ = readout.read_figures(order, synthetic.VDD)
         assert access == pytest.approx(2.1e-9, abs=20e-12)
 
 
