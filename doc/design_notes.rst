@@ -99,6 +99,25 @@ models) and name the testbench that made them.
        circuit ahead of its read_core copies, its run at ss took 10.5
        minutes at 5 ps and 75 s at 20 ps, and the worst resolve moved from
        490.26 ps to 491.16 ps.
+   * - The high bitline dips by up to 235 mV in the 0.5 ns after sense
+       enable (read, ss, 85 C, schematic, kick_mv).
+     - The mux select rises two gate delays after se (inv_1 and nand3_1 in
+       precharge_mux), while the StrongARM's drains already fall. Their
+       gate-drain charge pulls the sense nodes, and through the open mux the
+       bitlines, down.
+     - None needed while the wordline closes at se. No cell is connected
+       when the dip arrives, so it cannot disturb a stored bit. The decision
+       is taken on a differential of 1.5 V or more, and the precharge
+       restores both bitlines in the next low clock phase. read prints
+       kick_mv at every corner, so the extracted core can be held to the
+       schematic's figure.
+   * - sa_offset ran with no forced calibration and no bias check, unlike
+       the other testbenches of the read path.
+     - It holds read_core alone, and a forced calibration of the whole
+       circuit would add 40 ns to each of its 560 searched transients.
+     - None needed. read_core holds no device in the p-well (its NMOS sit in
+       the substrate at vss), so the bias cannot move its offset, and
+       sa_offset_sigma runs at tt, whose bin is zero bias.
    * - An RBB to ZBB change undershoots the p-well to -0.46 V for a few ns.
      - The p-well floats between break and make, and the switch's turn-off
        charge pulls it down.

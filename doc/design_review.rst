@@ -73,8 +73,9 @@ carries and the testbench run, test or pending row that covers it now.
        against the corner's bin and voids its run on a mismatch.
      - bias check in read, march and idd_read; sa_resolve checks the
        selection after a forced calibration of the idle circuit ahead of its
-       read_core copies; calibrate at sf and ff at 1.98 V. sa_offset has no
-       bias check yet (pending row sa_bias_check).
+       read_core copies; calibrate at sf and ff at 1.98 V. sa_offset needs no
+       bias check, because read_core has no device in the p-well (design
+       notes, section 1).
    * - R7
      - medium
      - The FBB switch NMOS with its body at vrbb has little overdrive at ss,
