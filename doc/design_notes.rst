@@ -219,3 +219,228 @@ into p-well charging and any current between the rails, and the sign at fs,
 where vfbb takes in charge as the p-well rises to +0.3 V, is not yet
 explained; the kit diode of the pending row pwell_junction_model is one
 suspect, which has not been checked.
+
+4 Bitcell margins
+=================
+
+4.1 Measurement
+---------------
+
+The bitcell testbench holds one storage node of a single sram6t through
+1 mOhm from a swept source, while the other node is left free and its
+forcing resistor is set to 1 TOhm. The loop is thereby opened, and a run
+takes all four half-cell curves from one instance, so one mismatch draw gives
+every figure. The wordline and both bitlines are driven through 50 ohm, and
+the p-well sits at the corner's bin_bias through the 10 ohm of the bias rail.
+The supply carries no ripple, because the sweeps are DC.
+
+The read static noise margin is taken with both bitlines at vdd. In axes
+turned by 45 degrees, each lobe gives the side of its largest square, and
+the lobes are split at the diagonal q = qb. The figure is the smaller lobe.
+A closed lobe comes out negative.
+
+The write margin of a side is taken with that side's bitline at 0 V and the
+other at vdd. It is the closest approach of the two curves, as the side of a
+square, where the lobe of the old state was. A positive figure means that the
+old state has gone, so the cell is written statically. The figure is the
+worse side. The write driver's own drop on the bitline is not part of it.
+
+4.2 Limits
+----------
+
+Every cell of the 32-cell array (two columns of 16 rows) is disturbed
+whenever its row is read, because both columns share the wordline, and every
+cell is written. The failure target is 1e-3 of arrays with a cell that fails
+to hold its data on a read, and 1e-3 with a cell that cannot be written, at
+the worst corner. A cell may then fail with a probability of 1e-3 / 32 =
+3.1e-5, which is 4.0 sigma of a normal margin on one side. An allowance of
+50 mV, half the supply ripple, covers what the static figures leave out.
+Each margin must therefore satisfy mean - 4.0 sigma >= 50 mV.
+
+The sigma was budgeted before any mismatch run. The kit's threshold
+coefficient of 3.36 mV um gives about 13 mV for a 0.42/0.15 pass gate,
+11 mV for a 0.64/0.15 pull-down and, at 5.86 mV um, 23 mV for the pull-up.
+With a sensitivity of about one half for each NMOS and one fifth for the
+pull-up, a margin's sigma comes to about 14 mV, and 20 mV was budgeted.
+Three rows follow for each margin, which together give mean - 4.0 sigma >=
+50 mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Statistic
+     - Limit
+     - Derivation
+   * - bitcell_read_snm, bitcell_write_margin
+     - nominal devices, every corner at -40 C and 85 C
+     - 130 mV min
+     - 4.0 x 20 mV + 50 mV, the nominal figure standing for the mean
+   * - bitcell_read_snm_sigma, bitcell_write_margin_sigma
+     - sigma of 40 samples at the worst corner
+     - 20 mV max
+     - the budget
+   * - bitcell_read_snm_3sigma, bitcell_write_margin_3sigma
+     - mean less 3 sigma of 40 samples at the worst corner
+     - 70 mV min
+     - (4.0 - 3) x 20 mV + 50 mV
+
+4.3 Attempts
+------------
+
+The first cut (pull-down 0.64/0.15, pull-up 0.42/0.15, pass gate 0.42/0.15)
+met every nominal and 3 sigma row by far, but missed both sigma rows. The
+cell was changed twice. Each attempt was run with ``signoff sim
+signoff/snapsense.toml bitcell --samples 40`` at sf and fs, 85 C, on the
+schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Cell (W/L in um)
+     - Read margin sigma
+     - Write margin sigma
+   * - First cut
+     - pull-down 0.64/0.15, pull-up 0.42/0.15, pass gate 0.42/0.15
+     - 23.6 mV (sf), 22.9 mV (fs), missed
+     - 28.0 mV (sf), 34.8 mV (fs), missed
+   * - 1
+     - pull-up 0.42/0.45
+     - 23.3 mV (sf), 22.8 mV (fs), missed
+     - 27.4 mV (sf), 23.6 mV (fs), missed
+   * - 2
+     - pull-down 1.28/0.15, pass gate 0.84/0.15, pull-up 0.42/0.45
+     - 10.9 mV (sf), 10.4 mV (fs), met
+     - 12.1 mV (sf), 11.5 mV (fs), met
+
+The pull-up lengthening of attempt 1 halved neither sigma, so the NMOS
+devices carry most of the read margin's spread. Doubling both NMOS widths in
+attempt 2 halved both sigmas, more than the square root of two that the
+area law gives, so the kit's mismatch at the minimum width of 0.42 um is
+larger than its coefficient suggests. The budget of section 4.2 had assumed
+the area law. The cell ratio stays at 1.5. The read testbench at fs with the
+new cell gave 0.949 ns access and 1585 mV of bitline differential (85 C),
+against 0.952 ns and 1522 mV with the first cut.
+
+4.4 Results
+-----------
+
+The table gives the bitcell testbench with the cell of attempt 2 at every
+corner and both temperature ends, nominal devices, from ``signoff sim
+signoff/snapsense.toml bitcell --corner C --at temp=T --samples 0`` on the
+schematic. The two lobes and the two write sides are equal without
+mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bias
+     - Read margin, -40 C
+     - Read margin, 85 C
+     - Write margin, -40 C
+     - Write margin, 85 C
+   * - tt, 1.80 V
+     - 0 V
+     - 344.6 mV
+     - 289.0 mV
+     - 810.8 mV
+     - 793.5 mV
+   * - ss, 1.62 V
+     - +0.3 V
+     - 310.2 mV
+     - 266.5 mV
+     - 712.0 mV
+     - 698.7 mV
+   * - ff, 1.98 V
+     - -0.3 V
+     - 346.4 mV
+     - 282.4 mV
+     - 902.0 mV
+     - 882.7 mV
+   * - sf, 1.98 V
+     - -0.3 V
+     - 335.1 mV
+     - 265.0 mV
+     - 903.7 mV
+     - 882.3 mV
+   * - fs, 1.62 V
+     - +0.3 V
+     - 336.7 mV
+     - 295.8 mV
+     - 709.1 mV
+     - 699.5 mV
+
+The smallest read margin is at sf, 85 C, and the smallest write margin at
+ss, 85 C (0.8 mV below fs), so the mismatch rows run there. Forty samples
+(``--samples 40``) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Margin and corner
+     - Mean
+     - Sigma
+     - Mean less 3 sigma
+     - Mean less 4.0 sigma
+     - Smallest sample
+   * - Read, sf, 85 C
+     - 252.4 mV
+     - 10.9 mV
+     - 219.6 mV
+     - 208.7 mV
+     - 226.0 mV
+   * - Write, ss, 85 C
+     - 690.0 mV
+     - 11.7 mV
+     - 654.9 mV
+     - 643.2 mV
+     - 664.9 mV
+
+A pull-down drawn at the pull-up's length of 0.45 um (cell ratio about 0.5)
+gives 104.4 mV of read margin at sf, 85 C, and misses bitcell_read_snm. This
+is the planted fault tests/faults/pulldown_long_channel.patch. A pull-down
+drawn at the pass gate's width (cell ratio 1) still gives 167.8 mV there and
+is not caught by these rows.
+
+5 Comparator matching
+=====================
+
+The cmp_offset testbench holds both dyn_comparator instances as they sit in
+snapsense, each with its own hold switches and capacitors, so their charge
+injection counts. The monitor node is the leak_monitor instance with its
+MIM capacitor, replica and 2 fF of wire, held at the searched level through
+its own precharge switch and 50 ohm. Each reference comes through 50 ohm,
+win rises with a 100 ps edge through 50 ohm, and each output drives 4 fF of
+wire and an inv_1. The offset is found by fifteen halvings of 200 mV at
+each reference and is taken against v(mon), so the drop of the replica
+current across the switch is not counted.
+
+The replica rows leave 17 mV on each side of the references, and five sigma
+of offset must fit in it, which gives 3.4 mV. Forty samples at tt, 1.8 V,
+27 C (``signoff sim signoff/snapsense.toml cmp_offset --samples 40``) on the
+schematic gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Reference
+     - Nominal offset
+     - Sigma
+     - Range of samples
+   * - comparator_offset_hi_sigma
+     - vref_hi, 1.096 V
+     - 0.105 mV
+     - 2.57 mV
+     - -5.44 to 3.95 mV
+   * - comparator_offset_lo_sigma
+     - vref_lo, 0.871 V
+     - -0.076 mV
+     - 3.19 mV
+     - -8.83 to 6.63 mV
+
+Both rows are met, the one at vref_lo by 0.21 mV. Its lower common mode
+gives the input pair less overdrive. Forty samples estimate a sigma to about
+11%, so this row may be missed with another draw.
