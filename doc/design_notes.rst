@@ -321,7 +321,12 @@ area law gives, so the kit's mismatch at the minimum width of 0.42 um is
 larger than its coefficient suggests. The budget of section 4.2 had assumed
 the area law. The cell ratio stays at 1.5. The read testbench at fs with the
 new cell gave 0.949 ns access and 1585 mV of bitline differential (85 C),
-against 0.952 ns and 1522 mV with the first cut.
+against 0.952 ns and 1522 mV with the first cut. At ss it gave 1.002 ns and
+1587 mV (85 C), and a p-well ripple of 7.37 mV at -40 C (6.93 mV with the
+first cut, limit 10 mV). march at fs read back 64 of 64 bits. At fs, 85 C,
+the p-well ripple was 10.75 mV in read and 10.94 mV in march. No row bounds
+it there, and the first cut was not run at that corner for comparison.
+Read and march were not run at the other corners with the new cell.
 
 4.4 Results
 -----------
