@@ -11,6 +11,7 @@ CONFIG  := signoff/snapsense.toml
 .DEFAULT_GOAL := build
 
 include syn/Makefile.inc
+include layout/Makefile.inc
 
 build: synth
 
