@@ -349,13 +349,11 @@ y = channel("c2", n1_top + REGION_GAP,
              ("above", "out_n"), ("above", "dp"), ("above", "dn")], SENSE)
 p3_edge = y + REGION_GAP + 1.0
 y = channel("c1p", p3_edge + GATE_GAP,
-            [("below", "se"), ("below", "out_p"), ("below", "out_n"), ("below", "q_b")])
+            [("below", "out_p"), ("below", "se"), ("below", "out_n"), ("below", "q_b")])
 ROW_Y = y + 0.8
 ROW_TOP = ROW_Y + 2.72
 y = channel("logic", ROW_Y + 3.25, [("below", "clk"), ("below", "se_b"),
                                     ("below", "csel"), ("below", "csel_b")], layer="met1")
-tracks[("logic", "below", "q")] = Track("q", ROW_Y + 3.25, "met1")
-tracks[("logic", "below", "q_b")] = Track("q_b", ROW_Y + 3.75, "met1")
 y = channel("c1", y + PITCH, [("above", "pre_b"), ("above", "mux0_b"), ("above", "mux1_b")])
 pm_edge = y + GATE_GAP
 pm_top = pm_edge + 1.0
@@ -523,6 +521,19 @@ for instance, pins in connections.items():
             track.reach(px)
         landings[(instance, name)] = (px, py)
 
+# The set-reset latch is cross-coupled in met1 inside the row, above and
+# below the pin pads, to keep q and q_b short.
+q_from, q_to = pin("sr1", "Y"), pin("sr2", "A")
+q_y = ROW_Y + 2.00
+rect("met1", q_from[0] - 0.085, q_from[1], q_from[0] + 0.085, q_y + 0.085)
+rect("met1", q_to[0] - 0.085, q_to[1], q_to[0] + 0.085, q_y + 0.085)
+rect("met1", q_from[0] - 0.085, q_y - 0.085, q_to[0] + 0.085, q_y + 0.085)
+q_b_from, q_b_to = pin("sr1", "A"), pin("sr2", "Y")
+q_b_y = ROW_Y + 0.65
+rect("met1", q_b_from[0] - 0.085, q_b_y - 0.085, q_b_from[0] + 0.085, q_b_from[1])
+rect("met1", q_b_to[0] - 0.085, q_b_y - 0.085, q_b_to[0] + 0.085, q_b_to[1])
+rect("met1", q_b_from[0] - 0.085, q_b_y - 0.085, q_b_to[0] + 0.085, q_b_y + 0.085)
+
 # ----------------------------------------------------------------------------
 # Risers (met3)
 # ----------------------------------------------------------------------------
@@ -613,8 +624,9 @@ DRAIN_OFFSET = 3.925
 riser_to_tracks("dp", CENTRE - DRAIN_OFFSET, ["c2", "c3"])
 riser_to_tracks("dn", CENTRE + DRAIN_OFFSET, ["c2", "c3"])
 riser_to_tracks("tail", 10.6, ["c3", "c4"])
-dout_top, _ = riser_to_tracks("dout", 8.98, ["c2"])
-labels.append(("dout", 8.98, dout_top))
+DOUT_X = 14.30
+dout_top, _ = riser_to_tracks("dout", DOUT_X, ["c2"])
+labels.append(("dout", DOUT_X, dout_top))
 
 # shield between the latch gate tracks
 tracks[("c3", "above", "vss")].reach(CENTRE - 5.0)
