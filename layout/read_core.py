@@ -322,9 +322,8 @@ HD_PINS = {
 CENTRE     = 7.36
 VDD_X      = -1.30
 VSS_X      = 15.26
-GATE_GAP   = 1.60     # diffusion edge to the nearest track on the gate side
+GATE_GAP   = 1.35     # diffusion edge to the nearest track on the gate side
 REGION_GAP = 0.50     # diffusion edge to the nearest track on the region side
-SENSE      = 0.60     # track pitch around the sense amplifier, for less coupling
 
 # The sense amplifier sits below the logic row and the precharge and mux
 # above it, so the latch outputs and q_b reach the set-reset latch in a few
@@ -333,20 +332,18 @@ y = channel("c5", 0.4, [("above", "se")])
 n3_edge = y + GATE_GAP
 n3_top = n3_edge + 1.5
 y = channel("c4", n3_top + REGION_GAP,
-            [("below", "vss"), ("below", "tail"), ("above", "sa_n"), ("above", "sa_p")],
-            SENSE)
+            [("below", "vss"), ("below", "tail"), ("above", "sa_n"), ("above", "sa_p")])
 n2_edge = y + GATE_GAP
 n2_top = n2_edge + 1.25
 y = channel("c3", n2_top + REGION_GAP,
             [("below", "dn"), ("below", "dp"), ("below", "tail"), ("below", "vss"),
-             ("above", "q_b"), ("above", "out_p"), ("above", "vss"), ("above", "out_n")],
-            SENSE)
+             ("above", "q_b"), ("above", "out_p"), ("above", "vss"), ("above", "out_n")])
 n1_edge = y + GATE_GAP
 n1_top = n1_edge + 1.25
 y = channel("c2", n1_top + REGION_GAP,
             [("below", "dn"), ("below", "dp"), ("below", "vss"), ("below", "out_n"),
              ("below", "dout"), ("both", "out_p"), ("above", "vdd"), ("above", "dout"),
-             ("above", "out_n"), ("above", "dp"), ("above", "dn")], SENSE)
+             ("above", "out_n"), ("above", "dp"), ("above", "dn")])
 p3_edge = y + REGION_GAP + 1.0
 y = channel("c1p", p3_edge + GATE_GAP,
             [("below", "out_p"), ("below", "se"), ("below", "out_n"), ("below", "q_b")])
