@@ -84,7 +84,8 @@ tracks = {}
 def channel(name, y, side_nets, pitch=PITCH, layer="met2"):
     """Tracks from y upwards; side_nets is a list of (side, net)."""
     for number, (side, net) in enumerate(side_nets):
-        tracks[(name, side, net)] = Track(net, y + number * pitch, layer)
+        # a second track of a net (a shield) is named with a trailing 2
+        tracks[(name, side, net)] = Track(net.rstrip("2"), y + number * pitch, layer)
     return y + (len(side_nets) - 1) * pitch
 
 
@@ -319,9 +320,10 @@ HD_PINS = {
 # Floor plan
 # ----------------------------------------------------------------------------
 
-CENTRE     = 7.36
+CENTRE     = 7.365    # midway between the set-reset latch inputs
 VDD_X      = -1.30
 VSS_X      = 15.26
+SE_X       = -0.30
 GATE_GAP   = 1.35     # diffusion edge to the nearest track on the gate side
 REGION_GAP = 0.50     # diffusion edge to the nearest track on the region side
 
@@ -336,14 +338,15 @@ y = channel("c4", n3_top + REGION_GAP,
 n2_edge = y + GATE_GAP
 n2_top = n2_edge + 1.25
 y = channel("c3", n2_top + REGION_GAP,
-            [("below", "dn"), ("below", "dp"), ("below", "tail"), ("below", "vss"),
-             ("above", "q_b"), ("above", "out_p"), ("above", "vss"), ("above", "out_n")])
+            [("below", "vss"), ("below", "dp"), ("below", "tail"), ("below", "dn"),
+             ("above", "vss"), ("above", "q_b"), ("above", "out_p"), ("above", "vss2"),
+             ("above", "out_n")])
 n1_edge = y + GATE_GAP
 n1_top = n1_edge + 1.25
 y = channel("c2", n1_top + REGION_GAP,
-            [("below", "dn"), ("below", "dp"), ("below", "vss"), ("below", "out_n"),
+            [("below", "dp"), ("below", "vss"), ("below", "dn"), ("below", "out_n"),
              ("below", "dout"), ("both", "out_p"), ("above", "vdd"), ("above", "dout"),
-             ("above", "out_n"), ("above", "dp"), ("above", "dn")])
+             ("above", "out_n"), ("above", "dp"), ("above", "vdd2"), ("above", "dn")])
 p3_edge = y + REGION_GAP + 1.0
 y = channel("c1p", p3_edge + GATE_GAP,
             [("below", "out_p"), ("below", "se"), ("below", "out_n"), ("below", "q_b")])
@@ -351,6 +354,7 @@ ROW_Y = y + 0.8
 ROW_TOP = ROW_Y + 2.72
 y = channel("logic", ROW_Y + 3.25, [("below", "clk"), ("below", "se_b"),
                                     ("below", "csel"), ("below", "csel_b")], layer="met1")
+tracks[("logic", "below", "se")] = Track("se", y, "met1")
 y = channel("c1", y + PITCH, [("above", "pre_b"), ("above", "mux0_b"), ("above", "mux1_b")])
 pm_edge = y + GATE_GAP
 pm_top = pm_edge + 1.0
@@ -363,9 +367,10 @@ TOP_EDGE = y + 0.6
 # Logic row
 # ----------------------------------------------------------------------------
 
+# The set-reset latch sits in the middle, under the sense amplifier's axis.
 row_cells = [("tap", "tapvpwrvgnd_1"), ("buf", "buf_2"), ("invse", "inv_1"),
-             ("invcs", "inv_1"), ("dec0", "nand3_1"), ("dec1", "nand3_1"),
-             ("tapm", "tapvpwrvgnd_1"), ("sr1", "nand2_2"), ("sr2", "nand2_2"),
+             ("invcs", "inv_1"), ("tapm", "tapvpwrvgnd_1"), ("sr1", "nand2_2"),
+             ("sr2", "nand2_2"), ("dec0", "nand3_1"), ("dec1", "nand3_1"),
              ("tape", "tapvpwrvgnd_1")]
 cell_x = {}
 x = 0.0
@@ -543,7 +548,7 @@ def riser_to_tracks(net, x, names, y_top=None, y_bottom=None):
     ys = []
     for name in names:
         for key, track in tracks.items():
-            if key[0] == name and key[2] == net:
+            if key[0] == name and track.net == net:
                 if track.layer == "met2":
                     via2_on_track(x, track.y)
                 else:
@@ -588,10 +593,9 @@ labels.append(("vss", VSS_X, vss_bottom + 0.5))
 # inputs from the top edge
 for net, x, names in [("clk", pin("buf", "A")[0], ["logic"]),
                       ("csel", pin("invcs", "A")[0], ["logic"]),
-                      ("se", pin("invse", "A")[0], ["c1p", "c5"])]:
+                      ("se", SE_X, ["logic", "c1p", "c5"])]:
     riser_to_tracks(net, x, names, y_top=TOP_EDGE)
     labels.append((net, x, TOP_EDGE - 0.3))
-landing("se", "invse", "A")
 
 # bitlines, one pitch
 for number, net in enumerate(["bl0", "blb0", "bl1", "blb1"]):
@@ -614,19 +618,29 @@ for net, instance, name, names in [
         riser_to_tracks(net, px, names, y_bottom=py)
 
 # sense nodes and latch sources, mirrored about the centre
-SENSE_OFFSET = 0.92
+SENSE_OFFSET = 0.45
 riser_to_tracks("sa_p", CENTRE - SENSE_OFFSET, ["t0", "c4"])
 riser_to_tracks("sa_n", CENTRE + SENSE_OFFSET, ["t0", "c4"])
 DRAIN_OFFSET = 3.925
 riser_to_tracks("dp", CENTRE - DRAIN_OFFSET, ["c2", "c3"])
 riser_to_tracks("dn", CENTRE + DRAIN_OFFSET, ["c2", "c3"])
-riser_to_tracks("tail", 10.6, ["c3", "c4"])
+riser_to_tracks("tail", CENTRE - 2.0, ["c3", "c4"])
+riser_to_tracks("tail", CENTRE + 2.0, ["c3", "c4"])
 DOUT_X = 14.30
 dout_top, _ = riser_to_tracks("dout", DOUT_X, ["c2"])
 labels.append(("dout", DOUT_X, dout_top))
 
-# shield between the latch gate tracks
-tracks[("c3", "above", "vss")].reach(CENTRE - 5.0)
+# Shields between the latch tracks, and the inner fingers' drain tracks as
+# long as the outer fingers', so that both sides carry the same wiring.
+for key in [("c3", "above", "vss"), ("c3", "above", "vss2"), ("c2", "above", "vdd2")]:
+    tracks[key].reach(CENTRE - 5.0)
+    tracks[key].reach(CENTRE + 5.0)
+for channel_side in [("c3", "below")]:
+    left = tracks[channel_side + ("dp",)]
+    right = tracks[channel_side + ("dn",)]
+    for x in [min(left.xs), max(left.xs), min(right.xs), max(right.xs)]:
+        left.reach(x)
+        right.reach(x)
 
 for track in tracks.values():
     track.draw()
