@@ -28,7 +28,7 @@ CONTACT_GAP = 0.17
 BAR_GAP     = 0.20    # diffusion edge to gate bar
 BAR         = 0.17
 HEAD_STEP   = 0.55    # second head level, for neighbours closer than 0.5
-TRACK       = 0.28
+TRACK       = 0.28    # met2 track, as tall as the via pads on it
 PITCH       = 0.50
 RISER       = 0.36    # met3 width, as wide as a via2 pad
 IMPLANT     = 0.125
@@ -140,9 +140,6 @@ class Strip:
         self.gate_x = [x0 + REGION + length / 2 + k * (REGION + length)
                        for k in range(len(gates))]
         self.x1 = x0 + len(regions) * REGION + len(gates) * length
-
-    def size(self):
-        return self.x1 - self.x0
 
 
 def groups(strip):
@@ -540,7 +537,7 @@ rect("met1", q_b_from[0] - 0.085, q_b_y - 0.085, q_b_to[0] + 0.085, q_b_y + 0.08
 # Risers (met3)
 # ----------------------------------------------------------------------------
 
-def riser(net, x, y_top, y_bottom):
+def riser(x, y_top, y_bottom):
     rect("met3", x - RISER / 2, y_bottom, x + RISER / 2, y_top)
 
 
@@ -561,11 +558,11 @@ def riser_to_tracks(net, x, names, y_top=None, y_bottom=None):
         ys.append(y_top)
     if y_bottom is not None:
         ys.append(y_bottom)
-    riser(net, x, max(ys), min(ys))
+    riser(x, max(ys), min(ys))
     return max(ys), min(ys)
 
 
-def landing(net, instance, name):
+def landing(instance, name):
     px, py = landings[(instance, name)]
     via2_stack(px, py)
     return px, py
@@ -611,7 +608,7 @@ for net, instance, name, names in [
         ("out_n", "sr1", "B", ["c1p", "c2", "c3"]),
         ("out_p", "sr2", "B", ["c1p", "c2", "c3"]),
         ("q_b", "sr2", "Y", ["c1p", "c3"])]:
-    px, py = landing(net, instance, name)
+    px, py = landing(instance, name)
     if net.startswith("out") or net == "q_b":
         riser_to_tracks(net, px, names, y_top=py)
     else:
@@ -630,17 +627,17 @@ DOUT_X = 14.30
 dout_top, _ = riser_to_tracks("dout", DOUT_X, ["c2"])
 labels.append(("dout", DOUT_X, dout_top))
 
-# Shields between the latch tracks, and the inner fingers' drain tracks as
-# long as the outer fingers', so that both sides carry the same wiring.
+# shields between the latch tracks
 for key in [("c3", "above", "vss"), ("c3", "above", "vss2"), ("c2", "above", "vdd2")]:
     tracks[key].reach(CENTRE - 5.0)
     tracks[key].reach(CENTRE + 5.0)
-for channel_side in [("c3", "below")]:
-    left = tracks[channel_side + ("dp",)]
-    right = tracks[channel_side + ("dn",)]
-    for x in [min(left.xs), max(left.xs), min(right.xs), max(right.xs)]:
-        left.reach(x)
-        right.reach(x)
+
+# The input pair's drain tracks span the same width, so that both drains
+# carry about the same wiring (xinp's fingers are the outer ones).
+drain_p, drain_n = tracks[("c3", "below", "dp")], tracks[("c3", "below", "dn")]
+for x in [min(drain_p.xs), max(drain_p.xs), min(drain_n.xs), max(drain_n.xs)]:
+    drain_p.reach(x)
+    drain_n.reach(x)
 
 for track in tracks.values():
     track.draw()
