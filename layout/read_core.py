@@ -319,9 +319,9 @@ HD_PINS = {
 
 CENTRE     = 7.365    # midway between the set-reset latch inputs
 VDD_X      = -1.30
-VSS_X      = 15.26
+VSS_X      = 17.20
 SE_X       = -0.30
-GATE_GAP   = 1.35     # diffusion edge to the nearest track on the gate side
+GATE_GAP   = 1.15     # diffusion edge to the nearest track on the gate side
 REGION_GAP = 0.50     # diffusion edge to the nearest track on the region side
 
 # The sense amplifier sits below the logic row and the precharge and mux
@@ -336,14 +336,13 @@ n2_edge = y + GATE_GAP
 n2_top = n2_edge + 1.25
 y = channel("c3", n2_top + REGION_GAP,
             [("below", "vss"), ("below", "dp"), ("below", "tail"), ("below", "dn"),
-             ("above", "vss"), ("above", "q_b"), ("above", "out_p"), ("above", "vss2"),
-             ("above", "out_n")])
+             ("above", "vss"), ("above", "out_p"), ("above", "vss2"), ("above", "out_n")])
 n1_edge = y + GATE_GAP
 n1_top = n1_edge + 1.25
 y = channel("c2", n1_top + REGION_GAP,
-            [("below", "dp"), ("below", "vss"), ("below", "dn"), ("below", "out_n"),
-             ("below", "dout"), ("both", "out_p"), ("above", "vdd"), ("above", "dout"),
-             ("above", "out_n"), ("above", "dp"), ("above", "vdd2"), ("above", "dn")])
+            [("below", "dp"), ("below", "vss"), ("below", "dn"), ("both", "out_n"),
+             ("both", "out_p"), ("above", "vdd"), ("above", "dout"),
+             ("above", "dp"), ("above", "vdd2"), ("above", "dn"), ("above", "vss")])
 p3_edge = y + REGION_GAP + 1.0
 y = channel("c1p", p3_edge + GATE_GAP,
             [("below", "out_p"), ("below", "se"), ("below", "out_n"), ("below", "q_b")])
@@ -440,8 +439,15 @@ p3_box = draw_row(p3, "p", p3_edge, +1, ("c1p", "below"), ("c2", "above"),
                   taps=[(starts[0], "vdd"), (output_x + strip_width(3, 0.15) + 0.6, "vdd")])
 rect("nwell", p3_box[0] - WELL, p3_box[2] - WELL, p3_box[1] + WELL, p3_box[3] + WELL)
 
+# The output NMOS sits just outside the well, beside the output PMOS, so that
+# q_b and dout stay short.
+output_n_x = p3_box[1] + WELL + 0.6
+output_n = [Strip(output_n_x, ["dout", "vss"], ["q_b"], 1.0, 0.15)]
+draw_row(output_n, "n", p3_edge, +1, ("c1p", "below"), ("c2", "above"),
+         taps=[(output_n_x + strip_width(2, 0.15) + 0.6, "vss")])
+
 # ----------------------------------------------------------------------------
-# Sense amplifier NMOS latch and output NMOS
+# Sense amplifier NMOS latch
 # ----------------------------------------------------------------------------
 
 # xnl (A) and xnr (B) in four fingers of 1.25 um each, ABBA over four
@@ -454,7 +460,6 @@ n1 = [
     Strip(starts[2], ["dn", "dn", "out_p", "dn", "dn"], ["dn", "out_n", "out_n", "dn"], 1.25, 0.15),
     Strip(starts[3], ["dn", "dn", "out_p", "dn", "dn"], ["dn", "out_n", "out_n", "dn"], 1.25, 0.15),
     Strip(starts[4], ["dp", "dp", "out_n", "dp", "dp"], ["dp", "out_p", "out_p", "dp"], 1.25, 0.15),
-    Strip(starts[4] + island_width + 0.6, ["vss", "dout"], ["q_b"], 1.0, 0.15),
 ]
 draw_row(n1, "n", n1_edge, -1, ("c3", "above"), ("c2", "below"),
          taps=[(starts[0], "vss")])
@@ -607,7 +612,7 @@ for net, instance, name, names in [
         ("mux1_b", "dec1", "Y", ["c1"]),
         ("out_n", "sr1", "B", ["c1p", "c2", "c3"]),
         ("out_p", "sr2", "B", ["c1p", "c2", "c3"]),
-        ("q_b", "sr2", "Y", ["c1p", "c3"])]:
+        ("q_b", "sr2", "Y", ["c1p"])]:
     px, py = landing(instance, name)
     if net.startswith("out") or net == "q_b":
         riser_to_tracks(net, px, names, y_top=py)
@@ -624,7 +629,7 @@ riser_to_tracks("dn", CENTRE + DRAIN_OFFSET, ["c2", "c3"])
 riser_to_tracks("tail", CENTRE - 2.0, ["c3", "c4"])
 riser_to_tracks("tail", CENTRE + 2.0, ["c3", "c4"])
 DOUT_X = 14.30
-dout_top, _ = riser_to_tracks("dout", DOUT_X, ["c2"])
+dout_top, _ = riser_to_tracks("dout", DOUT_X, ["c2"], y_top=tracks[("c2", "above", "dout")].y + 0.8)
 labels.append(("dout", DOUT_X, dout_top))
 
 # shields between the latch tracks
