@@ -13,6 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .DEFAULT_GOAL := build
 
 include syn/Makefile.inc
+include layout/Makefile.inc
 
 STIMULUS := $(foreach name,read march idle,build/stimulus/$(name)_stimulus.inc)
 
