@@ -17,7 +17,7 @@ include layout/Makefile.inc
 
 STIMULUS := $(foreach name,read march idle,build/stimulus/$(name)_stimulus.inc)
 
-build: synth stimulus
+build: synth stimulus layout
 
 # The march testbench at typical: checkerboard and inverse through the whole circuit
 sim: build
