@@ -5,6 +5,7 @@
 
 .include $ROOT/cells/column16.spice
 .include $ROOT/cells/read_core.spice
+.include $ROOT/cells/bias_switch.spice
 .include $ROOT/cells/bias_selector.spice
 .include $ROOT/cells/snapsense.spice
 

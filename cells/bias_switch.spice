@@ -13,11 +13,7 @@ xp     pw     on_b   rail   vdd    sky130_fd_pr__pfet_g5v0d10v5 l=0.5  w=2   nf=
 * off at every rail and the NMOS carries the p-well. It is kept small because
 * its drain junction couples the vdd ripple into the p-well.
 
-* Own p-well junction, estimate
-* A fixed capacitor stands in for the 268 um2, 67 um well junction, from the
-* kit's typical cj and cjsw at 1.3 V reverse bias. The kit's pw2dn diode has a
-* series resistance of a few picoohms, which leaves microamperes of false
-* current in ngspice.
-cwell  body   vdd    88f
+* Own p-well junction
+xjwell body   vdd    pwell_junction  area=268  perim=67  ; 20 x 13.4 um well around the sixteen fingers
 
 .ends bias_switch

@@ -30,6 +30,6 @@ cbl   bl   vss  6.4f   ; wire estimate, 32 um of met2 at a 2.0 um row pitch, 0.2
 cblb  blb  vss  6.4f   ; wire estimate, 32 um of met2 at a 2.0 um row pitch, 0.2 fF/um
 
 * p-well to deep n-well junction
-xdpw  pw   vdd  sky130_fd_pr__model__parasitic__diode_pw2dn area=112 perim=72 ; 32 x 3.5 um of p-well under the column
+xjpw  pw   vdd  pwell_junction  area=112  perim=72  ; 32 x 3.5 um of p-well under the column
 
 .ends column16
