@@ -75,8 +75,10 @@ xnrg   on_rbb    on_b_rbb  vrbb  vrbb  sky130_fd_pr__nfet_g5v0d10v5 l=0.5  w=4  
 
 * The FBB switch body is its own p-well tied to pw, which removes the body
 * effect at +0.3 V. The ZBB and RBB bodies sit at vrbb.
-xswf   vfbb  pw  pw    on_fbb  on_b_fbb  vdd  bias_switch
-xswz   vss   pw  vrbb  on_zbb  on_b_zbb  vdd  bias_switch
-xswr   vrbb  pw  vrbb  on_rbb  on_b_rbb  vdd  bias_switch
+* The FBB deep n-well sits on vfbb, which keeps its well junction between 0 V
+* and 0.6 V reverse bias and its substrate junction at 0.3 V reverse bias.
+xswf   vfbb  pw  pw    on_fbb  on_b_fbb  vdd  vfbb  bias_switch
+xswz   vss   pw  vrbb  on_zbb  on_b_zbb  vdd  vdd   bias_switch
+xswr   vrbb  pw  vrbb  on_rbb  on_b_rbb  vdd  vdd   bias_switch
 
 .ends bias_selector

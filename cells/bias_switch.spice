@@ -3,7 +3,7 @@
 * P-well bias transmission gate in its own deep n-well
 * ----------------------------------------------------------------------------
 
-.subckt bias_switch rail pw body on on_b vdd
+.subckt bias_switch rail pw body on on_b vdd dnw
 
 * Pass devices
 xn     pw     on     rail   body   sky130_fd_pr__nfet_g5v0d10v5 l=0.5  w=160 nf=16 ad=48    as=51    pd=69    ps=84    ; sixteen 10 um fingers, 41 ohm at ss and -40 C with body at pw
@@ -13,7 +13,10 @@ xp     pw     on_b   rail   vdd    sky130_fd_pr__pfet_g5v0d10v5 l=0.5  w=2   nf=
 * off at every rail and the NMOS carries the p-well. It is kept small because
 * its drain junction couples the vdd ripple into the p-well.
 
-* Own p-well junction
-xjwell body   vdd    pwell_junction  area=268  perim=67  ; 20 x 13.4 um well around the sixteen fingers
+* Own p-well in its own deep n-well
+* The FBB instance ties its deep n-well to vfbb rather than vdd. Its well
+* junction then bypasses the switch instead of coupling the vdd edges into
+* the p-well. The PMOS keeps a separate n-well at vdd outside that ring.
+xjwell body   dnw    pwell_junction  area=268  perim=67  ; 20 x 13.4 um well around the sixteen fingers
 
 .ends bias_switch
