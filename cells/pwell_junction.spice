@@ -11,8 +11,9 @@ dj     well   dnw    pwell_dnw  area={area}  pj={perim}    ; area in um2, perime
 * The kit card gives rs = 900e-12 ohm for a 1 um2 unit, which ngspice divides
 * by the area. At 112 um2 that is 1.2e11 S to an internal node, and the LU
 * factorisation leaves about 6 uS of roundoff conductance from the well to
-* ground (1.8 uA at 0.3 V). The kit's minr, which would drop such a resistor,
-* is ignored by ngspice. Every other value and corner expression is the kit's.
+* ground (1.8 uA at 0.3 V). ngspice ignores the minr that some kit diodes
+* carry to drop such a resistor. Every other value and corner expression is
+* the kit's.
 .model pwell_dnw d level=3 tlevc=1
 + cj   = {sw_pw_dnw_cj*1e-12}                  mj   = 0.33982   pb   = 0.58758
 + cjsw = {3.743e-16*sw_func_pw_dnw_cj}         mjsw = 0.23357   php  = 0.5348
