@@ -53,13 +53,40 @@ models) and name the testbench that made them.
      - Its NMOS input pair has too little overdrive there.
      - No fix is needed in use, because one input is always a reference at
        0.871 V or higher. The monitor stays above 0.59 V at every corner.
-   * - The kit's p-well to deep n-well diode gave currents that did not sum to
-       zero at the microampere level (1.8 uA at ss, -40 C).
-     - Its series resistance is about 4 pOhm at these areas, which spoils the
-       solution.
-     - bias_switch carries its own well junction as a fixed 88 fF capacitor.
-       column16 still uses the kit diode, so idd_read and the rail charges
-       may be off by up to that current. This stays open.
+   * - The kit's p-well to deep n-well diode left currents that did not sum
+       to zero. Alone at ss, -40 C, with the p-well at +0.3 V through
+       10 ohm, it drew 1.83 uA from the rail while its junction current was
+       1.7 pA. In rail_current at fs, 85 C it put 9.9 uA on vrbb in RBB, and
+       in calibrate at fs, 1.98 V, vfbb took in 1139 fC after the cal fall.
+     - The kit gives rs = 900e-12 ohm for a 1 um2 unit, which ngspice
+       divides by the area, so the 112 um2 junction has 1.2e11 S to an
+       internal node. Eliminating that node leaves about 1e-5 S of roundoff
+       on the p-well, which acts as 6.1 uS to ground whatever reltol,
+       abstol, vntol, gmin or the temperature. Every kit diode carries such
+       an rs, and ngspice ignores the minr that some of them give.
+     - pwell_junction holds the kit's pw2dn card without rs and agrees with
+       the kit diode to five digits in current and capacitance. column16 and
+       the three bias switches use it. vfbb now takes in 170 to 206 fC at
+       that cal fall (calibrate, fs, 1.98 V).
+   * - The fixed 88 fF of each bias switch's own well held only near
+       typical.
+     - It was the typical cj at 1.3 V of reverse bias. The same card gives
+       81 fF (tt, 27 C), 101 fF (ss, -40 C), 116 fF (fs, 85 C) and 52 fF
+       (sf, -40 C).
+     - Each switch well uses pwell_junction (268 um2, 67 um).
+   * - read printed a p-well ripple of 9.98 mV at fs, 85 C against 10 mV,
+       while its row ran only at ss, -40 C.
+     - The supply edges drive current into the p-well through its junctions
+       to deep n-wells on vdd, the columns' (2 x 65 fF at fs, 85 C) and the
+       FBB switch's own (116 fF). It returns through the FBB switch, which
+       rises from 41 ohm at ss, -40 C to 60 ohm at fs, 85 C. The
+       forward-biased junctions draw about 96 nA at 85 C and do not load
+       the switch measurably.
+     - The FBB switch's deep n-well is tied to vfbb, so its junction
+       bypasses the switch. MIM capacitors of 30 x 4 um over the columns
+       gave only 8.85 mV in an idle trial, and a switch of twice the width
+       8.10 mV, so neither was kept. The row pwell_ripple now runs at every
+       corner at -40 C and 85 C (section 6).
    * - Yosys write_spice guessed the pin order of the kit cells and left out
        their power pins.
      - It does not read the kit's SPICE netlist.
@@ -228,16 +255,12 @@ stand in signoff/pending. Every other row was met:
    * - pwell_ripple_at_ss
      - 10 mV max
      - 6.93 mV, ss, -40 C
-     - 6.13 to 6.93 mV over the four read phases
+     - 6.13 to 6.93 mV over the four read phases; replaced by pwell_ripple
+       (section 6)
 
-The calibrate testbench also printed the charge drawn from vfbb and vrbb in
-the 100 ns from 2 ns before the first cal fall (finding R8), positive where
-the rail gives charge. It ranged from -1139 fC (vfbb, fs, 1.98 V) to +270 fC
-(vrbb, sf, 1.62 V). No limit applies. These charges have not yet been split
-into p-well charging and any current between the rails, and the sign at fs,
-where vfbb takes in charge as the p-well rises to +0.3 V, is not yet
-explained; the kit diode of the pending row pwell_junction_model is one
-suspect, which has not been checked.
+The calibrate testbench also printed the charge drawn from vfbb and vrbb
+around the first cal fall (finding R8). The kit diode made most of it
+(section 1), and section 6 gives the figures with the corrected junction.
 
 4 Bitcell margins
 =================
@@ -468,3 +491,171 @@ schematic gave:
 Both rows are met, the one at vref_lo by 0.21 mV. Its lower common mode
 gives the input pair less overdrive. Forty samples estimate a sigma to about
 11%, so this row may be missed with another draw.
+
+6 Bias rails and p-well ripple
+==============================
+
+The rail_current testbench runs forced calibrations of the whole circuit to
+FBB, then ZBB, then RBB, with rst_n returning the p-well to zero bias in
+between, and no ripple. Steady currents are averaged over 50 ns, and each
+charge is integrated over 100 ns from 2 ns before the change, so at 85 C in
+FBB it holds up to about 10 fC of steady current. Both are positive where
+the rail gives them. The figures come from ``signoff sim
+signoff/snapsense.toml rail_current`` at every corner on the schematic, with
+the bitcell before its resize (section 4.3), which changes the p-well
+junction area by a few per cent.
+
+The steady currents in nA (vfbb / vrbb) are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bin
+     - Temperature
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - FBB
+     - -40 C
+     - -0.17 / -1.12
+     - -0.14 / -1.23
+     - -0.19 / -1.03
+     - -0.17 / -1.19
+     - -0.15 / -1.04
+   * - FBB
+     - 85 C
+     - 96.4 / -3.32
+     - 95.7 / -2.56
+     - 97.7 / -5.31
+     - 101.6 / -10.9
+     - 95.4 / -1.87
+   * - ZBB
+     - -40 C
+     - 0.06 / -0.49
+     - 0.11 / -0.54
+     - 0.03 / -0.46
+     - 0.25 / -0.53
+     - 0.03 / -0.46
+   * - ZBB
+     - 85 C
+     - 0.08 / -2.10
+     - 0.10 / -1.41
+     - 0.07 / -3.80
+     - 0.16 / -8.33
+     - 0.06 / -0.97
+   * - RBB
+     - -40 C
+     - 0.00 / -0.39
+     - 0.00 / -0.36
+     - 0.00 / -0.42
+     - 0.00 / -0.42
+     - 0.00 / -0.36
+   * - RBB
+     - 85 C
+     - 1.24 / -3.12
+     - 0.60 / -1.69
+     - 2.63 / -6.29
+     - 6.47 / -14.6
+     - 0.25 / -1.01
+
+The charges in fC (vfbb / vrbb) at each change are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Temperature
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - ZBB to FBB
+     - -40 C
+     - -176 / -621
+     - -105 / -564
+     - -251 / -697
+     - -259 / -699
+     - -95 / -544
+   * - ZBB to FBB
+     - 85 C
+     - -177 / -649
+     - -105 / -571
+     - -252 / -730
+     - -261 / -727
+     - -94 / -570
+   * - FBB to ZBB
+     - -40 C
+     - 291 / -597
+     - 239 / -541
+     - 345 / -668
+     - 347 / -667
+     - 235 / -526
+   * - FBB to ZBB
+     - 85 C
+     - 322 / -595
+     - 272 / -521
+     - 376 / -674
+     - 379 / -669
+     - 269 / -524
+   * - ZBB to RBB
+     - -40 C
+     - 45 / -1097
+     - 53 / -996
+     - 37 / -1218
+     - 34 / -1218
+     - 57 / -980
+   * - ZBB to RBB
+     - 85 C
+     - 49 / -1139
+     - 58 / -1020
+     - 40 / -1266
+     - 36 / -1259
+     - 62 / -1022
+   * - RBB to ZBB
+     - -40 C
+     - -45 / -397
+     - -53 / -406
+     - -37 / -403
+     - -33 / -394
+     - -57 / -400
+   * - RBB to ZBB
+     - 85 C
+     - -49 / -382
+     - -58 / -372
+     - -40 / -392
+     - -35 / -379
+     - -62 / -384
+
+In FBB at 85 C, vfbb gives 95 to 102 nA to the forward-biased source
+junctions of the cells. At -40 C it takes in under 0.2 nA, so in steady
+state the +0.3 V regulator only sources current. In RBB at 85 C, vfbb gives
+0.25 to 6.5 nA of leakage through the off FBB switch into the p-well at
+-0.3 V. vrbb always takes in current, up to 14.6 nA at sf, 85 C, which is
+leakage from vdd through the level converters and gate drivers plus reverse
+junction leakage.
+
+At a change to FBB, vfbb takes in charge because the FBB switch's gate
+swings by vdd + 0.3 V as it makes, and the channel and overlap charge that
+it draws from the rail exceeds the charge that lifts the p-well. It grows
+with vdd (about -100 fC at ss and fs, -176 fC at tt, -255 fC at ff and sf).
+At the change back the break returns that gate charge plus the p-well's
+charge, so over a whole FBB cycle vfbb gives 88 to 140 fC at -40 C, the
+p-well's charge of about 290 to 470 fF at 0.3 V. At the changes to and from
+RBB, vfbb gives or takes 33 to 62 fC, equal and opposite, as the FBB
+switch's well junction and its rail-side diffusion follow the p-well. vrbb
+takes in charge at every change because the breaking switch's gate
+discharges into it. ZBB to RBB is the largest, because vrbb also absorbs the
+p-well's charge and the making RBB switch's channel charge. RBB to ZBB is
+the smallest, because that channel charge comes back.
+
+The p-well ripple during reads (read, worst of the four ripple phases,
+``signoff sim`` on the schematic with the first-cut bitcell) fell from
+9.98 mV to 6.75 mV at fs, 85 C and from 6.93 mV to 4.69 mV at ss, -40 C
+with the FBB switch's deep n-well on vfbb. Access and differential did not
+move (0.9515 ns and 1521.9 mV at fs, 85 C). The calibrate testbench still
+gave 0.29998 V at ss and -9.2 uV at tt (27 C, both supply ends), and
+idd_read at tt gave 9.89 uA.
+
