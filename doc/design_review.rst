@@ -82,14 +82,17 @@ carries and the testbench run, test or pending row that covers it now.
        1.62 V, -40 C, so the p-well is held weakly and the deep n-well couples
        the supply ripple into it.
      - The FBB switch NMOS has its body on the p-well node.
-     - read and march print pwell_ripple_mv (project row pwell_ripple_at_ss).
+     - read and march print pwell_ripple_mv (project row pwell_ripple, every
+       corner at -40 C and 85 C).
    * - R8
      - low
      - Three independent converters and switches make before they break, and
        two rails are joined for about a nanosecond at a bias change.
      - Each switch's enable is gated by the converted gates of the other two.
      - calibrate prints the charge drawn from vfbb and vrbb after the first
-       cal fall (rail_charge_fbb_fc, rail_charge_rbb_fc).
+       cal fall (rail_charge_fbb_fc, rail_charge_rbb_fc), and rail_current
+       prints each rail's steady current in every bin and its charge at
+       every bias change.
    * - R9
      - high
      - A write driver enabled by we and column select alone stays on into the
@@ -129,3 +132,78 @@ carries and the testbench run, test or pending row that covers it now.
        the comparator of the plan.
      - calibrate at every corner and both supply ends (bin rows and project
        calibration rows).
+   * - R13
+     - medium
+     - The replica rows assume that five sigma of comparator offset fit in
+       17 mV, but dyn_comparator had never been run with mismatch.
+     - The cmp_offset testbench holds both comparators as they sit in the
+       circuit, with the monitor node, their hold switches and capacitors
+       and their loads.
+     - cmp_offset, 40 samples at tt (project rows
+       comparator_offset_hi_sigma and comparator_offset_lo_sigma).
+   * - R14
+     - high
+     - The bitcell had no read-stability or writability figure, and the
+       march uses nominal devices only, so a cell that fails under mismatch
+       at sf or ss, 85 C, would go unnoticed.
+     - A DC half-cell testbench with the bin's p-well bias, limits derived
+       from a 1e-3 array failure target for the 32 cells, and a resized cell
+       that meets them (design notes, section 4).
+     - bitcell at every corner at -40 C and 85 C, 40 samples at sf and ss,
+       85 C (project rows bitcell_*), and the planted fault
+       pulldown_long_channel.
+   * - R15
+     - low
+     - sa_offset runs read_core alone with no forced calibration or bias
+       check, while sa_offset_sigma must hold with the corner's bias.
+     - None needed. read_core has no device in the p-well, and the row runs
+       at tt, whose bin is zero bias (design notes, section 1).
+     - sa_offset (sa_offset_sigma, sa_offset_systematic).
+   * - R16
+     - medium
+     - The kit's pw2dn diode on the p-well adds about 6 uS of roundoff
+       conductance to ground in ngspice. The rails then show microamperes
+       that do not exist (1.8 uA at +0.3 V, up to 9.9 uA in RBB at fs,
+       85 C), and a rail that only sources appears to sink.
+     - The p-well junctions use pwell_junction, the kit's pw2dn card without
+       its series resistance.
+     - rail_current at every corner at -40 C and 85 C, calibrate.
+   * - R17
+     - low
+     - The sense amplifier's kick reaches the bitline. The high bitline
+       drops by about 200 mV just after sense enable, because the mux turns
+       off two gate delays after se while the StrongARM already fires.
+     - None needed while the wordline closes at se (design notes,
+       section 1). The extracted core must be no worse than the schematic.
+     - read prints kick_mv at every corner (235 mV on the schematic and
+       208 mV extracted at ss, 85 C).
+   * - R18
+     - medium
+     - The p-well ripple row ran only at ss, -40 C (6.93 mV), while read at
+       fs, 85 C printed 9.98 mV against 10 mV.
+     - The FBB switch's deep n-well is on vfbb, so its well junction
+       bypasses the switch instead of coupling the supply edges in.
+     - read at every corner at -40 C and 85 C (project row pwell_ripple).
+   * - R19
+     - low
+     - The committed march stimulus (2,000 lines of PWL) could drift from
+       snapsense/stimulus.py, which a test then had to compare.
+     - make build writes the stimulus includes under build/ from
+       snapsense/stimulus.py, and none is committed.
+     - every testbench that includes them, and test_stimulus.
+   * - R20
+     - high
+     - With read_core drawn, its wiring loads the StrongARM outputs, and
+       sa_resolve rose from 491 ps to 791 ps at ss, 85 C against 800 ps.
+     - See section 2.
+     - sa_resolve at ss, -40 C and 85 C on the extracted core; core_resolve
+       in signoff/read_core.toml at tt, ss and ff.
+   * - R21
+     - high
+     - The first drawn read_core coupled its StrongARM nodes unequally
+       (out_p 4.10 fF to vss against 2.95 fF for out_n), and the extracted
+       core's offset with no mismatch was -13.6 mV at tt.
+     - See section 2.
+     - sa_offset with no mismatch at every corner (project row
+       sa_offset_systematic).
+
