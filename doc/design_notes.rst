@@ -87,6 +87,15 @@ models) and name the testbench that made them.
        gave only 8.85 mV in an idle trial, and a switch of twice the width
        8.10 mV, so neither was kept. The row pwell_ripple now runs at every
        corner at -40 C and 85 C (section 6).
+   * - With the resized bitcell (section 4.3) and the drawn read_core, read
+       printed 9.34 mV of p-well ripple at fs, 85 C.
+     - The resized cell has twice the NMOS width, so the wordline and bitline
+       swings couple into the p-well through twice the gate and junction
+       area, and that current also returns through the FBB switch.
+     - Every bias switch is 32 fingers of 10 um, twice the width, with its
+       own well grown to match. read gives 5.84 mV at fs, 85 C (signoff
+       sim, extracted core), and calibrate still latches 0.300 V at ss and
+       fs, 27 C, at both supply ends, with recalibration.
    * - Yosys write_spice guessed the pin order of the kit cells and left out
        their power pins.
      - It does not read the kit's SPICE netlist.
