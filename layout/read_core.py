@@ -68,14 +68,16 @@ class Track:
     def __init__(self, net, y, layer):
         self.net, self.y, self.layer = net, y, layer
         self.xs = []
+        self.tight = False
 
     def reach(self, x):
         self.xs.append(x)
 
     def draw(self):
+        end = 0.13 if self.tight else 0.2
         if self.xs:
-            rect(self.layer, min(self.xs) - 0.2, self.y - TRACK / 2,
-                 max(self.xs) + 0.2, self.y + TRACK / 2)
+            rect(self.layer, min(self.xs) - end, self.y - TRACK / 2,
+                 max(self.xs) + end, self.y + TRACK / 2)
 
 
 tracks = {}
@@ -83,9 +85,11 @@ tracks = {}
 
 def channel(name, y, side_nets, pitch=PITCH, layer="met2"):
     """Tracks from y upwards; side_nets is a list of (side, net)."""
-    for number, (side, net) in enumerate(side_nets):
-        # a second track of a net (a shield) is named with a trailing 2
-        tracks[(name, side, net)] = Track(net.rstrip("2"), y + number * pitch, layer)
+    for number, (side, nets) in enumerate(side_nets):
+        # further tracks of a net (shields) are named with a trailing 2 or 3, and
+        # mirrored twins such as "dp|dn" share one y on either side of the axis
+        for net in nets.split("|"):
+            tracks[(name, side, net)] = Track(net.rstrip("23"), y + number * pitch, layer)
     return y + (len(side_nets) - 1) * pitch
 
 
@@ -94,10 +98,13 @@ def find_track(channel_side, net):
     return tracks.get(channel_side + (net,)) or tracks[(channel_side[0], "both", net)]
 
 
-def via1_on_track(x, y):
+def via1_on_track(x, y, tight=False):
     square("via1", x, y, 0.15)
     pad("met1", x, y, 0.26, 0.32)
-    pad("met2", x, y, 0.32, 0.26)
+    if tight:
+        pad("met2", x, y, 0.26, 0.32)
+    else:
+        pad("met2", x, y, 0.32, 0.26)
 
 
 def via2_on_track(x, y):
@@ -109,7 +116,7 @@ def via2_on_track(x, y):
 def stub(x, y, track):
     """met1 from an mcon at (x, y) to a met2 track."""
     rect("met1", x - 0.085, y, x + 0.085, track.y)
-    via1_on_track(x, track.y)
+    via1_on_track(x, track.y, track.tight)
     track.reach(x)
 
 
@@ -317,35 +324,42 @@ HD_PINS = {
 # Floor plan
 # ----------------------------------------------------------------------------
 
-CENTRE     = 7.365    # midway between the set-reset latch inputs
+CENTRE     = 7.82     # mirror axis of the set-reset latch and the sense amplifier
 VDD_X      = -1.30
-VSS_X      = 17.20
+VSS_X      = 16.94    # mirror of VDD_X
 SE_X       = -0.30
+CSEL_X     = 3.45     # clear of the mux gate risers and their twins
 GATE_GAP   = 1.15     # diffusion edge to the nearest track on the gate side
 REGION_GAP = 0.50     # diffusion edge to the nearest track on the region side
 
 # The sense amplifier sits below the logic row and the precharge and mux
 # above it, so the latch outputs and q_b reach the set-reset latch in a few
 # microns. Channels are listed from the bottom up.
+#
+# Every device of the sense amplifier has its mirror image about CENTRE, p
+# side on the left and n side on the right. Twins such as "dp|dn" share one
+# y. The two crossings of out_p and out_n lie one pitch apart between supply
+# shields, so each output sees the other on one side and a supply on the
+# other.
 y = channel("c5", 0.4, [("above", "se")])
 n3_edge = y + GATE_GAP
 n3_top = n3_edge + 1.5
 y = channel("c4", n3_top + REGION_GAP,
-            [("below", "vss"), ("below", "tail"), ("above", "sa_n"), ("above", "sa_p")])
+            [("below", "vss"), ("below", "tail"), ("above", "sa_p|sa_n")])
 n2_edge = y + GATE_GAP
 n2_top = n2_edge + 1.25
 y = channel("c3", n2_top + REGION_GAP,
-            [("below", "vss"), ("below", "dp"), ("below", "tail"), ("below", "dn"),
-             ("above", "vss"), ("above", "out_p"), ("above", "vss2"), ("above", "out_n")])
+            [("below", "vss"), ("below", "tail"), ("below", "dp|dn"),
+             ("above", "vss2"), ("above", "out_n"), ("above", "out_p"), ("above", "vss3")])
 n1_edge = y + GATE_GAP
 n1_top = n1_edge + 1.25
 y = channel("c2", n1_top + REGION_GAP,
-            [("below", "dp"), ("below", "vss"), ("below", "dn"), ("both", "out_n"),
-             ("both", "out_p"), ("above", "vdd"), ("above", "dout"),
-             ("above", "dp"), ("above", "vdd2"), ("above", "dn"), ("above", "vss")])
+            [("below", "vss"), ("both", "dp|dn"), ("both", "out_n|out_p"),
+             ("above", "vdd"), ("above", "dout"), ("above", "vss")])
 p3_edge = y + REGION_GAP + 1.0
 y = channel("c1p", p3_edge + GATE_GAP,
-            [("below", "out_p"), ("below", "se"), ("below", "out_n"), ("below", "q_b")])
+            [("below", "se"), ("below", "vdd"), ("below", "out_n"), ("below", "out_p"),
+             ("below", "vdd2"), ("below", "q_b")])
 ROW_Y = y + 0.8
 ROW_TOP = ROW_Y + 2.72
 y = channel("logic", ROW_Y + 3.25, [("below", "clk"), ("below", "se_b"),
@@ -355,25 +369,36 @@ y = channel("c1", y + PITCH, [("above", "pre_b"), ("above", "mux0_b"), ("above",
 pm_edge = y + GATE_GAP
 pm_top = pm_edge + 1.0
 y = channel("t0", pm_top + REGION_GAP,
-            [("below", "sa_n"), ("below", "sa_p"), ("below", "vdd"), ("below", "blb1"),
+            [("below", "sa_p|sa_n"), ("below", "vdd"), ("below", "blb1"),
              ("below", "bl1"), ("below", "blb0"), ("below", "bl0")])
 TOP_EDGE = y + 0.6
+
+# The sense node twin ends 0.45 um from its partner over the equaliser, so
+# its via pads stand upright and its ends are short.
+tracks[("t0", "below", "sa_p")].tight = True
+tracks[("t0", "below", "sa_n")].tight = True
 
 # ----------------------------------------------------------------------------
 # Logic row
 # ----------------------------------------------------------------------------
 
-# The set-reset latch sits in the middle, under the sense amplifier's axis.
+# The set-reset latch sits in the middle, sr2 mirrored about CENTRE, so that
+# both sense outputs land on pin B at the same distance from the axis.
 row_cells = [("tap", "tapvpwrvgnd_1"), ("buf", "buf_2"), ("invse", "inv_1"),
              ("invcs", "inv_1"), ("tapm", "tapvpwrvgnd_1"), ("sr1", "nand2_2"),
-             ("sr2", "nand2_2"), ("dec0", "nand3_1"), ("dec1", "nand3_1"),
+             ("sr2", "nand2_2"), ("tapn", "tapvpwrvgnd_1"), ("dec0", "nand3_1"),
+             ("dec1", "nand3_1"),
              ("tape", "tapvpwrvgnd_1")]
+MIRRORED = {"sr2"}
 cell_x = {}
 x = 0.0
 for instance, name in row_cells:
     cell_x[instance] = x
-    top.insert(db.CellInstArray(hd_cell(name).cell_index(),
-                                db.Trans(db.Point(nm(x), nm(ROW_Y)))))
+    if instance in MIRRORED:
+        place = db.Trans(db.Trans.M90, db.Point(nm(x + HD_WIDTH[name]), nm(ROW_Y)))
+    else:
+        place = db.Trans(db.Point(nm(x), nm(ROW_Y)))
+    top.insert(db.CellInstArray(hd_cell(name).cell_index(), place))
     x += HD_WIDTH[name]
 ROW_END = x
 
@@ -391,7 +416,13 @@ cell_name = dict(row_cells)
 
 def pin(instance, name):
     px, py = HD_PINS[cell_name[instance]][name]
+    if instance in MIRRORED:
+        px = HD_WIDTH[cell_name[instance]] - px
     return cell_x[instance] + px, ROW_Y + py
+
+
+def mirror(x):
+    return 2 * CENTRE - x
 
 
 # ----------------------------------------------------------------------------
@@ -418,25 +449,27 @@ rect("nwell", pm_box[0] - WELL, pm_box[2] - WELL, pm_box[1] + WELL, pm_box[3] + 
 # Sense amplifier PMOS: reset, latch and output
 # ----------------------------------------------------------------------------
 
-# The latch pair is ABBA in two fingers of 0.75 um on two diffusions. Each
-# diffusion ends in a dummy whose gate and both sides share one net, so it
-# draws no current, and both outputs carry two of them.
+# Each latch PMOS is two fingers of 0.75 um around its vdd region, beside the
+# axis, with its reset pair outside it. No dummies, to keep the outputs light.
 reset_width = strip_width(3, 0.15)
-latch_width = strip_width(5, 0.15)
-starts = [None] + centred(CENTRE, [reset_width, latch_width, latch_width, reset_width])
-starts[0] = starts[1] - 1.01
-output_x = starts[4] + reset_width + 0.6
+latch_width = strip_width(3, 0.15)
+starts = centred(CENTRE, [reset_width, latch_width, latch_width, reset_width])
+tap_left = starts[0] - 1.01
+tap_right = starts[3] + reset_width + 0.6
 p3 = [
-    Strip(starts[1], ["dp", "vdd", "out_n"], ["se", "se"], 0.42, 0.15),
-    Strip(starts[2], ["out_n", "out_n", "vdd", "out_p", "out_p"],
-          ["out_n", "out_p", "out_n", "out_p"], 0.75, 0.15),
-    Strip(starts[3], ["out_p", "out_p", "vdd", "out_n", "out_n"],
-          ["out_p", "out_n", "out_p", "out_n"], 0.75, 0.15),
-    Strip(starts[4], ["out_p", "vdd", "dn"], ["se", "se"], 0.42, 0.15),
-    Strip(output_x, ["dout", "vdd", "dout"], ["q_b", "q_b"], 1.0, 0.15),
+    Strip(starts[0], ["dp", "vdd", "out_n"], ["se", "se"], 0.42, 0.15),
+    Strip(starts[1], ["out_n", "vdd", "out_n"], ["out_p", "out_p"], 0.75, 0.15),
+    Strip(starts[2], ["out_p", "vdd", "out_p"], ["out_n", "out_n"], 0.75, 0.15),
+    Strip(starts[3], ["out_p", "vdd", "dn"], ["se", "se"], 0.42, 0.15),
 ]
 p3_box = draw_row(p3, "p", p3_edge, +1, ("c1p", "below"), ("c2", "above"),
-                  taps=[(starts[0], "vdd"), (output_x + strip_width(3, 0.15) + 0.6, "vdd")])
+                  taps=[(tap_left, "vdd"), (tap_right, "vdd")])
+
+# The output PMOS stands outside the mirrored taps, away from the latch.
+output_x = tap_right + 0.41 + 0.6
+output_p = [Strip(output_x, ["dout", "vdd", "dout"], ["q_b", "q_b"], 1.0, 0.15)]
+output_box = draw_row(output_p, "p", p3_edge, +1, ("c1p", "below"), ("c2", "above"))
+p3_box = (p3_box[0], output_box[1], min(p3_box[2], output_box[2]), max(p3_box[3], output_box[3]))
 rect("nwell", p3_box[0] - WELL, p3_box[2] - WELL, p3_box[1] + WELL, p3_box[3] + WELL)
 
 # The output NMOS sits just outside the well, beside the output PMOS, so that
@@ -450,48 +483,46 @@ draw_row(output_n, "n", p3_edge, +1, ("c1p", "below"), ("c2", "above"),
 # Sense amplifier NMOS latch
 # ----------------------------------------------------------------------------
 
-# xnl (A) and xnr (B) in four fingers of 1.25 um each, ABBA over four
-# diffusions, each with a shorted dummy at both ends
-island_width = strip_width(5, 0.15)
-starts = [None] + centred(CENTRE, [island_width] * 4, gap=0.5)
-starts[0] = starts[1] - 1.01
+# xnl on the left and xnr on the right, four fingers of 1.25 um each around
+# two shared drains, with a shorted dummy at both ends of each diffusion
+latch_n_width = strip_width(7, 0.15)
+starts = centred(CENTRE, [latch_n_width, latch_n_width])
 n1 = [
-    Strip(starts[1], ["dp", "dp", "out_n", "dp", "dp"], ["dp", "out_p", "out_p", "dp"], 1.25, 0.15),
-    Strip(starts[2], ["dn", "dn", "out_p", "dn", "dn"], ["dn", "out_n", "out_n", "dn"], 1.25, 0.15),
-    Strip(starts[3], ["dn", "dn", "out_p", "dn", "dn"], ["dn", "out_n", "out_n", "dn"], 1.25, 0.15),
-    Strip(starts[4], ["dp", "dp", "out_n", "dp", "dp"], ["dp", "out_p", "out_p", "dp"], 1.25, 0.15),
+    Strip(starts[0], ["dp", "dp", "out_n", "dp", "out_n", "dp", "dp"],
+          ["dp", "out_p", "out_p", "out_p", "out_p", "dp"], 1.25, 0.15),
+    Strip(starts[1], ["dn", "dn", "out_p", "dn", "out_p", "dn", "dn"],
+          ["dn", "out_n", "out_n", "out_n", "out_n", "dn"], 1.25, 0.15),
 ]
 draw_row(n1, "n", n1_edge, -1, ("c3", "above"), ("c2", "below"),
-         taps=[(starts[0], "vss")])
+         taps=[(starts[0] - 1.01, "vss"), (starts[1] + latch_n_width + 0.6, "vss")])
 
 # ----------------------------------------------------------------------------
 # Input pair
 # ----------------------------------------------------------------------------
 
-# xinp (A) and xinn (B) in four fingers of 1.25 um, AABBBBAA on one diffusion
-# around shared tail regions, shorted dummies on the tail at both ends
+# xinp on the left and xinn on the right, four fingers of 1.25 um each on one
+# diffusion around shared tail regions, shorted dummies on the tail at both
+# ends
 pair_width = strip_width(11, 0.40)
-starts = [None] + centred(CENTRE, [pair_width])
-starts[0] = starts[1] - 1.01
+starts = centred(CENTRE, [pair_width])
 n2 = [
-    Strip(starts[1], ["tail", "tail", "dp", "tail", "dn", "tail", "dn", "tail", "dp",
+    Strip(starts[0], ["tail", "tail", "dp", "tail", "dp", "tail", "dn", "tail", "dn",
                       "tail", "tail"],
-          ["tail", "sa_p", "sa_p", "sa_n", "sa_n", "sa_n", "sa_n", "sa_p", "sa_p", "tail"],
+          ["tail", "sa_p", "sa_p", "sa_p", "sa_p", "sa_n", "sa_n", "sa_n", "sa_n", "tail"],
           1.25, 0.40),
 ]
 draw_row(n2, "n", n2_edge, -1, ("c4", "above"), ("c3", "below"),
-         taps=[(starts[0], "vss")])
+         taps=[(starts[0] - 1.01, "vss"), (starts[0] + pair_width + 0.6, "vss")])
 
 # ----------------------------------------------------------------------------
 # Tail
 # ----------------------------------------------------------------------------
 
 tail_width = strip_width(3, 0.15)
-starts = [None] + centred(CENTRE, [tail_width])
-starts[0] = starts[1] - 1.01
-n3 = [Strip(starts[1], ["vss", "tail", "vss"], ["se", "se"], 1.5, 0.15)]
+starts = centred(CENTRE, [tail_width])
+n3 = [Strip(starts[0], ["vss", "tail", "vss"], ["se", "se"], 1.5, 0.15)]
 draw_row(n3, "n", n3_edge, -1, ("c5", "above"), ("c4", "below"),
-         taps=[(starts[0], "vss")])
+         taps=[(starts[0] - 1.01, "vss"), (starts[0] + tail_width + 0.6, "vss")])
 
 # ----------------------------------------------------------------------------
 # Logic row pins
@@ -582,7 +613,7 @@ def rail_tap(x, y):
 labels = []
 
 # supplies
-vdd_top, _ = riser_to_tracks("vdd", VDD_X, ["t0", "c2"])
+vdd_top, _ = riser_to_tracks("vdd", VDD_X, ["t0", "c2", "c1p"])
 rect("met1", VDD_X - 0.2, ROW_TOP - 0.24, 0.2, ROW_TOP + 0.24)
 rail_tap(VDD_X, ROW_TOP)
 labels.append(("vdd", VDD_X, vdd_top - 0.5))
@@ -594,10 +625,17 @@ labels.append(("vss", VSS_X, vss_bottom + 0.5))
 
 # inputs from the top edge
 for net, x, names in [("clk", pin("buf", "A")[0], ["logic"]),
-                      ("csel", pin("invcs", "A")[0], ["logic"]),
+                      ("csel", CSEL_X, ["logic"]),
                       ("se", SE_X, ["logic", "c1p", "c5"])]:
     riser_to_tracks(net, x, names, y_top=TOP_EDGE)
     labels.append((net, x, TOP_EDGE - 0.3))
+
+# Magic couples parallel wires up to 8 um apart, so every long riser beside
+# the sense nodes has a mirrored twin on the other side of the axis.
+for net, x, names in [("clk", pin("buf", "A")[0], ["logic"]),
+                      ("csel", CSEL_X, ["logic"]),
+                      ("se", SE_X, ["c1p", "c5"])]:
+    riser_to_tracks(net, mirror(x), names, y_top=TOP_EDGE)
 
 # bitlines, one pitch
 for number, net in enumerate(["bl0", "blb0", "bl1", "blb1"]):
@@ -614,35 +652,50 @@ for net, instance, name, names in [
         ("out_p", "sr2", "B", ["c1p", "c2", "c3"]),
         ("q_b", "sr2", "Y", ["c1p"])]:
     px, py = landing(instance, name)
-    if net.startswith("out") or net == "q_b":
+    if net.startswith("out"):
+        # both risers end at the lower crossing, so that they are as long
+        riser_to_tracks(net, px, names, y_top=py, y_bottom=tracks[("c3", "above", "out_n")].y)
+    elif net == "q_b":
         riser_to_tracks(net, px, names, y_top=py)
     else:
         riser_to_tracks(net, px, names, y_bottom=py)
+        riser_to_tracks(net, mirror(px), names, y_bottom=py)
 
-# sense nodes and latch sources, mirrored about the centre
-SENSE_OFFSET = 0.45
+# sense nodes, latch sources and tail, mirrored about the centre
+SENSE_OFFSET = 2.30
 riser_to_tracks("sa_p", CENTRE - SENSE_OFFSET, ["t0", "c4"])
 riser_to_tracks("sa_n", CENTRE + SENSE_OFFSET, ["t0", "c4"])
 DRAIN_OFFSET = 3.925
 riser_to_tracks("dp", CENTRE - DRAIN_OFFSET, ["c2", "c3"])
 riser_to_tracks("dn", CENTRE + DRAIN_OFFSET, ["c2", "c3"])
-riser_to_tracks("tail", CENTRE - 2.0, ["c3", "c4"])
-riser_to_tracks("tail", CENTRE + 2.0, ["c3", "c4"])
+riser_to_tracks("tail", CENTRE, ["c3", "c4"])
 DOUT_X = 14.30
 dout_top, _ = riser_to_tracks("dout", DOUT_X, ["c2"], y_top=tracks[("c2", "above", "dout")].y + 0.8)
 labels.append(("dout", DOUT_X, dout_top))
 
-# shields between the latch tracks
-for key in [("c3", "above", "vss"), ("c3", "above", "vss2"), ("c2", "above", "vdd2")]:
-    tracks[key].reach(CENTRE - 5.0)
-    tracks[key].reach(CENTRE + 5.0)
+# q_b runs on past the out_n riser, so that both outputs cross it
+tracks[("c1p", "below", "q_b")].reach(CENTRE - 2.0)
 
-# The input pair's drain tracks span the same width, so that both drains
-# carry about the same wiring (xinp's fingers are the outer ones).
-drain_p, drain_n = tracks[("c3", "below", "dp")], tracks[("c3", "below", "dn")]
-for x in [min(drain_p.xs), max(drain_p.xs), min(drain_n.xs), max(drain_n.xs)]:
-    drain_p.reach(x)
-    drain_n.reach(x)
+# Mirror the extent of every twin onto its partner and of every other track
+# of the sense amplifier and mux channels onto itself, so that each riser
+# crossing one output or sense node crosses the other too.
+TWINS = [("sa_p", "sa_n"), ("dp", "dn"), ("out_p", "out_n")]
+SYMMETRIC = ["c5", "c4", "c3", "c2", "c1p", "c1", "t0"]
+partner = {}
+for left, right in TWINS:
+    partner[left], partner[right] = right, left
+for (name, side, net), track in list(tracks.items()):
+    if name not in SYMMETRIC or not track.xs or track.net in ("dout", "q_b"):
+        continue
+    if track.net in partner:
+        twin = tracks.get((name, side, partner[track.net]))
+        if twin is None or not twin.xs:
+            continue
+        source = twin.xs
+    else:
+        source = list(track.xs)
+    track.reach(mirror(min(source)))
+    track.reach(mirror(max(source)))
 
 for track in tracks.values():
     track.draw()
