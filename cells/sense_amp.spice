@@ -6,7 +6,7 @@
 .subckt sense_amp inp inn se dout vdd vss
 
 * tail
-xtail  tail     se       vss      vss  sky130_fd_pr__nfet_01v8  l=0.15 w=3.0  ad=0.87 as=0.87 pd=6.58  ps=6.58  ; resolve time at ss, 1.62 V, -40 C
+xtail  tail     se       vss      vss  sky130_fd_pr__nfet_01v8  l=0.15 w=4.5  ad=1.31 as=1.31 pd=9.58  ps=9.58  ; resolve time at ss, 1.62 V, 85 C, with the extracted outputs
 
 * input pair
 xinp   drain_p  inp      tail     vss  sky130_fd_pr__nfet_01v8  l=0.40 w=5.0  ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 2 um2, about half the offset variance
@@ -18,8 +18,8 @@ xinn   drain_n  inn      tail     vss  sky130_fd_pr__nfet_01v8  l=0.40 w=5.0  ad
 * the pair. Their length stays minimum for regeneration speed at ss.
 xnl    out_n    out_p    drain_p  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=5.0  ad=1.45 as=1.45 pd=10.58 ps=10.58
 xnr    out_p    out_n    drain_n  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=5.0  ad=1.45 as=1.45 pd=10.58 ps=10.58
-xpl    out_n    out_p    vdd      vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=1.5  ad=0.43 as=0.43 pd=3.58  ps=3.58
-xpr    out_p    out_n    vdd      vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=1.5  ad=0.43 as=0.43 pd=3.58  ps=3.58
+xpl    out_n    out_p    vdd      vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=2.5  ad=0.73 as=0.73 pd=5.58  ps=5.58
+xpr    out_p    out_n    vdd      vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=2.5  ad=0.73 as=0.73 pd=5.58  ps=5.58
 
 * reset
 xrol   out_n    se       vdd      vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42  ps=1.42
@@ -35,7 +35,7 @@ xsr1   q_b      out_n    vss      vss  vdd  vdd  q     sky130_fd_sc_hd__nand2_2
 xsr2   q        out_p    vss      vss  vdd  vdd  q_b   sky130_fd_sc_hd__nand2_2
 
 * output buffer
-xbp    dout     q_b      vdd      vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=2.0  ad=0.58 as=0.58 pd=4.58  ps=4.58  ; standard Vt, rising edge at ss
+xbp    dout     q_b      vdd      vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=3.0  ad=0.87 as=0.87 pd=6.58  ps=6.58  ; standard Vt, rising edge at ss is the slowest
 xbn    dout     q_b      vss      vss  sky130_fd_pr__nfet_01v8  l=0.15 w=1.0  ad=0.29 as=0.29 pd=2.58  ps=2.58
 
 .ends sense_amp

@@ -343,7 +343,7 @@ REGION_GAP = 0.50     # diffusion edge to the nearest track on the region side
 # other.
 y = channel("c5", 0.4, [("above", "se")])
 n3_edge = y + GATE_GAP
-n3_top = n3_edge + 1.5
+n3_top = n3_edge + 2.25
 y = channel("c4", n3_top + REGION_GAP,
             [("below", "vss"), ("below", "tail"), ("above", "sa_p|sa_n")])
 n2_edge = y + GATE_GAP
@@ -356,7 +356,7 @@ n1_top = n1_edge + 1.25
 y = channel("c2", n1_top + REGION_GAP,
             [("below", "vss"), ("both", "dp|dn"), ("both", "out_n|out_p"),
              ("above", "vdd"), ("above", "dout"), ("above", "vss")])
-p3_edge = y + REGION_GAP + 1.0
+p3_edge = y + REGION_GAP + 1.5
 y = channel("c1p", p3_edge + GATE_GAP,
             [("below", "se"), ("below", "vdd"), ("below", "out_n"), ("below", "out_p"),
              ("below", "vdd2"), ("below", "q_b")])
@@ -458,8 +458,8 @@ tap_left = starts[0] - 1.01
 tap_right = starts[3] + reset_width + 0.6
 p3 = [
     Strip(starts[0], ["dp", "vdd", "out_n"], ["se", "se"], 0.42, 0.15),
-    Strip(starts[1], ["out_n", "vdd", "out_n"], ["out_p", "out_p"], 0.75, 0.15),
-    Strip(starts[2], ["out_p", "vdd", "out_p"], ["out_n", "out_n"], 0.75, 0.15),
+    Strip(starts[1], ["out_n", "vdd", "out_n"], ["out_p", "out_p"], 1.25, 0.15),
+    Strip(starts[2], ["out_p", "vdd", "out_p"], ["out_n", "out_n"], 1.25, 0.15),
     Strip(starts[3], ["out_p", "vdd", "dn"], ["se", "se"], 0.42, 0.15),
 ]
 p3_box = draw_row(p3, "p", p3_edge, +1, ("c1p", "below"), ("c2", "above"),
@@ -467,7 +467,7 @@ p3_box = draw_row(p3, "p", p3_edge, +1, ("c1p", "below"), ("c2", "above"),
 
 # The output PMOS stands outside the mirrored taps, away from the latch.
 output_x = tap_right + 0.41 + 0.6
-output_p = [Strip(output_x, ["dout", "vdd", "dout"], ["q_b", "q_b"], 1.0, 0.15)]
+output_p = [Strip(output_x, ["dout", "vdd", "dout"], ["q_b", "q_b"], 1.5, 0.15)]
 output_box = draw_row(output_p, "p", p3_edge, +1, ("c1p", "below"), ("c2", "above"))
 p3_box = (p3_box[0], output_box[1], min(p3_box[2], output_box[2]), max(p3_box[3], output_box[3]))
 rect("nwell", p3_box[0] - WELL, p3_box[2] - WELL, p3_box[1] + WELL, p3_box[3] + WELL)
@@ -520,7 +520,7 @@ draw_row(n2, "n", n2_edge, -1, ("c4", "above"), ("c3", "below"),
 
 tail_width = strip_width(3, 0.15)
 starts = centred(CENTRE, [tail_width])
-n3 = [Strip(starts[0], ["vss", "tail", "vss"], ["se", "se"], 1.5, 0.15)]
+n3 = [Strip(starts[0], ["vss", "tail", "vss"], ["se", "se"], 2.25, 0.15)]
 draw_row(n3, "n", n3_edge, -1, ("c5", "above"), ("c4", "below"),
          taps=[(starts[0] - 1.01, "vss"), (starts[0] + tail_width + 0.6, "vss")])
 
@@ -556,18 +556,27 @@ for instance, pins in connections.items():
             track.reach(px)
         landings[(instance, name)] = (px, py)
 
-# The set-reset latch is cross-coupled in met1 inside the row, above and
-# below the pin pads, to keep q and q_b short.
+# The set-reset latch is cross-coupled in met1 inside the row, q below and
+# q_b above the pin pads. q_b leaves over tapn and its met1 runs as far to
+# the left of the axis, so that both outputs pass it alike and neither
+# output riser crosses its track.
 q_from, q_to = pin("sr1", "Y"), pin("sr2", "A")
-q_y = ROW_Y + 2.00
-rect("met1", q_from[0] - 0.085, q_from[1], q_from[0] + 0.085, q_y + 0.085)
-rect("met1", q_to[0] - 0.085, q_to[1], q_to[0] + 0.085, q_y + 0.085)
+q_y = ROW_Y + 0.65
+rect("met1", q_from[0] - 0.085, q_y - 0.085, q_from[0] + 0.085, q_from[1])
+rect("met1", q_to[0] - 0.085, q_y - 0.085, q_to[0] + 0.085, q_to[1])
 rect("met1", q_from[0] - 0.085, q_y - 0.085, q_to[0] + 0.085, q_y + 0.085)
 q_b_from, q_b_to = pin("sr1", "A"), pin("sr2", "Y")
-q_b_y = ROW_Y + 0.65
-rect("met1", q_b_from[0] - 0.085, q_b_y - 0.085, q_b_from[0] + 0.085, q_b_from[1])
-rect("met1", q_b_to[0] - 0.085, q_b_y - 0.085, q_b_to[0] + 0.085, q_b_to[1])
-rect("met1", q_b_from[0] - 0.085, q_b_y - 0.085, q_b_to[0] + 0.085, q_b_y + 0.085)
+q_b_y = ROW_Y + 2.00
+Q_B_DROP = cell_x["tapn"] + HD_WIDTH["tapvpwrvgnd_1"] / 2
+rect("met1", q_b_from[0] - 0.085, q_b_from[1], q_b_from[0] + 0.085, q_b_y + 0.085)
+rect("met1", q_b_to[0] - 0.085, q_b_to[1], q_b_to[0] + 0.085, q_b_y + 0.085)
+rect("met1", mirror(Q_B_DROP) - 0.085, q_b_y - 0.085, Q_B_DROP + 0.085, q_b_y + 0.085)
+q_b_track = tracks[("c1p", "below", "q_b")]
+square("via1", Q_B_DROP, q_b_y, 0.15)
+pad("met1", Q_B_DROP, q_b_y, 0.32, 0.26)
+pad("met2", Q_B_DROP, q_b_y, 0.26, 0.32)
+rect("met2", Q_B_DROP - 0.13, q_b_track.y, Q_B_DROP + 0.13, q_b_y)
+q_b_track.reach(Q_B_DROP)
 
 # ----------------------------------------------------------------------------
 # Risers (met3)
@@ -649,14 +658,11 @@ for net, instance, name, names in [
         ("mux0_b", "dec0", "Y", ["c1"]),
         ("mux1_b", "dec1", "Y", ["c1"]),
         ("out_n", "sr1", "B", ["c1p", "c2", "c3"]),
-        ("out_p", "sr2", "B", ["c1p", "c2", "c3"]),
-        ("q_b", "sr2", "Y", ["c1p"])]:
+        ("out_p", "sr2", "B", ["c1p", "c2", "c3"])]:
     px, py = landing(instance, name)
     if net.startswith("out"):
         # both risers end at the lower crossing, so that they are as long
         riser_to_tracks(net, px, names, y_top=py, y_bottom=tracks[("c3", "above", "out_n")].y)
-    elif net == "q_b":
-        riser_to_tracks(net, px, names, y_top=py)
     else:
         riser_to_tracks(net, px, names, y_bottom=py)
         riser_to_tracks(net, mirror(px), names, y_bottom=py)
@@ -672,9 +678,6 @@ riser_to_tracks("tail", CENTRE, ["c3", "c4"])
 DOUT_X = 14.30
 dout_top, _ = riser_to_tracks("dout", DOUT_X, ["c2"], y_top=tracks[("c2", "above", "dout")].y + 0.8)
 labels.append(("dout", DOUT_X, dout_top))
-
-# q_b runs on past the out_n riser, so that both outputs cross it
-tracks[("c1p", "below", "q_b")].reach(CENTRE - 2.0)
 
 # Mirror the extent of every twin onto its partner and of every other track
 # of the sense amplifier and mux channels onto itself, so that each riser
