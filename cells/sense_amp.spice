@@ -6,7 +6,7 @@
 .subckt sense_amp inp inn se dout vdd vss
 
 * tail
-xtail  tail     se       vss      vss  sky130_fd_pr__nfet_01v8  l=0.15 w=4.5  ad=1.31 as=1.31 pd=9.58  ps=9.58  ; resolve time at ss, 1.62 V, 85 C, with the extracted outputs
+xtail  tail     se       vss      vss  sky130_fd_pr__nfet_01v8  l=0.15 w=6.0  ad=1.74 as=1.74 pd=12.58 ps=12.58  ; resolve time at ss, 1.62 V, 85 C, with the extracted outputs
 
 * input pair
 xinp   drain_p  inp      tail     vss  sky130_fd_pr__nfet_01v8  l=0.40 w=5.0  ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 2 um2, about half the offset variance

@@ -343,7 +343,7 @@ REGION_GAP = 0.50     # diffusion edge to the nearest track on the region side
 # other.
 y = channel("c5", 0.4, [("above", "se")])
 n3_edge = y + GATE_GAP
-n3_top = n3_edge + 2.25
+n3_top = n3_edge + 3.0
 y = channel("c4", n3_top + REGION_GAP,
             [("below", "vss"), ("below", "tail"), ("above", "sa_p|sa_n")])
 n2_edge = y + GATE_GAP
@@ -520,7 +520,7 @@ draw_row(n2, "n", n2_edge, -1, ("c4", "above"), ("c3", "below"),
 
 tail_width = strip_width(3, 0.15)
 starts = centred(CENTRE, [tail_width])
-n3 = [Strip(starts[0], ["vss", "tail", "vss"], ["se", "se"], 2.25, 0.15)]
+n3 = [Strip(starts[0], ["vss", "tail", "vss"], ["se", "se"], 3.0, 0.15)]
 draw_row(n3, "n", n3_edge, -1, ("c5", "above"), ("c4", "below"),
          taps=[(starts[0] - 1.01, "vss"), (starts[0] + tail_width + 0.6, "vss")])
 
