@@ -6,7 +6,7 @@
 .subckt sense_amp inp inn se dout vdd vss
 
 * tail
-xtail  tail     se       vss      vss  sky130_fd_pr__nfet_01v8  l=0.15 w=6.0  ad=1.74 as=1.74 pd=12.58 ps=12.58  ; resolve time at ss, 1.62 V, 85 C, with the extracted outputs
+xtail  tail     se       vss      vss  sky130_fd_pr__nfet_01v8  l=0.15 w=6.0  ad=1.74 as=1.74 pd=12.58 ps=12.58 ; resolve time at ss, 1.62 V, 85 C, with the extracted outputs
 
 * input pair
 xinp   drain_p  inp      tail     vss  sky130_fd_pr__nfet_01v8  l=0.40 w=5.0  ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 2 um2, about half the offset variance
@@ -18,8 +18,8 @@ xinn   drain_n  inn      tail     vss  sky130_fd_pr__nfet_01v8  l=0.40 w=5.0  ad
 * the pair. Their length stays minimum for regeneration speed at ss.
 xnl    out_n    out_p    drain_p  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=5.0  ad=1.45 as=1.45 pd=10.58 ps=10.58
 xnr    out_p    out_n    drain_n  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=5.0  ad=1.45 as=1.45 pd=10.58 ps=10.58
-xpl    out_n    out_p    vdd      vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=2.5  ad=0.73 as=0.73 pd=5.58  ps=5.58
-xpr    out_p    out_n    vdd      vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=2.5  ad=0.73 as=0.73 pd=5.58  ps=5.58
+xpl    out_n    out_p    vdd      vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=2.5  ad=0.73 as=0.73 pd=5.58  ps=5.58  ; regeneration of the extracted outputs at ss
+xpr    out_p    out_n    vdd      vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=2.5  ad=0.73 as=0.73 pd=5.58  ps=5.58  ; regeneration of the extracted outputs at ss
 
 * reset
 xrol   out_n    se       vdd      vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42  ps=1.42

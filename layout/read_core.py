@@ -449,7 +449,7 @@ rect("nwell", pm_box[0] - WELL, pm_box[2] - WELL, pm_box[1] + WELL, pm_box[3] + 
 # Sense amplifier PMOS: reset, latch and output
 # ----------------------------------------------------------------------------
 
-# Each latch PMOS is two fingers of 0.75 um around its vdd region, beside the
+# Each latch PMOS is two fingers of 1.25 um around its vdd region, beside the
 # axis, with its reset pair outside it. No dummies, to keep the outputs light.
 reset_width = strip_width(3, 0.15)
 latch_width = strip_width(3, 0.15)
