@@ -71,12 +71,14 @@ let low  = -0.1
 let high = 0.1
 let half = vdc/2
 
-* Fourteen halvings of 200 mV leave a 12 uV step.
+* Fourteen halvings of 200 mV leave a 12 uV step. dout is read 4 ns after
+* sense enable, because an input of a few mV is still resolving at 1.2 ns at
+* ss, -40 C, and a late decision reads as offset.
 repeat 14
   let middle = (low + high)/2
   alterparam vin = $&middle
   reset
-  tran 10p 3.2n
+  tran 10p 6n
   let decided = v(dout)[length(v(dout)) - 1]
   if decided > half
     let high = middle
