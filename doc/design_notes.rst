@@ -668,3 +668,66 @@ move (0.9515 ns and 1521.9 mV at fs, 85 C). The calibrate testbench still
 gave 0.29998 V at ss and -9.2 uV at tt (27 C, both supply ends), and
 idd_read at tt gave 9.89 uA.
 
+7 Drawn read_core
+=================
+
+read_core is drawn by layout/read_core.py, a klayout.db script that draws
+every device from the kit's layers as rectangles and places the kit's
+sky130_fd_sc_hd cells for the logic, with taps in every row. It measures
+18.64 um x 35.58 um (663 um2). From the top, the bitline pins of both
+columns sit at one 1.4 um pitch on met3, above the precharge, equaliser and
+mux row, which is mirror-symmetric about the core's axis. The logic row
+holds the select decode and the set-reset latch, whose two NAND gates are
+mirrored about the same axis. Below it lie the sense amplifier's PMOS row,
+its latch NMOS, its input pair and its tail. The input pair is one
+diffusion of four 1.25 um fingers a device in the order D A A B B B B A A D,
+and the latch NMOS are split ABBA with a dummy at both ends of every
+diffusion. Every dummy's gate is tied to its outer diffusion, so that LVS
+drops it. signoff/read_core.toml gives zero DRC errors (KLayout and Magic),
+an LVS match, and core_resolve at tt, ss and ff, and it catches the planted
+fault input_finger_swapped (an inner input finger's gate on sa_n) in LVS.
+
+The failures met on the drawn core are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first drawn read_core resolved 50 mV in 1023 ps at ss, -40 C
+       (core_resolve, extracted) against 440 ps on the schematic.
+     - The set-reset latch sat in a logic row at the bottom edge, so each
+       latch output carried about 30 um of met3 and 17 fF of wiring.
+     - The logic row moved between the mux and the sense amplifier with the
+       set-reset latch on the axis, and the output NMOS beside the output
+       PMOS.
+   * - LVS counted the end dummies as devices (22 NMOS against 20).
+     - A dummy is dropped only when its gate and both sides are one net.
+     - Each dummy's gate is tied in li to its outer diffusion, and each
+       latch pair is split into diffusions that end on one net.
+   * - The extracted core gave -13.6 mV of offset with no mismatch at tt
+       (sa_offset, schematic 0.67 mV).
+     - Tracks ran beside one output only. out_p had 4.10 fF to vss against
+       2.95 fF on out_n, and the drains, sense nodes and csel loaded the two
+       sides unequally by up to 0.8 fF.
+     - The sense amplifier is drawn mirror-symmetric about the set-reset
+       latch axis, paired nodes share one track height, both output
+       crossings lie between supply shields, and long risers have mirrored
+       twins, because Magic couples parallel wires up to 8 um apart. The
+       outputs now carry 9.47 fF each and the sense nodes 6.81 and 6.94 fF.
+   * - The extracted core resolved 50 mV in 791 ps at ss, 85 C (sa_resolve,
+       limit 800 ps), against 491 ps on the schematic.
+     - Wiring on the outputs and q_b. The kit NAND's high-threshold PMOS
+       and the output inverter take about two thirds of the delay.
+     - Tail 6 um, latch PMOS 2.5 um, output PMOS 3 um, no latch PMOS
+       dummies, and q_b routed clear of the outputs. sa_resolve gives
+       669 ps at 85 C and 653 ps at -40 C (ss, extracted, signoff sim).
+       sa_offset_sigma stays at 10.8 mV (40 samples, tt, extracted).
+   * - sa_offset at ss reported +2.5 mV on the mirrored layout, where a
+       longer window gave 0.34 mV.
+     - The testbench read dout 1.15 ns after sense enable, and an input of
+       a few mV had not resolved by then at ss, -40 C.
+     - dout is read 4 ns after sense enable, which gives 0.71 mV at ss.
+

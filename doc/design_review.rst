@@ -195,7 +195,9 @@ carries and the testbench run, test or pending row that covers it now.
      - high
      - With read_core drawn, its wiring loads the StrongARM outputs, and
        sa_resolve rose from 491 ps to 791 ps at ss, 85 C against 800 ps.
-     - See section 2.
+     - The StrongARM is drawn mirror-symmetric with shorter output tracks
+       and no latch PMOS dummies, and resized (tail 6 um, latch PMOS 2.5 um,
+       output PMOS 3 um). sa_resolve is 669 ps at ss, 85 C, extracted.
      - sa_resolve at ss, -40 C and 85 C on the extracted core; core_resolve
        in signoff/read_core.toml at tt, ss and ff.
    * - R21
@@ -203,7 +205,16 @@ carries and the testbench run, test or pending row that covers it now.
      - The first drawn read_core coupled its StrongARM nodes unequally
        (out_p 4.10 fF to vss against 2.95 fF for out_n), and the extracted
        core's offset with no mismatch was -13.6 mV at tt.
-     - See section 2.
+     - The sense amplifier is drawn mirror-symmetric about the set-reset
+       latch axis, with mirrored risers and both output crossings between
+       supply shields. The extracted offset is within 1 mV at every corner.
      - sa_offset with no mismatch at every corner (project row
        sa_offset_systematic).
+   * - R22
+     - medium
+     - sa_offset read dout 1.15 ns after sense enable. At ss, -40 C an input
+       of a few mV had not resolved by then, so slow resolution read as
+       offset (+2.5 mV where the true figure was 0.34 mV).
+     - dout is read 4 ns after sense enable.
+     - sa_offset at every corner (sa_offset_systematic).
 
