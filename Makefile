@@ -6,7 +6,7 @@
 PYTHON3 ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/snapsense.toml
-JOBS   ?= $(shell nproc)
+JOBS    ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: build sim test stimulus crossings schematic clean
@@ -27,6 +27,12 @@ test: build
 	$(PYTHON3) -m pip install --quiet numpy scipy pytest
 	$(PYTHON3) -m pytest -q tests
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+
+# PWL stimulus of the read, march and idle testbenches
+stimulus: $(STIMULUS)
+
+$(STIMULUS) &: snapsense/stimulus.py
+	$(PYTHON3) -m snapsense.stimulus build/stimulus
 
 # A whole run of a configuration outside CI, with its table committed under
 # doc/, misses too
