@@ -145,8 +145,10 @@ models) and name the testbench that made them.
        when the dip arrives, so it cannot disturb a stored bit. The decision
        is taken on a differential of 1.5 V or more, and the precharge
        restores both bitlines in the next low clock phase. read prints
-       kick_mv at every corner, so the extracted core can be held to the
-       schematic's figure.
+       kick_mv at every corner. With the final sense amplifier it is 296 mV
+       on the schematic and 307 mV extracted at ff, 85 C (229 and 233 mV at
+       ss, 85 C), from make schematic at commit 367c694 and the CI run of
+       commit 7ef3dda, so the extracted core is up to 4% worse.
    * - sa_offset ran with no forced calibration and no bias check, unlike
        the other testbenches of the read path.
      - It holds read_core alone, and a forced calibration of the whole
@@ -161,6 +163,10 @@ models) and name the testbench that made them.
 
 2 Results at typical
 ====================
+
+Sections 2 and 3 hold the figures of commit 93a93d7, before read_core was
+drawn, the bitcell resized and the bias switch widened. The README gives the
+figures of the present design.
 
 The table gives the rows run at tt, from the whole run of section 3.
 
@@ -378,6 +384,8 @@ first cut, limit 10 mV). march at fs read back 64 of 64 bits. At fs, 85 C,
 the p-well ripple was 10.75 mV in read and 10.94 mV in march. No row bounds
 it there, and the first cut was not run at that corner for comparison.
 Read and march were not run at the other corners with the new cell.
+The whole CI run of commit 7ef3dda later read back 64 of 64 bits in march at
+every corner, with the drawn core.
 
 4.4 Results
 -----------

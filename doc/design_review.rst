@@ -175,8 +175,9 @@ carries and the testbench run, test or pending row that covers it now.
        off two gate delays after se while the StrongARM already fires.
      - None needed while the wordline closes at se (design notes,
        section 1). The extracted core must be no worse than the schematic.
-     - read prints kick_mv at every corner (235 mV on the schematic and
-       208 mV extracted at ss, 85 C).
+     - read prints kick_mv at every corner. At ff, 85 C it is 296 mV on the
+       schematic and 307 mV extracted, so the extracted core is not yet
+       held to the schematic's figure (signoff/pending, sa_kick).
    * - R18
      - medium
      - The p-well ripple row ran only at ss, -40 C (6.93 mV), while read at
