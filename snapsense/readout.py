@@ -64,11 +64,11 @@ def reads(wave, vdd, bitlines=True):
         if t_dout is not None:
             read.access = t_dout - t_wl
         if bitlines:
-            bl = wave.at(f"bl{read.column}", t_se)
-            blb = wave.at(f"blb{read.column}", t_se)
-            read.differential = (bl - blb) if read.expected else (blb - bl)
-            high = f"bl{read.column}" if read.expected else f"blb{read.column}"
+            high, low = f"bl{read.column}", f"blb{read.column}"
+            if not read.expected:
+                high, low = low, high
             at_se = wave.at(high, t_se)
+            read.differential = at_se - wave.at(low, t_se)
             after = (time > t_se) & (time <= t_se + KICK_WINDOW)
             read.kick = at_se - float(np.min(wave[high][after], initial=at_se))
         found.append(read)
