@@ -65,8 +65,8 @@ bias (300 ns in the calibrate testbench), and raise cal only then.
 
 The table lists each row of the specification and the project's own rows,
 with the figure at tt and the worst figure with its corner. The extracted
-figures come from one whole `signoff run` of commit 7ef3dda in a clean clone
-through .ci/run (CI duration 912 s on 8 cores, SIGNOFF PASS for
+figures come from one whole `signoff run` of commit f8a7cd1 in a clean clone
+through .ci/run (CI duration 746 s on 8 cores, SIGNOFF PASS for
 signoff/read_core.toml and SIGNOFF OPEN for signoff/snapsense.toml). In
 them read_core is simulated from its Magic extraction (capacitance only)
 and every other block from its schematic, a mix that signoff's own table
