@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from snapsense.waveform import WaveformError, plain_name
+from snapsense.waveform import WaveformError, read_table
 
 ROOT2 = np.sqrt(2.0)
 GRID = 4001
@@ -22,25 +22,7 @@ def load_curve(path, held, vdd):
     The held node must run from 0 to vdd in rising steps, so that a sweep cut
     short or a file from another bench is refused.
     """
-    path = Path(path)
-    try:
-        lines = [line for line in path.read_text().splitlines() if line.strip()]
-    except OSError as error:
-        raise WaveformError(f"{path}: cannot read ({error.strerror})") from error
-    if len(lines) < 3:
-        raise WaveformError(f"{path}: no data")
-    header = [plain_name(column) for column in lines[0].split()]
-    if "q" not in header or "qb" not in header:
-        raise WaveformError(f"{path}: missing columns q and qb")
-    try:
-        data = np.array([[float(field) for field in line.split()] for line in lines[1:]])
-    except ValueError as error:
-        raise WaveformError(f"{path}: not a number") from error
-    if data.ndim != 2 or data.shape[1] != len(header):
-        raise WaveformError(f"{path}: rows of unequal length")
-    if not np.all(np.isfinite(data)):
-        raise WaveformError(f"{path}: value is not finite")
-
+    header, data = read_table(path, ["q", "qb"])
     q, qb = data[:, header.index("q")], data[:, header.index("qb")]
     forced = q if held == "q" else qb
     if np.any(np.diff(forced) <= 0):

@@ -32,11 +32,11 @@ def plain_name(column):
     return column
 
 
-def load(path, names, t_end=None):
+def read_table(path, names):
     """Read a wrdata file written with wr_singlescale and wr_vecnames.
 
-    Every name must be a column, every row complete and numeric, time strictly
-    rising, and, when t_end is given, the last row no earlier than t_end.
+    Every name must be a column and every row complete, numeric and finite.
+    Returns the plain column names and the rows as an array.
     """
     path = Path(path)
     try:
@@ -48,8 +48,6 @@ def load(path, names, t_end=None):
         raise WaveformError(f"{path}: no data")
 
     header = [plain_name(column) for column in lines[0].split()]
-    if not header or header[0] != "time":
-        raise WaveformError(f"{path}: header does not start with time")
     missing = [name for name in names if name.lower() not in header]
     if missing:
         raise WaveformError(f"{path}: missing columns {', '.join(missing)}")
@@ -66,6 +64,15 @@ def load(path, names, t_end=None):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise WaveformError(f"{path}: value is not finite")
+    return header, data
+
+
+def load(path, names, t_end=None):
+    """A transient from read_table: time must lead and rise strictly and, when
+    t_end is given, the last row be no earlier than t_end."""
+    header, data = read_table(path, names)
+    if header[0] != "time":
+        raise WaveformError(f"{path}: header does not start with time")
 
     time = data[:, 0]
     if np.any(np.diff(time) <= 0):
