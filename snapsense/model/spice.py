@@ -55,7 +55,7 @@ def deck_text(title, corner, body, header=None):
         f".include {corner.netlist}",
         f".param vdd = {corner.vdd}",
         f".param bin_bias = {corner.bin_bias}",
-        body.replace("$ROOT", str(ROOT)),
+        body,
         ".end",
         "",
     ])
@@ -67,8 +67,10 @@ def run(corner, name, title, body, header=None):
     deck = corner.directory / f"{name}.sp"
     log = corner.directory / f"{name}.log"
     deck.write_text(deck_text(title, corner, body, header))
-    result = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name],
-                            cwd=corner.directory, stdin=subprocess.DEVNULL)
+    environment = dict(os.environ, ROOT=str(ROOT))
+    result = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=corner.directory,
+                            env=environment, stdin=subprocess.DEVNULL,
+                            stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
     text = log.read_text(errors="replace") if log.exists() else ""
     bad = [line for line in text.splitlines()
            if line.lower().startswith("error") or "fatal" in line.lower()]
