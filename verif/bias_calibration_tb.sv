@@ -123,6 +123,8 @@ module bias_calibration_tb;
         end else begin
             #(T_WINDOW / 2);
             {cmp_hi, cmp_lo} = {hi, ~lo};
+            if (reset_at_fall)
+                set_reset(0);
             check("comparators before win");
             #(T_WINDOW / 2 - 2 * SETTLE);
         end
@@ -130,13 +132,11 @@ module bias_calibration_tb;
         // win rises, both comparators decide
         {cmp_hi, cmp_lo} = {hi, lo};
         check("comparators decided");
-        if (reset_at_fall)
-            set_reset(0);
         #(CAL_AFTER_WIN - SETTLE);
         set_cal(0);
         check("cal fell");
 
-        // win falls, comparators reset
+        // win falls, comparators released
         #(WIN_AFTER_CAL - SETTLE);
         {cmp_hi, cmp_lo} = {~hi, ~lo};
         check("win fell");
