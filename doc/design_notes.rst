@@ -148,7 +148,11 @@ models) and name the testbench that made them.
        kick_mv at every corner. With the final sense amplifier it is 296 mV
        on the schematic and 307 mV extracted at ff, 85 C (229 and 233 mV at
        ss, 85 C), from make schematic at commit 367c694 and the CI run of
-       commit 7ef3dda, so the extracted core is up to 4% worse.
+       commit 7ef3dda, so the extracted core is up to 4% worse. The
+       specification sets no limit on it and no row bounds it, because the
+       dip reaches no cell. It stood in signoff/pending while the drawn core
+       was meant to match the schematic, and was taken off once the reason
+       above was checked against the read waveforms at ff, 85 C.
    * - sa_offset ran with no forced calibration and no bias check, unlike
        the other testbenches of the read path.
      - It holds read_core alone, and a forced calibration of the whole
