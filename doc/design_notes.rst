@@ -150,9 +150,8 @@ models) and name the testbench that made them.
        ss, 85 C), from make schematic at commit 367c694 and the CI run of
        commit 7ef3dda, so the extracted core is up to 4% worse. The
        specification sets no limit on it and no row bounds it, because the
-       dip reaches no cell. It stood in signoff/pending while the drawn core
-       was meant to match the schematic, and was taken off once the reason
-       above was checked against the read waveforms at ff, 85 C.
+       dip reaches no cell. The difference stood in signoff/pending for a
+       while and is recorded here instead, because no limit applies to it.
    * - sa_offset ran with no forced calibration and no bias check, unlike
        the other testbenches of the read path.
      - It holds read_core alone, and a forced calibration of the whole
