@@ -9,7 +9,7 @@ CONFIG  := signoff/snapsense.toml
 JOBS    ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: build sim test stimulus crossings schematic clean
+.PHONY: build sim test stimulus crossings schematic plots clean
 .DEFAULT_GOAL := build
 
 include syn/Makefile.inc
@@ -52,6 +52,14 @@ crossings: build
 # The specification's rows with read_core as a schematic
 schematic: build
 	$(call offline_run,compare/schematic.toml,schematic)
+
+# The model at every corner, and the datasheet's curves drawn from its runs
+MODEL_RUNS := build/signoff/snapsense.sim.model/spec/model
+
+plots: build layout-png
+	$(PYTHON3) -m pip install --quiet numpy scipy matplotlib
+	$(SIGNOFF) sim $(CONFIG) model
+	$(PYTHON3) -m snapsense.model.plots $(MODEL_RUNS) doc
 
 clean:
 	rm -rf build
