@@ -14,6 +14,8 @@ HEADER = """* tt
 .param MC_MM_SWITCH=0
 .param corner_factor=1
 .include /kit/sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice
+.include /kit/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice
+.include /kit/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice
 .include /kit/sky130A/libs.tech/combined/continuous/models_fet.spice
 .option seed=7 num_threads=1
 """
@@ -52,7 +54,8 @@ def synthetic_monitor(offset_sigma=3e-3):
     levels = np.linspace(VPRE, 0.2, 201)
     log_current = np.log(current_at(grid))[:, None] * np.ones(len(levels))
     return Monitor(die_grid=grid, levels=levels, log_current=log_current,
-                   capacitance=np.full(len(levels), NODE), finger_sigma=0.3,
+                   node_grid=np.array([-3.0, 3.0]),
+                   capacitance=np.full((2, len(levels)), NODE), finger_sigma=0.3,
                    offset_hi=(0.0, offset_sigma), offset_lo=(0.0, offset_sigma),
                    vref_hi=VPRE - discharge_at(-1.5), vref_lo=VPRE - discharge_at(1.5),
                    window=WINDOW, fingers=FINGERS)
@@ -118,14 +121,18 @@ def test_replica_fingers_missing_cell_fails():
 # Headers
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("z, process, factor", [(-1.5, "ss", "0.5"), (-3, "ss", "1"),
-                                                (3, "ff", "1"), (0.75, "ff", "0.25"),
-                                                (0, "ff", "0")])
-def test_die_header(z, process, factor):
+@pytest.mark.parametrize("z, process, rescap, factor", [(-1.5, "ss", "high", "0.5"),
+                                                        (-3, "ss", "high", "1"),
+                                                        (3, "ff", "low", "1"),
+                                                        (0.75, "ff", "low", "0.25"),
+                                                        (0, "ff", "low", "0")])
+def test_die_header(z, process, rescap, factor):
     text = misdetect.die_header(HEADER, z)
     assert f".param corner_factor={factor}\n" in text
     assert f"/parameters_fet_{process}.spice\n" in text
-    assert "parameters_fet_tt" not in text
+    assert f"/parameters_res_{rescap}.spice\n" in text
+    assert f"/parameters_cap_{rescap}.spice\n" in text
+    assert "parameters_fet_tt" not in text and "_nom.spice" not in text
     assert ".param corner_factor=1\n" not in text or factor == "1"
     assert "models_fet.spice" in text
 
@@ -133,6 +140,7 @@ def test_die_header(z, process, factor):
 @pytest.mark.parametrize("broken", [
     HEADER.replace(".param corner_factor=1\n", ""),
     HEADER.replace("parameters_fet_tt.spice", "parameters_fet_ss.spice"),
+    HEADER.replace("parameters_cap_nom.spice", "parameters_cap_high.spice"),
     HEADER + ".param corner_factor=1\n",
 ])
 def test_die_header_needs_its_lines(broken):
@@ -420,3 +428,9 @@ def test_log_figures_incomplete_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(SimulationError):
         misdetect.log_figures(path, ["offset_hi", "offset_lo"])
+
+
+def test_finger_parameters_come_from_an_inner_finger():
+    assert misdetect.finger_parameters(NETLIST).startswith("l=0.15 w=2")
+    with pytest.raises(SimulationError):
+        misdetect.finger_parameters(NETLIST.replace("leak_monitor", "other_cell"))

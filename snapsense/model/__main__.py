@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 from snapsense import stimulus
-from snapsense.model import bitline, failure, sense, spice
+from snapsense.model import bitline, failure, misdetect, sense, spice
 from snapsense.waveform import WaveformError, first_crossing
 
 BIASES = {"rbb": -0.3, "zbb": 0.0, "fbb": 0.3}
@@ -135,6 +135,10 @@ def main():
         delays[name] = delay
         figures[f"sense_delay_min_ps_{name}"] = 1e12 * delay
     figures["sense_delay_min_ps"] = figures[f"sense_delay_min_ps_{bin_name}"]
+
+    # corner misdetection, from the typical run, which holds every die
+    if corner.process == "tt":
+        figures.update(misdetect.figures(corner))
 
     record = {
         "corner": corner.name, "bin": bin_name, "vdd": corner.vdd, "temp": corner.temp,

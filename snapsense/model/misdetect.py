@@ -29,6 +29,7 @@ FBB, ZBB, RBB = 0, 1, 2
 CORNER_SIGMA    = 3.0
 REGION_EDGE     = 1.5
 DIE_GRID        = np.linspace(-3.0, 3.0, 25)
+NODE_GRID       = np.array([-3.0, 0.0, 3.0])
 SWEEP           = (0.4, 1.3, 0.02)
 LEVEL_POINTS    = 101
 GATE_SHIFT      = 0.005
@@ -88,6 +89,23 @@ def read_params(path, names):
     return found
 
 
+def finger_parameters(netlist_text):
+    """Instance parameters of an inner replica finger of leak_monitor (one
+    with shared drain and source), so that the spread is taken on the
+    finger as drawn."""
+    match = re.search(r"^\.subckt\s+leak_monitor\s+(\S+).*?^\.ends", netlist_text,
+                      re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise SimulationError("the netlist has no leak_monitor")
+    node = match.group(1)
+    fingers = [line.split(";")[0].split()[5:] for line in match.group(0).splitlines()
+               if len(line.split()) > 5 and line.split()[1] == node
+               and line.split()[5] == "sky130_fd_pr__nfet_01v8"]
+    if len(fingers) < 3:
+        raise SimulationError("leak_monitor has no inner replica finger")
+    return " ".join(fingers[1][1:])
+
+
 def replica_fingers(netlist_text):
     """Widths of the replica fingers of leak_monitor: the nfets from mon."""
     match = re.search(r"^\.subckt\s+leak_monitor\s+(\S+).*?^\.ends", netlist_text,
@@ -111,26 +129,36 @@ def replica_fingers(netlist_text):
 # ----------------------------------------------------------------------------
 
 def die_corner(z):
-    """Kit corner file and corner_factor for a die z sigma from typical."""
-    return ("ss" if z < 0 else "ff"), abs(z) / CORNER_SIGMA
+    """Kit corner files and corner_factor for a die z sigma from typical. The
+    specification's ss corner pairs the slow FETs with high resistors and
+    capacitors, and ff the fast FETs with low ones, so a die moves all three."""
+    if z < 0:
+        return {"fet": "ss", "res": "high", "cap": "high"}, abs(z) / CORNER_SIGMA
+    return {"fet": "ff", "res": "low", "cap": "low"}, abs(z) / CORNER_SIGMA
+
+
+TYPICAL_FILES = {"fet": "tt", "res": "nom", "cap": "nom"}
 
 
 def die_header(text, z):
-    """The typical header moved to die z. The kit places every nfet_01v8
-    corner at tt + corner_factor x delta in its fet parameter file."""
-    process, factor = die_corner(z)
+    """The typical header moved to die z. The kit places every corner of the
+    FETs, resistors and capacitors at typical + corner_factor x delta in its
+    parameter files. The rescap files stay typical: the monitor has none of
+    their devices."""
+    files, factor = die_corner(z)
     lines = text.splitlines()
     factor_lines = [index for index, line in enumerate(lines)
                     if line.strip().lower() == ".param corner_factor=1"]
-    fet_lines = [index for index, line in enumerate(lines)
-                 if line.strip().lower().startswith(".include")
-                 and line.rstrip().endswith("/parameters_fet_tt.spice")]
-    if len(factor_lines) != 1 or len(fet_lines) != 1:
-        raise SimulationError("the header has no single '.param corner_factor=1' "
-                              "and parameters_fet_tt.spice include")
+    if len(factor_lines) != 1:
+        raise SimulationError("the header has no single '.param corner_factor=1'")
     lines[factor_lines[0]] = f".param corner_factor={factor:.6g}"
-    lines[fet_lines[0]] = lines[fet_lines[0]].replace("parameters_fet_tt.spice",
-                                                      f"parameters_fet_{process}.spice")
+    for kind, typical in TYPICAL_FILES.items():
+        name = f"parameters_{kind}_{typical}.spice"
+        found = [index for index, line in enumerate(lines)
+                 if line.strip().lower().startswith(".include") and line.rstrip().endswith("/" + name)]
+        if len(found) != 1:
+            raise SimulationError(f"the header has no single {name} include")
+        lines[found[0]] = lines[found[0]].replace(name, f"parameters_{kind}_{files[kind]}.spice")
     return "\n".join(lines) + "\n"
 
 
@@ -198,6 +226,7 @@ class Monitor:
     die_grid: np.ndarray
     levels: np.ndarray
     log_current: np.ndarray
+    node_grid: np.ndarray
     capacitance: np.ndarray
     finger_sigma: float
     offset_hi: tuple
@@ -213,7 +242,8 @@ def bins(monitor, z, factor, offset_hi, offset_lo):
     its comparators' offsets."""
     current = np.exp(interpolate_dies(z, monitor.die_grid, monitor.log_current))
     current = current * (monitor.fingers * factor)[:, None]
-    level = final_level(monitor.levels, monitor.capacitance, current, monitor.window)
+    capacitance = interpolate_dies(z, monitor.node_grid, monitor.capacitance)
+    level = final_level(monitor.levels, capacitance, current, monitor.window)
     return bin_code(*decide(level, monitor.vref_hi, monitor.vref_lo, offset_hi, offset_lo))
 
 
@@ -410,13 +440,14 @@ def simulate_slope(corner, vpre):
     return gate_gain(corner.directory / table)
 
 
-def simulate_fingers(corner, width, vpre):
+def simulate_fingers(corner, vpre):
     table = "misdetect_fingers.txt"
+    parameters = finger_parameters(corner.netlist.read_text())
     lines = []
     for index in range(FINGER_COUNT):
         lines.append(f"vsense{index:<3} mon       drain{index:<3} 0")
         lines.append(f"xfinger{index:<2} drain{index:<3} vfbb pw 0  sky130_fd_pr__nfet_01v8 "
-                     f"l=0.15 w={width:.6g} ad=0.29 as=0.29 pd=2.29 ps=2.29")
+                     f"{parameters}")
     columns = " ".join(f"i(vsense{index})" for index in range(FINGER_COUNT))
     spice.run(corner, "misdetect_fingers", "misdetect fingers: replica fingers with mismatch",
               body("misdetect_fingers", vpre=vpre, fingers="\n".join(lines), columns=columns,
@@ -454,14 +485,23 @@ def simulate_offsets(corner, references):
 
 
 def simulate_node(corner, references, levels):
-    table = "misdetect_node.txt"
+    """C(V) of the monitor node at each die of NODE_GRID."""
+    header = corner.header.read_text()
     times, ramp = ramp_points()
     points = " ".join(f"{when:.6g} {level:.6g}" for when, level in zip(times, ramp))
-    spice.run(corner, "misdetect_node", "misdetect node: monitor node charge on two ramps",
-              body("misdetect_node", library=cell_library(corner.header.read_text()), ramp=points, step="0.5n",
-                   stop=f"{times[-1]:.6g}", table=table, vpre=references["vpre_level"],
-                   vref_hi=references["vref_hi_level"], vref_lo=references["vref_lo_level"]))
-    return node_table(corner.directory / table, levels)
+    rows = []
+    for index, z in enumerate(NODE_GRID):
+        name = f"misdetect_node{index}"
+        path = corner.directory / f"{name}.spice"
+        path.write_text(die_header(header, z))
+        table = f"{name}.txt"
+        spice.run(corner, name, f"misdetect node at die {z:+.1f} sigma: monitor node charge on two ramps",
+                  body("misdetect_node", library=cell_library(header), ramp=points, step="0.5n",
+                       stop=f"{times[-1]:.6g}", table=table, vpre=references["vpre_level"],
+                       vref_hi=references["vref_hi_level"], vref_lo=references["vref_lo_level"]),
+                  header=path)
+        rows.append(node_table(corner.directory / table, levels))
+    return np.array(rows)
 
 
 # ----------------------------------------------------------------------------
@@ -478,7 +518,7 @@ def figures(corner):
 
     sweep_levels, current_per_um = simulate_dies(corner, count * width, vpre)
     gain = simulate_slope(corner, vpre)
-    finger_sigma, mean_over_median = simulate_fingers(corner, width, vpre)
+    finger_sigma, mean_over_median = simulate_fingers(corner, vpre)
     offset_hi, offset_lo = simulate_offsets(corner, references)
 
     levels = np.linspace(vpre, SWEEP[0], LEVEL_POINTS)
@@ -487,7 +527,8 @@ def figures(corner):
                             for row in current_per_um])
 
     monitor = Monitor(
-        die_grid=DIE_GRID, levels=levels, log_current=log_current, capacitance=capacitance,
+        die_grid=DIE_GRID, levels=levels, log_current=log_current,
+        node_grid=NODE_GRID, capacitance=capacitance,
         finger_sigma=finger_sigma,
         offset_hi=(float(np.mean(offset_hi)), float(np.std(offset_hi, ddof=1))),
         offset_lo=(float(np.mean(offset_lo)), float(np.std(offset_lo, ddof=1))),
@@ -503,9 +544,9 @@ def figures(corner):
         table.write(f"inf,{100 * limit:.4f}\n")
 
     at_vpre = np.array([np.interp(vpre, sweep_levels, row) for row in current_per_um])
-    nominal = final_level(levels, capacitance,
-                          np.exp(interpolate_dies(np.array([-3.0, 0.0, 3.0]), DIE_GRID,
-                                                  log_current)) * count, window)
+    corners = np.array([-3.0, 0.0, 3.0])
+    nominal = final_level(levels, interpolate_dies(corners, NODE_GRID, capacitance),
+                          np.exp(interpolate_dies(corners, DIE_GRID, log_current)) * count, window)
     die_slope = np.polyfit(DIE_GRID, np.log(at_vpre), 1)[0]
     return {
         "misdetect_pct": 100 * dict(curve)[count],
@@ -522,7 +563,9 @@ def figures(corner):
         "offset_hi_sigma_mv": 1e3 * monitor.offset_hi[1],
         "offset_lo_mean_mv": 1e3 * monitor.offset_lo[0],
         "offset_lo_sigma_mv": 1e3 * monitor.offset_lo[1],
-        "node_capacitance_ff": 1e15 * float(np.mean(capacitance)),
+        "node_capacitance_ss_ff": 1e15 * float(np.mean(capacitance[0])),
+        "node_capacitance_tt_ff": 1e15 * float(np.mean(capacitance[1])),
+        "node_capacitance_ff_ff": 1e15 * float(np.mean(capacitance[2])),
         "discharge_ss_mv": 1e3 * (vpre - nominal[0]),
         "discharge_tt_mv": 1e3 * (vpre - nominal[1]),
         "discharge_ff_mv": 1e3 * (vpre - nominal[2]),
