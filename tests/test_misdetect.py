@@ -394,6 +394,14 @@ def test_gate_gain(tmp_path):
     assert misdetect.gate_gain(path) == pytest.approx(25)
 
 
+def test_gate_gain_of_a_current_that_ignores_its_gate_fails(tmp_path):
+    path = tmp_path / "slope.txt"
+    shift = np.array([-0.005, 0.0, 0.005])
+    write_sweep(path, shift, {"current": np.full(3, 1e-12)})
+    with pytest.raises(SimulationError):
+        misdetect.gate_gain(path)
+
+
 def test_finger_spread(tmp_path):
     path = tmp_path / "fingers.txt"
     rng = np.random.default_rng(7)

@@ -14,20 +14,19 @@
 * Supplies and rails
 * ----------------------------------------------------------------------------
 
-vdd    vdd        0          {vdd}
 vfbb   vfbb_drive 0          0.3
 rfbb   vfbb_drive vfbb       10
 vshift gate       vfbb       0
 vpw    pw         0          0
 
 * ----------------------------------------------------------------------------
-* Monitor under test
+* Finger under test
 * ----------------------------------------------------------------------------
 
-vcal   cal_drive  0          {vdd}
-rcal   cal_drive  cal        50
+* One finger as drawn in leak_monitor, gate on the rail through the shift, so
+* the slope is the device's own whatever the monitor's wiring.
 vmon   mon        0          @vpre@
-xmon   mon cal mon gate pw vdd 0 leak_monitor
+xfinger mon gate 0 pw sky130_fd_pr__nfet_01v8 @finger@
 
 * ----------------------------------------------------------------------------
 * Sweep

@@ -301,7 +301,10 @@ def gate_gain(path):
     current = data[:, header.index("current")]
     if np.any(current <= 0):
         raise SimulationError(f"{path.name}: replica current is not positive")
-    return float(np.polyfit(data[:, 0], np.log(current), 1)[0])
+    gain = float(np.polyfit(data[:, 0], np.log(current), 1)[0])
+    if not gain > 0:
+        raise SimulationError(f"{path.name}: replica current does not rise with its gate")
+    return gain
 
 
 def finger_spread(path, count, vpre):
@@ -436,7 +439,8 @@ def simulate_dies(corner, width, vpre):
 def simulate_slope(corner, vpre):
     table = "misdetect_slope.txt"
     spice.run(corner, "misdetect_slope", "misdetect slope: replica current against gate offset",
-              body("misdetect_slope", vpre=vpre, shift=GATE_SHIFT, table=table))
+              body("misdetect_slope", vpre=vpre, shift=GATE_SHIFT, table=table,
+                   finger=finger_parameters(corner.netlist.read_text())))
     return gate_gain(corner.directory / table)
 
 
@@ -479,7 +483,8 @@ def simulate_offsets(corner, references):
     hi, lo = np.array(found).T
     if np.any(np.abs(np.concatenate([hi, lo])) > 0.9 * SEARCH_SPAN):
         raise SimulationError("a comparator offset reached the search's edge")
-    if len(set(hi)) < SLOT_COUNT:
+    # The search leaves a 0.375 mV grid, so two pairs can land on one step.
+    if np.ptp(hi) == 0 or np.ptp(lo) == 0:
         raise SimulationError("comparator pairs share their mismatch")
     return hi, lo
 
