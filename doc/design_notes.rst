@@ -163,6 +163,41 @@ models) and name the testbench that made them.
      - The p-well floats between break and make, and the switch's turn-off
        charge pulls it down.
      - Not fixed. It occurs only at a bias change, never during a read.
+   * - The .noise estimate of the sense amplifier's input noise was
+       28.5 mV at tt (model), more than its offset.
+     - With se held high at DC the StrongARM sits where it settles after a
+       decision, not in its integrating phase. The gain from its inputs is
+       low there, and the input-referred density was 0.42 uV/rtHz at 1 GHz,
+       where the integrating pair gives 7 nV/rtHz.
+     - The estimate takes the cell's own tail and input pair, biased as they
+       integrate (drains held 0.2 V below vdd at DC through inductors), and
+       weights their input-referred density with the window of the whole
+       sense amplifier. It gives 0.71 mV at tt.
+   * - The misdetection model put the bin edges of its dies 10 mV away from
+       vref_hi (4.54% at 16 fingers, 2.97% with ideal comparators and
+       matched fingers).
+     - Its dies moved the FETs alone, while the references were set from the
+       calibrate testbench at ss and ff, whose capacitors are high and low.
+     - A die moves the FETs, resistors and capacitors together, as the
+       specification's corners do, and the node capacitance is taken at
+       -3, 0 and +3 sigma. The discharges at the corners (55, 191, 554 mV)
+       then match the calibrate testbench's (56, 193, 559 mV).
+   * - The reset test flagged every output as unknown while they were 0
+       and 1.
+     - Icarus evaluates $isunknown of a concatenation of nets wrongly.
+     - The outputs are copied into a variable before the test.
+   * - The RTL showed no unknown output in the reset test even with rst_n
+       never asserted.
+     - Icarus treats cal's step from X to 0 at time 0 as a falling edge and
+       clocks the flops.
+     - The reset test powers up with cal high and checks that both flops
+       are unknown before rst_n falls.
+   * - The first SDC gave 2.608 ns of setup slack at ss (flow).
+     - It took the calibrate testbench's timing (win 5 ns before cal falls
+       and 15 ns after), while the forced calibrations of the other
+       testbenches give only 4 ns and 6 ns.
+     - The SDC takes 4 ns and 6 ns with 2 ns for the comparator decision,
+       and the setup slack is 1.608 ns.
 
 2 Results at typical
 ====================
@@ -742,3 +777,111 @@ The failures met on the drawn core are:
        a few mV had not resolved by then at ss, -40 C.
      - dout is read 4 ns after sense enable, which gives 0.71 mV at ss.
 
+
+8 Model
+=======
+
+The model is one command bench, model (``python3 -m snapsense.model``). At
+each corner it runs its own decks (benches/model) through the corner's
+sign-off header and netlist, with the corner's bin on the p-well, and takes
+every parameter from them. read_core is the extracted layout in every deck
+that holds it.
+
+8.1 Bitline differential
+------------------------
+
+cell_current.sp sweeps one sram6t holding a zero on bl over 91 bitline and
+37 wordline levels at each bias, which gives I_cell(V_wl, V_bl).
+bitline_charge.sp holds both columns, both write drivers and read_core as in
+the IP (read_slice.inc), with the clock high, sense enable low and column 0
+selected, and ramps bl0 from vdd to 0 and back over 20 ns each way. Half the
+difference of the two currents over the slope is C_BL(V), and the leakage
+drops out. The model integrates C_BL(V) dV/dt = -I_cell(V_wl(t), V) from the
+start of the wordline's 100 ps edge. blb carries the leakage of the 15
+unselected cells, each holding its zero on blb, which is the data of the
+transistor read. single_read.sp reads row 0 of column 0 on the same slice at
+the read timing. Both differentials are read at the transistors' se 50%
+point and 0.3 ns after the wordline's 50% point.
+
+MODEL_TABLE
+
+8.2 Read failure probability
+----------------------------
+
+sigma_os comes from 30 separate read_core instances in one deck with
+mismatch on, searched in parallel by eight halvings of +-60 mV, each
+decision read 4 ns after sense enable. sigma_n is an estimate from .noise,
+because ngspice has no periodic noise analysis and its devices are silent in
+a transient. The integrating phase of the StrongARM has no DC operating
+point, so the estimate takes the cell's own tail and input pair with the
+drains held 0.2 V below vdd at DC through inductors, and weights the
+input-referred density with sinc^2(pi f T) (noise bandwidth 1/2T). T is the
+time from se's 50% point until the balanced outputs of the whole sense
+amplifier leave vdd by a tenth. The failure probability of a read is
+P = Q(dV / sqrt(sigma_os^2 + sigma_n^2)), and P < 1e-9 needs 6.0 sigma.
+
+FAILURE_TABLE
+
+8.3 Corner misdetection
+-----------------------
+
+The typical run holds the whole inter-die distribution. A die z sigma from
+typical is the typical header with the kit's FET, resistor and capacitor
+parameter files of ss (z < 0) or ff (z > 0) at corner_factor |z|/3, so that
+-3 and +3 sigma are the specification's ss and ff corners. The replica
+current per um is swept against the monitor level for 25 dies from -3 to
++3 sigma, and the monitor node's C(V) is taken from ramps at -3, 0 and +3
+sigma. The replica's gate slope comes from one finger as drawn, the spread
+of a finger from 64 separate fingers with mismatch, and the comparators'
+offsets from 40 separate pairs with the monitor node as input. For each
+replica size N the capacitor scales with N, so the nominal discharges stay
+where the references are. 100,000 dies are drawn with a fixed seed. Each
+die's fingers carry independent lognormal factors, the node integrates
+C(V) dV/dt = -N I(V) over the 2 us window, each comparator adds its own
+offset, and the latched bin is compared with the die's region: FBB below
+-1.5 sigma, RBB above +1.5 sigma and ZBB between.
+
+The limit of the misdetection row follows from how a blurred reading
+misbins. If the monitor reads the die with a normal spread of sigma_z
+(in inter-die sigma), the dies misbinned at an edge z_e are a fraction
+2 phi(z_e) sigma_z / sqrt(2 pi) = 0.103 sigma_z at z_e = 1.5, or
+0.207 sigma_z for both edges. The self-repairing SRAM of "Design of a
+Process Variation Tolerant Self-Repairing SRAM for Yield Enhancement in
+Nanoscaled CMOS" (IEEE Journal of Solid-State Circuits, 2007, section on
+the self-repair scheme) misdetects about 7% of dies for a 1-kB array, a
+blur of about a third of a sigma. snapsense's monitor must read the die to
+a quarter of a sigma, which gives 0.207 x 0.25 = 5.2%, so the row's limit
+is 5% at the 16 fingers of the design.
+
+MISDETECT_TEXT
+
+9 Calibration logic and its flow
+================================
+
+The logic is checked by verif/bias_calibration_tb.sv, a self-checking
+testbench around a reference model written from the code table, and by
+verif/bias_calibration_reset.sv, which walks every input combination from
+unknown flops with rst_n low, after its release and after a second reset.
+verif/run_logic.py runs both in Icarus on the RTL and on the synthesised
+sky130_fd_sc_hd netlist with the PDK's Verilog models (FUNCTIONAL,
+UNIT_DELAY=#1). The testbench covers every cmp_hi and cmp_lo pair at cal's
+fall, zero bias while cal is high, reset before, during and after a
+calibration and held across cal's fall, and a second calibration from every
+code. It made 398 checks and the reset test 83 on each netlist, with no
+mismatch and no unknown output (logic bench at tt). Four mutants of the RTL,
+run by hand and not committed, were each caught: no zero bias while cal is
+high (31 mismatches), latch on cal's rise (116), synchronous reset (9) and a
+wrong reverse-bias term (78).
+
+flow/run.sh runs the stock OpenROAD flow for sky130hd with CORNERS = slow
+fast (ss 100 C 1.60 V and ff -40 C 1.95 V Liberty) on a 60 um by 60 um die.
+The SDC clocks the flops on cal's fall (40 ns period). The comparator
+outputs are valid 2 ns after win rises, which is 4 ns before cal falls in
+the forced calibrations, and hold until win falls 6 ns after cal. rst_n is bounded
+to 10 ns and has no hold check, because every testbench lowers cal 13 ns or
+more after releasing it. The selects must settle within 5 ns of either cal
+edge. A 5% derate applies (early 0.95, late 1.05). Slack is timed on the
+final database with each corner's Liberty alone and the flow's typical RC
+extraction, not a maximum and minimum RC pair.
+
+FLOW_TEXT

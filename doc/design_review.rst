@@ -32,8 +32,9 @@ carries and the testbench run, test or pending row that covers it now.
      - The model integrates C_BL(V) dV/dt = -I_cell(V_wl, V_bl) from a
        two-dimensional cell table at each corner and bias. The sense delay is
        one value, set from the slowest read.
-     - The sense delay is set from the read testbench at fs and ss. The model
-       is not built yet and stands in pending (model_bitline_differential).
+     - model at every corner (model_bitline_differential at sense enable
+       and the project row model_mid_swing 0.3 ns after the wordline), and
+       test_saturating_bitline_decays_and_does_not_overshoot.
    * - R2
      - high
      - In this kit sf has the fast NMOS and fs the slow NMOS. Taking sf as a
@@ -218,4 +219,49 @@ carries and the testbench run, test or pending row that covers it now.
        offset (+2.5 mV where the true figure was 0.34 mV).
      - dout is read 4 ns after sense enable.
      - sa_offset at every corner (sa_offset_systematic).
-
+   * - R23
+     - high
+     - The forward and reverse codes swapped in the code latch, so a fast
+       die latches forward bias and a slow die reverse bias.
+     - The latched bias is compared with a reference model of the code
+       table after every calibration, on the RTL and the gate netlist.
+     - logic (logic_bench) and the planted fault fbb_rbb_swapped.
+   * - R24
+     - medium
+     - The flops are unknown from power-up until the first calibration, and
+       the level converters then hold no defined bias.
+     - rst_n sets the zero-bias code asynchronously, and every output is
+       checked at 0 or 1 from unknown flops at every input combination.
+     - logic (logic_reset).
+   * - R25
+     - low
+     - An SDC taken from the calibrate testbench alone leaves the shorter
+       windows of the forced calibrations (4 ns ahead of cal's fall and 6 ns
+       after it) untimed.
+     - The SDC takes the tightest window of any testbench and bounds the
+       selects to 5 ns from either cal edge.
+     - flow (flow_setup_slack, flow_hold_slack).
+   * - R26
+     - low
+     - The flow's slack uses one typical RC extraction, not the maximum RC at
+       slow and the minimum at fast.
+     - None needed at 1.6 ns of setup and 0.4 ns of hold slack.
+     - flow (flow_setup_slack, flow_hold_slack).
+   * - R27
+     - medium
+     - A misdetection model whose dies move the FETs alone puts the bin
+       edges 10 mV from vref_hi, because the references were set at corners
+       that also move the capacitors.
+     - The model's dies move the FETs, resistors and capacitors together,
+       as the specification's corners do.
+     - model at tt (project row misdetection) and the planted fault
+       replica_gate_on_vss.
+   * - R28
+     - medium
+     - A .noise run of the StrongARM with se held high takes the operating
+       point after a decision and overstates the input noise by a factor of
+       about 40.
+     - The estimate takes the input stage at its integrating bias and the
+       window of the whole sense amplifier, and is labelled an estimate.
+     - model at every corner (sa_noise_estimate_mv) and
+       test_flat_noise_through_the_window.

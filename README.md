@@ -130,9 +130,11 @@ Magic), an LVS match and a capacitance-only extraction, and the design notes
 
 ## 5 Use
 
-The project needs ngspice 45, Yosys, Magic, netgen, KLayout with its Python
-module in $PYTHON_EXE, Python 3 with numpy, scipy and pytest, the sky130A PDK
-under $PDK_ROOT, and `signoff`, the sign-off command of this machine. Only a
+The project needs ngspice 45, Yosys, Icarus Verilog, OpenROAD with the stock
+flow in $FLOW_HOME, Magic, netgen, KLayout with its Python module in
+$PYTHON_EXE, Python 3 with numpy, scipy and pytest (matplotlib for the
+plots), the sky130A PDK under $PDK_ROOT, and `signoff`, the sign-off command
+of this machine. Only a
 run of `signoff` that ends SIGNOFF PASS is signed off. A run that ends
 SIGNOFF OPEN has every failure on the list in signoff/pending.
 
