@@ -255,3 +255,26 @@ def test_offset_deck_has_one_search_per_instance():
 @pytest.mark.parametrize("bias, name", [(0.3, "fbb"), (-0.3, "rbb"), (0.0, "zbb"), (0.02, "zbb")])
 def test_bin_of_a_bias(bias, name):
     assert bias_name(bias) == name
+
+
+# ----------------------------------------------------------------------------
+# Coupling between the bitlines
+# ----------------------------------------------------------------------------
+
+def test_coupling_pulls_the_quiet_bitline_after_the_read_one():
+    current, total, coupling = 50e-6, 30e-15, 2e-15
+    cell = table(lambda wl, bl: current * (wl > 0.9))
+    constant = bitline.Capacitance(LEVELS, np.full_like(LEVELS, total))
+    result = bitline.discharge(cell, constant, open_wordline, VDD, 0.0, 0.2e-9,
+                               leaking_cells=0, coupling=coupling)
+    determinant = total ** 2 - coupling ** 2
+    t = 0.2e-9
+    assert VDD - result.bl[-1] == pytest.approx(current * total / determinant * t, rel=1e-4)
+    assert VDD - result.blb[-1] == pytest.approx(current * coupling / determinant * t, rel=1e-4)
+
+
+def test_coupling_from_ramps_has_the_right_sign():
+    time, level, _ = ramps(lambda v: 20e-15 + 0 * v, lambda v: 0 * v)
+    slope = np.gradient(level, time)
+    held = -2e-15 * slope + 1e-9
+    assert bitline.coupling_from_ramps(time, level, held) == pytest.approx(2e-15, rel=1e-2)

@@ -6,7 +6,7 @@
 * The read's state with every wordline low: clock high, sense enable low,
 * column 0 selected. bl0 is ramped down and back up at the same rate, so half
 * the difference of the two currents is the charge current and their mean
-* the leakage.
+* the leakage. The current that holds blb0 still gives their coupling.
 .param bias   = 0
 .param t_ramp = 20n
 .csparam vdc      = {vdd}
@@ -32,7 +32,8 @@ foreach index 0 1 2
   reset
   tran 20p $&t_stop
   let into = -i(vbl0)
+  let coupled = -i(vblb0)
   let level = v(bl0)
-  wrdata bitline_charge_{$index}.dat level into
+  wrdata bitline_charge_{$index}.dat level into coupled
 end
 .endc

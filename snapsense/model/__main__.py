@@ -47,9 +47,11 @@ def capacitance_tables(corner):
     spice.run(corner, "bitline_charge", "model: bitline charge of column 0", deck_file("bitline_charge.sp"))
     tables = {}
     for index, name in enumerate(BIASES):
-        header, data = spice.table(corner, f"bitline_charge_{index}.dat", ["time", "level", "into"])
-        tables[name] = bitline.capacitance_from_ramps(
-            data[:, 0], data[:, header.index("level")], data[:, header.index("into")])
+        header, data = spice.table(corner, f"bitline_charge_{index}.dat",
+                                   ["time", "level", "into", "coupled"])
+        time, level = data[:, 0], data[:, header.index("level")]
+        tables[name] = (bitline.capacitance_from_ramps(time, level, data[:, header.index("into")]),
+                        bitline.coupling_from_ramps(time, level, data[:, header.index("coupled")]))
     return tables
 
 
@@ -97,8 +99,9 @@ def main():
     t_se = transistors["sense_delay"]
     curves = {}
     for name in BIASES:
-        curves[name] = bitline.discharge(cells[name], capacitances[name], wordline,
-                                         corner.vdd, t_start, max(CURVE_END, t_se))
+        capacitance, coupling = capacitances[name]
+        curves[name] = bitline.discharge(cells[name], capacitance, wordline, corner.vdd,
+                                         t_start, max(CURVE_END, t_se), coupling=coupling)
     model = curves[bin_name]
     at_se = {"model": model.differential_at(t_se),
              "transistors": float(np.interp(t_se, transistors["time"], transistors["differential"]))}
@@ -112,7 +115,8 @@ def main():
         "dv_mid_transistor_mv": 1000 * at_mid["transistors"],
         "dv_mid_error_pct": abs(bitline.error_pct(at_mid["model"], at_mid["transistors"])),
         "sense_delay_ps": 1e12 * t_se,
-        "c_bl_ff": 1e15 * float(np.mean(capacitances[bin_name].value)),
+        "c_bl_ff": 1e15 * float(np.mean(capacitances[bin_name][0].value)),
+        "c_coupling_ff": 1e15 * capacitances[bin_name][1],
         "cell_current_ua": 1e6 * cells[bin_name](corner.vdd, corner.vdd),
     }
 

@@ -127,15 +127,24 @@ class Discharge:
         return float(np.interp(t, self.time, self.differential))
 
 
-def discharge(cell, capacitance, wordline, v_start, t_start, t_end, leaking_cells=15, points=400):
+def discharge(cell, capacitance, wordline, v_start, t_start, t_end, leaking_cells=15,
+              coupling=0.0, points=400):
     """Both bitlines from v_start. bl carries the read cell. blb carries the
     leakage of the unselected cells that hold their zero on its side, each
-    the table's current at a low wordline."""
+    the table's current at a low wordline.
+
+    capacitance is a bitline's whole load with the other bitline held, so
+    it holds the coupling between the two. Each line then obeys
+    C(V) dV/dt - C_c dV_other/dt = -I, two equations solved at every step.
+    """
     def rates(t, levels):
         bl, blb = levels
         read = cell(wordline(t), bl)
         leak = leaking_cells * cell(0.0, blb)
-        return [-read / capacitance(bl), -leak / capacitance(blb)]
+        c_bl, c_blb = capacitance(bl), capacitance(blb)
+        determinant = c_bl * c_blb - coupling ** 2
+        return [-(c_blb * read + coupling * leak) / determinant,
+                -(c_bl * leak + coupling * read) / determinant]
 
     times = np.linspace(t_start, t_end, points)
     solution = solve_ivp(rates, (t_start, t_end), [v_start, v_start], t_eval=times,
@@ -143,6 +152,12 @@ def discharge(cell, capacitance, wordline, v_start, t_start, t_end, leaking_cell
     if not solution.success:
         raise TableError(f"integration failed: {solution.message}")
     return Discharge(solution.t, solution.y[0], solution.y[1])
+
+
+def coupling_from_ramps(time, level, current):
+    """Mean bl-to-blb coupling from the current that holds blb still while bl
+    ramps. That current is -C_c dV_bl/dt plus leakage."""
+    return float(np.mean(capacitance_from_ramps(time, level, -np.asarray(current, float)).value))
 
 
 def error_pct(model, transistors):
