@@ -173,6 +173,13 @@ models) and name the testbench that made them.
        integrate (drains held 0.2 V below vdd at DC through inductors), and
        weights their input-referred density with the window of the whole
        sense amplifier. It gives 0.71 mV at tt.
+   * - The model's differential reached the full supply by sense enable,
+       while the transistors' stopped about 100 mV short (5.8% at tt).
+     - blb drops by about 110 mV as bl falls. The drawn core couples the two
+       bitlines by 1.87 fF of their 30.5 fF, and the model held blb still.
+     - The bitline charge deck also records the current that holds blb0
+       while bl0 ramps, which gives the coupling, and the model solves both
+       bitlines together. The error at sense enable fell to 0.1% at tt.
    * - The misdetection model put the bin edges of its dies 10 mV away from
        vref_hi (4.54% at 16 fingers, 2.97% with ideal comparators and
        matched fingers).
