@@ -53,13 +53,18 @@ crossings: build
 schematic: build
 	$(call offline_run,compare/schematic.toml,schematic)
 
-# The model at every corner, and the datasheet's curves drawn from its runs
-MODEL_RUNS := build/signoff/snapsense.sim.model/spec/model
+# The datasheet's curves, from the model's runs in the last make test, or
+# from a run of the model at every corner where there is none
+MODEL_RUNS ?= build/signoff/snapsense/spec/model
+OWN_RUNS   := build/model_runs
 
 plots: build layout-png
 	$(PYTHON3) -m pip install --quiet numpy scipy matplotlib
-	$(SIGNOFF) sim $(CONFIG) model
-	$(PYTHON3) -m snapsense.model.plots $(MODEL_RUNS) doc
+	runs=$(MODEL_RUNS); \
+	if [ ! -f $$runs/tt/model.json ]; then \
+	    $(SIGNOFF) sim $(CONFIG) model --out $(OWN_RUNS) && runs=$(OWN_RUNS)/spec/model; \
+	fi; \
+	$(PYTHON3) -m snapsense.model.plots $$runs doc --note "make plots, model runs of commit $$(git rev-parse --short HEAD)"
 
 clean:
 	rm -rf build

@@ -48,8 +48,8 @@ def bitline_plot(runs, path):
     axis.set_title("Model (lines) against the drawn core (dots)", fontsize=10)
     axis.legend(fontsize=7)
     axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    return figure, path
 
 
 def failure_plot(runs, path):
@@ -71,8 +71,8 @@ def failure_plot(runs, path):
     axis.set_title("Offset from separate instances, noise a .noise estimate", fontsize=10)
     axis.legend(fontsize=6, ncol=3)
     axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    return figure, path
 
 
 def misdetection_plot(table, path):
@@ -89,20 +89,25 @@ def misdetection_plot(table, path):
     axis.set_ylabel("misdetection probability (%)")
     axis.set_title("Corner misdetection at 27 C, tt run", fontsize=10)
     axis.grid(alpha=0.3, which="both")
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    return figure, path
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="draw the model's datasheet curves")
     parser.add_argument("runs", help="folder with one model run folder for each corner")
     parser.add_argument("output", help="folder for the PNG files")
+    parser.add_argument("--note", default="", help="source line printed under each plot")
     arguments = parser.parse_args(argv)
     runs = load_runs(arguments.runs)
     output = Path(arguments.output)
-    bitline_plot(runs, output / "model_bitline.png")
-    failure_plot(runs, output / "model_read_failure.png")
-    misdetection_plot(Path(arguments.runs) / "tt" / "misdetect.csv", output / "model_misdetection.png")
+    drawn = [bitline_plot(runs, output / "model_bitline.png"),
+             failure_plot(runs, output / "model_read_failure.png"),
+             misdetection_plot(Path(arguments.runs) / "tt" / "misdetect.csv",
+                               output / "model_misdetection.png")]
+    for figure, path in drawn:
+        figure.text(0.99, 0.01, arguments.note, fontsize=6, color="grey", ha="right", va="bottom")
+        figure.savefig(path, dpi=100)
 
 
 if __name__ == "__main__":
