@@ -43,8 +43,8 @@ The diagram shows the blocks and the signals between them.
                   |      \__ write_driver x2 (we din csel clk)
                   pw
                   |
-      +-----------+-----------+   sel_*    +------------------+
-      | bias_selector         |<-----------| bias_calibration |<-- rst_n cal
+      +-----------+-----------+            +------------------+
+      | bias_selector         |<--sel_*----| bias_calibration |<-- rst_n cal
       | (vfbb, vss, vrbb)     |            +------------------+
       +-----------------------+                ^ cmp_hi cmp_lo
                                      +---------+---------+
@@ -200,12 +200,364 @@ Rows that name other temperatures or supplies run there as well (read at
 5 Results
 =========
 
-RESULTS
+The table gives every row of the specification and the project's own rows
+(marked project), with the figure at tt and the worst figure with its
+corner. All figures come from one CI run of commit b634201 (.ci/run in a
+clean clone with an empty HOME, 1415 s on 8 cores, SIGNOFF PASS for both
+configurations). The source column says what was simulated. Extracted means
+read_core from its Magic extraction (capacitance only) inside the schematic
+of every other block, which signoff's own table labels "on the schematic".
+Schematic means a testbench that holds no read_core. Model means the Python
+model, which takes its parameters from decks that hold the extracted core
+and the schematics. Logic and flow figures come from Icarus and from the
+routed layout of the stock OpenROAD flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 17 23 10
+
+   * - Row
+     - Limit
+     - tt
+     - Worst (corner)
+     - Source
+   * - read_access
+     - 4.0 ns max
+     - 0.997 ns (85 C)
+     - 1.187 ns (ss, 85 C)
+     - extracted
+   * - read_access_stretch
+     - 3.0 ns max (stretch)
+     - 0.997 ns (85 C)
+     - 1.187 ns (ss, 85 C)
+     - extracted
+   * - bitline_differential
+     - 100 mV min
+     - 1652 mV (85 C)
+     - 1482 mV (fs, 85 C)
+     - extracted
+   * - sa_offset_sigma
+     - 12 mV max
+     - 10.80 mV (40 samples)
+     - tt only
+     - extracted
+   * - sa_resolve
+     - 800 ps max
+     - ss only
+     - 669 ps (ss, 85 C)
+     - extracted
+   * - bin_fbb_at_ss
+     - 0.25 V min
+     - ss only
+     - 0.300 V (ss, 1.62 V)
+     - extracted
+   * - bin_zbb_at_tt
+     - -0.05 to 0.05 V
+     - -5.7 uV (1.62 V)
+     - -5.7 uV (1.62 V)
+     - extracted
+   * - bin_rbb_at_ff
+     - -0.25 V max
+     - ff only
+     - -0.300 V (ff)
+     - extracted
+   * - read_supply_current
+     - 50 uA max
+     - 17.1 uA
+     - tt only
+     - extracted
+   * - model_bitline_differential
+     - 15% max
+     - 0.15%
+     - 0.57% (fs)
+     - model
+   * - function_typical
+     - 64 bits min
+     - 64
+     - tt only
+     - extracted
+   * - function
+     - 64 bits min
+     - 64
+     - 64 at every corner
+     - extracted
+   * - logic_bench
+     - 0 max
+     - 0 failures
+     - no corner
+     - logic
+   * - logic_reset
+     - 0 max
+     - 0 unknowns
+     - no corner
+     - logic
+   * - flow_routed
+     - 0 max
+     - 0 violations
+     - no corner
+     - flow
+   * - flow_setup_slack
+     - 0 ns min
+     - 1.608 ns (worst of slow and fast)
+     - slow Liberty
+     - flow
+   * - flow_hold_slack
+     - 0 ns min
+     - 0.399 ns (worst of slow and fast)
+     - fast Liberty
+     - flow
+   * - model_mid_swing (project)
+     - 15% max
+     - 1.54%
+     - 5.21% (fs)
+     - model
+   * - misdetection (project)
+     - 5% max
+     - 4.57%
+     - tt only
+     - model
+   * - sa_offset_systematic (project)
+     - -2 to 2 mV
+     - 0.25 mV
+     - 0.98 mV (sf)
+     - extracted
+   * - pwell_ripple (project)
+     - 10 mV max
+     - 2.05 mV (85 C)
+     - 5.85 mV (fs, 85 C)
+     - extracted
+   * - calibration_rbb_at_sf (project)
+     - -0.25 V max
+     - sf only
+     - -0.300 V (sf)
+     - extracted
+   * - calibration_fbb_at_fs (project)
+     - 0.25 V min
+     - fs only
+     - 0.300 V (fs)
+     - extracted
+   * - recalibration_fbb_at_ss, _fs (project)
+     - 0.25 V min
+     - ss and fs only
+     - 0.300 V (fs, 1.62 V)
+     - extracted
+   * - replica_current_tt (project)
+     - 0.33 to 0.84 nA/um
+     - 0.520 nA/um
+     - tt only
+     - schematic
+   * - replica_current_slow (project)
+     - 0.25 nA/um max
+     - ss and fs only
+     - 0.159 nA/um (ss)
+     - schematic
+   * - replica_current_fast (project)
+     - 1.02 nA/um min
+     - ff and sf only
+     - 1.633 nA/um (ff)
+     - schematic
+   * - bitcell_read_snm (project)
+     - 130 mV min
+     - 289 mV (85 C)
+     - 265 mV (sf, 85 C)
+     - schematic
+   * - bitcell_read_snm_sigma, _3sigma (project)
+     - 20 mV max, 70 mV min
+     - sf only
+     - 10.9 mV, 219.6 mV (sf, 85 C)
+     - schematic
+   * - bitcell_write_margin (project)
+     - 130 mV min
+     - 794 mV (85 C)
+     - 699 mV (ss, 85 C)
+     - schematic
+   * - bitcell_write_margin_sigma, _3sigma (project)
+     - 20 mV max, 70 mV min
+     - ss only
+     - 11.7 mV, 654.9 mV (ss, 85 C)
+     - schematic
+   * - comparator_offset_hi_sigma (project)
+     - 3.4 mV max
+     - 2.57 mV (40 samples)
+     - tt only
+     - schematic
+   * - comparator_offset_lo_sigma (project)
+     - 3.4 mV max
+     - 3.19 mV (40 samples)
+     - tt only
+     - schematic
+
+read_core alone, in signoff/read_core.toml, resolves 50 mV to rail in at
+most 609 ps over its tt, ss and ff corners (core_resolve, 800 ps max, worst
+at ss, extracted), with zero DRC errors and an LVS match. The three planted
+faults of signoff/snapsense.toml (long bitcell pull-downs, swapped bias
+codes, replica gates on vss) and the layout fault of read_core.toml are each
+caught by their row.
 
 6 Model
 =======
 
-MODEL
+The model (snapsense/model, run as the command bench model) states three
+equations and takes every parameter from its own decks at the same corner,
+with the corner's bin on the p-well. The design notes (section 8) describe
+its decks. Its three headline figures, from the CI run of commit b634201,
+are:
+
+* the model's bitline differential at sense enable lies within 0.57% of
+  the drawn core's at every corner (worst fs), and within 5.2% 0.3 ns
+  after the wordline,
+* the shortest sense delay that keeps the read failure probability under
+  1e-9 is 34 ps after the wordline's 50% point (fs, FBB), against the
+  0.6 ns of the design, at which P is below 1e-4500 at every corner and
+  bias,
+* the corner misdetection probability of the 16-finger replica is 4.57%
+  at 27 C.
+
+6.1 Bitline differential
+------------------------
+
+The bitline obeys C_BL(V) dV/dt = -I_cell(V_wl(t), V), with I_cell a DC
+table of the cell over wordline and bitline levels, C_BL(V) from the
+column's simulated charge with the drawn core attached, and the measured
+coupling between bl and blb. The figure shows the model against a
+transistor read of one column with the extracted read_core at the same
+timing. The vertical line is sense enable.
+
+.. image:: model_bitline.png
+   :alt: bitline differential, model against transistors
+
+The table gives the differentials at sense enable and 0.3 ns after the
+wordline.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner (bin)
+     - Model at se
+     - Transistors at se
+     - Error
+     - Model at 0.3 ns
+     - Transistors at 0.3 ns
+     - Error
+   * - tt (ZBB)
+     - 1704.2 mV
+     - 1701.6 mV
+     - 0.15%
+     - 1670.8 mV
+     - 1645.6 mV
+     - 1.54%
+   * - ss (FBB)
+     - 1540.4 mV
+     - 1538.4 mV
+     - 0.13%
+     - 1492.0 mV
+     - 1480.8 mV
+     - 0.75%
+   * - ff (RBB)
+     - 1864.0 mV
+     - 1865.6 mV
+     - 0.08%
+     - 1848.5 mV
+     - 1814.9 mV
+     - 1.85%
+   * - sf (RBB)
+     - 1871.2 mV
+     - 1869.4 mV
+     - 0.10%
+     - 1870.5 mV
+     - 1844.0 mV
+     - 1.43%
+   * - fs (FBB)
+     - 1533.2 mV
+     - 1524.5 mV
+     - 0.57%
+     - 1259.7 mV
+     - 1329.0 mV
+     - 5.21%
+
+6.2 Read failure probability
+----------------------------
+
+A read fails with P = Q(dV / sqrt(sigma_os^2 + sigma_n^2)), with dV the
+model's differential under each bias. sigma_os comes from 30 separate
+instances of the drawn core with mismatch at the corner. sigma_n is an
+estimate from .noise of the sense amplifier's input stage, weighted by its
+sensing window, because ngspice has no periodic noise analysis. The
+figure gives log10 P against the sense delay for each corner and bias.
+
+.. image:: model_read_failure.png
+   :alt: read failure probability against sense delay
+
+The figures at each corner are as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - sigma_os
+     - sigma_n (estimate)
+     - Shortest delay, FBB
+     - ZBB
+     - RBB
+   * - tt
+     - 11.06 mV
+     - 0.71 mV
+     - 21.7 ps
+     - 25.0 ps
+     - 27.3 ps
+   * - ss
+     - 10.00 mV
+     - 0.55 mV
+     - 31.3 ps
+     - 35.2 ps
+     - 38.0 ps
+   * - ff
+     - 11.96 mV
+     - 0.88 mV
+     - 13.6 ps
+     - 16.2 ps
+     - 18.0 ps
+   * - sf
+     - 11.33 mV
+     - 0.79 mV
+     - 11.2 ps
+     - 14.2 ps
+     - 16.1 ps
+   * - fs
+     - 10.51 mV
+     - 0.70 mV
+     - 34.1 ps
+     - 37.9 ps
+     - 40.5 ps
+
+The delays are counted from the wordline's 50% point and give P < 1e-9 per
+read. At the design's 0.6 ns the differential is at least 1.52 V, or about
+145 sigma, so the read margin lies in the fixed sense delay, which the
+specification keeps the same at every corner.
+
+6.3 Corner misdetection
+-----------------------
+
+Dies are drawn from an inter-die distribution whose -3 and +3 sigma are the
+ss and ff corners (FETs, resistors and capacitors together). Each die's
+replica fingers carry the simulated mismatch, each comparator its own
+offset, and a die is misdetected when its latched bin differs from its
+region (FBB below -1.5 sigma, RBB above +1.5 sigma). The capacitor scales
+with the replica so that the nominal discharges stay at the references.
+The figure gives the probability against the number of 2 um fingers, from
+the typical run at 27 C. The vertical line is the design's 16 fingers.
+
+.. image:: model_misdetection.png
+   :alt: misdetection probability against replica size
+
+The curve falls from 15.4% for one finger to 4.57% at 16 and 3.44% at
+256, and tends to 3.34% for a very large replica. The remainder comes from
+the placement of the references against the bin edges and from the
+comparators. The row's limit of 5% is derived in the design notes
+(section 8.3). The self-repairing SRAM of "Design of a Process Variation
+Tolerant Self-Repairing SRAM for Yield Enhancement in Nanoscaled CMOS"
+(IEEE Journal of Solid-State Circuits, 2007) reports about 7% for a 1-kB
+array.
 
 7 Layout
 ========
@@ -239,15 +591,16 @@ given for them.
      - 663.21 um2 (18.64 um x 35.58 um)
      - drawn layout, layout/read_core.py
    * - bias_calibration
-     - AREA_LOGIC
+     - 240.23 um2 of standard cells, of which 130.1 um2 is the flow's
+       clock tree
      - standard cells placed and routed by the stock OpenROAD flow (flow
        bench), die 60 um x 60 um
 
 9 Rail loads
 ============
 
-The read draws AVERAGE_IDD from vdd at 50 MHz at tt, 1.8 V, 27 C without
-ripple (idd_read). The bias rails carry only junction and switch leakage
+The read draws 17.1 uA from vdd at 50 MHz at tt, 1.8 V, 27 C without
+ripple (idd_read, extracted core, CI run of commit b634201). The bias rails carry only junction and switch leakage
 once the p-well has settled. The largest steady currents are 101.6 nA out of
 vfbb with FBB at sf, 85 C, and 14.6 nA into vrbb with RBB at sf, 85 C. A
 bias change moves up to 0.38 pC through vfbb (FBB to ZBB at sf, 85 C) and
@@ -270,4 +623,19 @@ reset test shows every output at 0 or 1 from unknown flops (logic_reset).
 11 Open items
 =============
 
-PENDING
+Nothing of the specification stands open. signoff/pending is empty, and
+both configurations end SIGNOFF PASS. The following are not covered by a
+row and are stated here instead:
+
+* The columns, write drivers, monitor, comparators, selector and logic are
+  not drawn, so only read_core is simulated from a layout.
+* The flow times the logic with one typical RC extraction, not a maximum
+  and minimum RC pair.
+* The sense amplifier's kick on the high bitline after sense enable is
+  up to 307 mV extracted (ff, 85 C), 4% above the schematic. The wordline
+  is closed by then, so no cell sees it, and no limit applies.
+* The model's comparator offset at vref_hi (4.25 mV sigma from 40 pairs)
+  differs from the cmp_offset testbench (2.57 mV from 40 samples) by about
+  three standard errors, which is not explained.
+* The noise figures are .noise estimates, as ngspice has no periodic noise
+  analysis and its devices are silent in a transient.

@@ -117,8 +117,10 @@ models) and name the testbench that made them.
      - None needed for the limit (100 mV or more). The sense delay stays at
        0.6 ns, the largest that the plan allows. The budget that the bitline
        should stay above the cell's low node at the fastest corner is not
-       met at this delay; the model (pending) is to give the cell current and
-       bitline capacitance apart and set a shorter delay from them.
+       met at this delay. The model now gives the two apart (286 uA and
+       30.5 fF at tt) and a shortest delay of 34 ps for a failure
+       probability under 1e-9 (fs, FBB, section 8.2). The delay is kept at
+       0.6 ns, the same at every corner as the plan requires.
    * - In a whole CI run on this machine the march testbench did not finish
        within signoff's 30 minutes at ss, ff, sf and fs, and the row
        function had no figure. Only tt finished.
@@ -810,7 +812,13 @@ transistor read. single_read.sp reads row 0 of column 0 on the same slice at
 the read timing. Both differentials are read at the transistors' se 50%
 point and 0.3 ns after the wordline's 50% point.
 
-MODEL_TABLE
+The datasheet (section 6.1) gives the differentials at every corner from
+the CI run of commit b634201. The error is at most 0.57% at sense enable
+and 5.21% 0.3 ns after the wordline, both at fs. The coupling is 1.79 to
+2.01 fF of a 27.0 to 34.6 fF bitline. The model is slower than the
+transistors in the first 100 ps (about 20% at tt), where the sense nodes
+behind the mux do not yet follow the bitline, a load that the slow ramp
+counts in full.
 
 8.2 Read failure probability
 ----------------------------
@@ -827,14 +835,18 @@ time from se's 50% point until the balanced outputs of the whole sense
 amplifier leave vdd by a tenth. The failure probability of a read is
 P = Q(dV / sqrt(sigma_os^2 + sigma_n^2)), and P < 1e-9 needs 6.0 sigma.
 
-FAILURE_TABLE
+sigma_os is 10.0 to 12.0 mV over the corners and sigma_n 0.55 to 0.88 mV,
+with windows of 29 to 65 ps (datasheet, section 6.2). The shortest sense
+delay for P < 1e-9 is 34 ps at fs with FBB, and the differential at the
+design's 0.6 ns is at least 145 sigma. The 30-instance offset at tt
+(11.06 mV) agrees with sa_offset_sigma's 40 samples (10.80 mV).
 
 8.3 Corner misdetection
 -----------------------
 
 The typical run holds the whole inter-die distribution. A die z sigma from
 typical is the typical header with the kit's FET, resistor and capacitor
-parameter files of ss (z < 0) or ff (z > 0) at corner_factor |z|/3, so that
+parameter files of ss (z < 0) or ff (z > 0) at corner_factor ``|z|/3``, so that
 -3 and +3 sigma are the specification's ss and ff corners. The replica
 current per um is swept against the monitor level for 25 dies from -3 to
 +3 sigma, and the monitor node's C(V) is taken from ramps at -3, 0 and +3
@@ -860,7 +872,28 @@ blur of about a third of a sigma. snapsense's monitor must read the die to
 a quarter of a sigma, which gives 0.207 x 0.25 = 5.2%, so the row's limit
 is 5% at the 16 fingers of the design.
 
-MISDETECT_TEXT
+The typical run in CI (commit b634201) gives 4.57% at 16 fingers, 3.44%
+at 256 and 3.34% for a very large replica. Its parameters are 0.159,
+0.520 and 1.633 nA/um of replica current at -3, 0 and +3 sigma, a slope of
+92.5 mV a decade, a die spread of 15.6 mV of threshold a sigma, a finger
+spread of 0.274 in ln I (11.0 mV, mean over median 1.049), comparator
+offsets of 4.25 and 3.01 mV sigma at vref_hi and vref_lo, and a node of
+182, 161 and 142 fF at -3, 0 and +3 sigma. The nominal discharges are 55,
+191 and 554 mV, against 56, 193 and 559 mV in the calibrate testbench.
+
+The comparator offset at vref_hi from the model's 40 pairs (4.25 mV)
+differs from cmp_offset's 40 samples (2.57 mV) by about three standard
+errors of a 40-sample sigma. The model's pairs read the decision 5 ns after
+the strobe and take their own seeds, and the cause is not known. The
+floor for a very large replica (3.34%) comes from the references: they sit
+at the geometric means of the corner discharges, while the dies at
++-1.5 sigma, with the fingers' mean over median of 1.049, discharge to
+levels a few mV away. Setting the references from those dies is expected
+to lower the misdetection, which was not run. The references were not moved in this release, because
+the row is met and the calibrate rows and replica bounds rest on them.
+With the replica gates planted on vss (tests/faults/replica_gate_on_vss),
+the misdetection is 93.3% in the same CI run, and nearly every die is
+binned FBB.
 
 9 Calibration logic and its flow
 ================================
@@ -891,4 +924,8 @@ edge. A 5% derate applies (early 0.95, late 1.05). Slack is timed on the
 final database with each corner's Liberty alone and the flow's typical RC
 extraction, not a maximum and minimum RC pair.
 
-FLOW_TEXT
+The flow bench gives no router violation, 1.608 ns of setup slack (slow,
+comparator inputs to the flops) and 0.399 ns of hold slack (fast, cal
+through the zero-bias gating to the selects), and 240.23 um2 of standard
+cells, of which 130.1 um2 is the clock tree that the flow builds on cal
+(CI run of commit b634201). The flow took 60 s on one core in that run.

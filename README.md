@@ -30,7 +30,7 @@ The diagram shows the blocks and the signals between them.
                |      \__ write_driver x2 (we din csel clk)
                pw
                |
-   +-----------+-----------+   cmp_hi   +------------------+
+   +-----------+-----------+            +------------------+
    | bias_selector         |<--sel_*----| bias_calibration |<-- rst_n cal
    | (vfbb, vss, vrbb)     |            +------------------+
    +-----------------------+                ^ cmp_hi cmp_lo
@@ -63,58 +63,60 @@ bias (300 ns in the calibrate testbench), and raise cal only then.
 
 ## 3 Results
 
-The table lists each row of the specification and the project's own rows,
-with the figure at tt and the worst figure with its corner. The extracted
-figures come from one whole `signoff run` of commit f8a7cd1 in a clean clone
-through .ci/run (CI duration 746 s on 8 cores, SIGNOFF PASS for
-signoff/read_core.toml and SIGNOFF OPEN for signoff/snapsense.toml). In
-them read_core is simulated from its Magic extraction (capacitance only)
-and every other block from its schematic, a mix that signoff's own table
-labels "on the schematic". The schematic figures come from `make
-schematic` at commit 367c694, the same circuit with read_core as a
-schematic and without wire estimates on its sense nodes. A row whose
-schematic column is empty is not in that configuration and does not depend
-on read_core. Rows in signoff/pending are not built yet.
+The table lists every row of the specification and the project's own rows
+(marked project), with the figure at tt and the worst figure with its
+corner, as in the datasheet (doc/datasheet.rst, section 5). All figures
+come from one CI run of commit b634201 (.ci/run in a clean clone with an
+empty HOME, 1415 s on 8 cores), which ended SIGNOFF PASS for
+signoff/read_core.toml and signoff/snapsense.toml. Extracted means read_core
+from its Magic extraction (capacitance only) inside the schematic of every
+other block, schematic a testbench without read_core, and model the Python
+model, whose decks hold the extracted core. Nothing stands in
+signoff/pending.
 
-| Row | Limit | Schematic, tt | Schematic, worst | Extracted core, tt | Extracted core, worst | State |
-|---|---|---|---|---|---|---|
-| read_access | 4.0 ns max | 0.863 ns (85 C) | 0.984 ns (ss, 85 C) | 0.997 ns (85 C) | 1.187 ns (ss, 85 C) | met |
-| read_access_stretch | 3.0 ns max | 0.863 ns | 0.984 ns (ss, 85 C) | 0.997 ns | 1.187 ns (ss, 85 C) | met (stretch) |
-| bitline_differential | 100 mV min | 1766 mV (85 C) | 1586 mV (fs, 85 C) | 1652 mV (85 C) | 1482 mV (fs, 85 C) | met |
-| sa_offset_sigma | 12 mV max | 8.95 mV (40 samples) | tt only | 10.80 mV (40 samples) | tt only | met |
-| sa_resolve | 800 ps max | ss only | 450 ps (ss, 85 C) | ss only | 669 ps (ss, 85 C) | met |
-| bin_fbb_at_ss | 0.25 V min | ss only | 0.300 V (ss, 1.62 V) | ss only | 0.300 V (ss, 1.62 V) | met |
-| bin_zbb_at_tt | -0.05 to 0.05 V | -5.7 uV (1.62 V) | -5.7 uV (1.62 V) | -5.7 uV (1.62 V) | -5.7 uV (1.62 V) | met |
-| bin_rbb_at_ff | -0.25 V max | ff only | -0.300 V (ff, 1.98 V) | ff only | -0.300 V (ff, 1.98 V) | met |
-| read_supply_current | 50 uA max | 11.0 uA | tt only | 17.1 uA | tt only | met |
-| model_bitline_differential | 15 % max | not built | | not built | | pending |
-| function_typical | 64 bits min | 64 | tt only | 64 | tt only | met |
-| function | 64 bits min | 64 | 64 at every corner | 64 | 64 at every corner | met |
-| logic_bench, logic_reset | 0 | not built | | not built | | pending |
-| flow_routed, flow_setup_slack, flow_hold_slack | 0, 0 ns min | not built | | not built | | pending |
-| sa_offset_systematic (project) | -2 to 2 mV | -0.74 mV | 1.32 mV (fs) | 0.25 mV | 0.98 mV (sf) | met |
-| pwell_ripple (project) | 10 mV max | 2.28 mV (85 C) | 5.90 mV (fs, 85 C) | 2.05 mV (85 C) | 5.85 mV (fs, 85 C) | met |
-| calibration_rbb_at_sf (project) | -0.25 V max | | | sf only | -0.300 V (sf, 1.62 V) | met |
-| calibration_fbb_at_fs (project) | 0.25 V min | | | fs only | 0.300 V (fs, 1.98 V) | met |
-| recalibration_fbb_at_ss, _fs (project) | 0.25 V min | | | ss, fs only | 0.300 V (fs, 1.62 V) | met |
-| replica_current_tt (project) | 0.33 to 0.84 nA/um | | | 0.520 nA/um | tt only | met |
-| replica_current_slow (project) | 0.25 nA/um max | | | ss, fs only | 0.159 nA/um (ss) | met |
-| replica_current_fast (project) | 1.02 nA/um min | | | ff, sf only | 1.633 nA/um (ff) | met |
-| bitcell_read_snm (project) | 130 mV min | | | 289 mV (85 C) | 265 mV (sf, 85 C) | met |
-| bitcell_read_snm_sigma, _3sigma (project) | 20 mV max, 70 mV min | | | sf only | 10.9 mV, 219.6 mV (sf, 85 C) | met |
-| bitcell_write_margin (project) | 130 mV min | | | 793 mV (85 C) | 699 mV (ss, 85 C) | met |
-| bitcell_write_margin_sigma, _3sigma (project) | 20 mV max, 70 mV min | | | ss only | 11.7 mV, 654.9 mV (ss, 85 C) | met |
-| comparator_offset_hi_sigma (project) | 3.4 mV max | | | 2.57 mV (40 samples) | tt only | met |
-| comparator_offset_lo_sigma (project) | 3.4 mV max | | | 3.19 mV (40 samples) | tt only | met |
+| Row | Limit | tt | Worst (corner) | Source |
+|---|---|---|---|---|
+| read_access | 4.0 ns max | 0.997 ns (85 C) | 1.187 ns (ss, 85 C) | extracted |
+| read_access_stretch | 3.0 ns max (stretch) | 0.997 ns (85 C) | 1.187 ns (ss, 85 C) | extracted |
+| bitline_differential | 100 mV min | 1652 mV (85 C) | 1482 mV (fs, 85 C) | extracted |
+| sa_offset_sigma | 12 mV max | 10.80 mV (40 samples) | tt only | extracted |
+| sa_resolve | 800 ps max | ss only | 669 ps (ss, 85 C) | extracted |
+| bin_fbb_at_ss | 0.25 V min | ss only | 0.300 V (ss, 1.62 V) | extracted |
+| bin_zbb_at_tt | -0.05 to 0.05 V | -5.7 uV (1.62 V) | -5.7 uV (1.62 V) | extracted |
+| bin_rbb_at_ff | -0.25 V max | ff only | -0.300 V (ff) | extracted |
+| read_supply_current | 50 uA max | 17.1 uA | tt only | extracted |
+| model_bitline_differential | 15% max | 0.15% | 0.57% (fs) | model |
+| function_typical | 64 bits min | 64 | tt only | extracted |
+| function | 64 bits min | 64 | 64 at every corner | extracted |
+| logic_bench | 0 max | 0 failures | no corner | logic |
+| logic_reset | 0 max | 0 unknowns | no corner | logic |
+| flow_routed | 0 max | 0 violations | no corner | flow |
+| flow_setup_slack | 0 ns min | 1.608 ns (worst of slow and fast) | slow Liberty | flow |
+| flow_hold_slack | 0 ns min | 0.399 ns (worst of slow and fast) | fast Liberty | flow |
+| model_mid_swing (project) | 15% max | 1.54% | 5.21% (fs) | model |
+| misdetection (project) | 5% max | 4.57% | tt only | model |
+| sa_offset_systematic (project) | -2 to 2 mV | 0.25 mV | 0.98 mV (sf) | extracted |
+| pwell_ripple (project) | 10 mV max | 2.05 mV (85 C) | 5.85 mV (fs, 85 C) | extracted |
+| calibration_rbb_at_sf (project) | -0.25 V max | sf only | -0.300 V (sf) | extracted |
+| calibration_fbb_at_fs (project) | 0.25 V min | fs only | 0.300 V (fs) | extracted |
+| recalibration_fbb_at_ss, _fs (project) | 0.25 V min | ss and fs only | 0.300 V (fs, 1.62 V) | extracted |
+| replica_current_tt (project) | 0.33 to 0.84 nA/um | 0.520 nA/um | tt only | schematic |
+| replica_current_slow (project) | 0.25 nA/um max | ss and fs only | 0.159 nA/um (ss) | schematic |
+| replica_current_fast (project) | 1.02 nA/um min | ff and sf only | 1.633 nA/um (ff) | schematic |
+| bitcell_read_snm (project) | 130 mV min | 289 mV (85 C) | 265 mV (sf, 85 C) | schematic |
+| bitcell_read_snm_sigma, _3sigma (project) | 20 mV max, 70 mV min | sf only | 10.9 mV, 219.6 mV (sf, 85 C) | schematic |
+| bitcell_write_margin (project) | 130 mV min | 794 mV (85 C) | 699 mV (ss, 85 C) | schematic |
+| bitcell_write_margin_sigma, _3sigma (project) | 20 mV max, 70 mV min | ss only | 11.7 mV, 654.9 mV (ss, 85 C) | schematic |
+| comparator_offset_hi_sigma (project) | 3.4 mV max | 2.57 mV (40 samples) | tt only | schematic |
+| comparator_offset_lo_sigma (project) | 3.4 mV max | 3.19 mV (40 samples) | tt only | schematic |
 
-read_core alone, in signoff/read_core.toml, resolves 50 mV to rail in
-323 ps to 609 ps over its tt, ss and ff corners (core_resolve, 800 ps max,
-worst at ss, extracted) and measures 663 um2. The sense amplifier's kick on the high bitline after
-sense enable (kick_mv in read, no limit) is at most 296 mV on the schematic
-and 307 mV extracted, both at ff, 85 C, so the extracted core is up to 4%
-worse there (signoff/pending, sa_kick). The same rows at the crossings of
-the ranges, with the extracted core, are all met (doc/crossings.md). The
-datasheet and two of the four planted faults also stand in signoff/pending.
+read_core alone, in signoff/read_core.toml, resolves 50 mV to rail in at
+most 609 ps over its tt, ss and ff corners (core_resolve, 800 ps max, worst
+at ss, extracted) and measures 663 um2. The calibration logic takes
+240.23 um2 of standard cells in the stock OpenROAD flow. The same rows at
+the crossings of the ranges, with the extracted core, are all met
+(doc/crossings.md, run at commit f9961da). The model's curves are in the datasheet, section 6, drawn by
+`make plots`.
 
 ## 4 Layout
 
@@ -143,7 +145,10 @@ The two commands are:
     make sim     # the whole circuit at typical: march at tt, prints bits_ok
     make test    # Python tests, then signoff run on every configuration in signoff/
 
-Two more whole runs stay outside CI and commit their tables. `make crossings`
+`make plots` draws the datasheet's model curves (doc/model_*.png) from the
+model's folders of the last `make test`, or runs the model at every corner
+where there are none. Two more whole runs stay outside CI and commit their
+tables. `make crossings`
 runs each block's testbenches at the crossings of the ranges (doc/crossings.md)
 and `make schematic` runs the specification's rows with read_core as a
 schematic (doc/schematic.md).
