@@ -89,36 +89,35 @@ def read_params(path, names):
     return found
 
 
+def finger_lines(netlist_text):
+    """Instance lines of the replica fingers of leak_monitor: the nfets
+    from its first port, mon, with any comment cut off."""
+    match = re.search(r"^\.subckt\s+leak_monitor\s+(\S+).*?^\.ends", netlist_text,
+                      re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise SimulationError("the netlist has no leak_monitor")
+    node = match.group(1)
+    lines = [line.split(";")[0] for line in match.group(0).splitlines()]
+    return [line for line in lines if len(line.split()) > 5 and line.split()[1] == node
+            and line.split()[5] == "sky130_fd_pr__nfet_01v8"]
+
+
 def finger_parameters(netlist_text):
     """Instance parameters of an inner replica finger of leak_monitor (one
     with shared drain and source), so that the spread is taken on the
     finger as drawn."""
-    match = re.search(r"^\.subckt\s+leak_monitor\s+(\S+).*?^\.ends", netlist_text,
-                      re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if not match:
-        raise SimulationError("the netlist has no leak_monitor")
-    node = match.group(1)
-    fingers = [line.split(";")[0].split()[5:] for line in match.group(0).splitlines()
-               if len(line.split()) > 5 and line.split()[1] == node
-               and line.split()[5] == "sky130_fd_pr__nfet_01v8"]
+    fingers = finger_lines(netlist_text)
     if len(fingers) < 3:
         raise SimulationError("leak_monitor has no inner replica finger")
-    return " ".join(fingers[1][1:])
+    return " ".join(fingers[1].split()[6:])
 
 
 def replica_fingers(netlist_text):
-    """Widths of the replica fingers of leak_monitor: the nfets from mon."""
-    match = re.search(r"^\.subckt\s+leak_monitor\s+(\S+).*?^\.ends", netlist_text,
-                      re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if not match:
-        raise SimulationError("the netlist has no leak_monitor")
-    node = match.group(1)
+    """Number and width of the replica fingers of leak_monitor."""
     widths = []
-    for line in match.group(0).splitlines():
-        fields = line.split()
-        if len(fields) > 5 and fields[1] == node and fields[5] == "sky130_fd_pr__nfet_01v8":
-            width = re.search(r"\bw=(\S+)", line)
-            widths.append(spice_number(width.group(1)) if width else None)
+    for line in finger_lines(netlist_text):
+        width = re.search(r"\bw=(\S+)", line)
+        widths.append(spice_number(width.group(1)) if width else None)
     if not widths or len(set(widths)) != 1:
         raise SimulationError(f"leak_monitor has no set of equal replica fingers ({widths})")
     return len(widths), widths[0]
@@ -418,6 +417,12 @@ def sweep_text(low, high, step):
     return f"{low:.6g} {high:.6g} {step:.6g}"
 
 
+def write_die_header(corner, name, header, z):
+    path = corner.directory / f"{name}.spice"
+    path.write_text(die_header(header, z))
+    return path
+
+
 def simulate_dies(corner, width, vpre):
     header = corner.header.read_text()
     currents = []
@@ -425,8 +430,7 @@ def simulate_dies(corner, width, vpre):
         # The typical run holds the whole inter-die distribution: each grid
         # die is the typical header moved along the kit's ss-ff axis.
         name = f"misdetect_die{index}"
-        path = corner.directory / f"{name}.spice"
-        path.write_text(die_header(header, z))
+        path = write_die_header(corner, name, header, z)
         table = f"{name}.txt"
         spice.run(corner, name, f"misdetect die {z:+.2f} sigma: replica current",
                   body("misdetect_replica", width=f"{width:.6g}", table=table,
@@ -497,8 +501,7 @@ def simulate_node(corner, references, levels):
     rows = []
     for index, z in enumerate(NODE_GRID):
         name = f"misdetect_node{index}"
-        path = corner.directory / f"{name}.spice"
-        path.write_text(die_header(header, z))
+        path = write_die_header(corner, name, header, z)
         table = f"{name}.txt"
         spice.run(corner, name, f"misdetect node at die {z:+.1f} sigma: monitor node charge on two ramps",
                   body("misdetect_node", library=cell_library(header), ramp=points, step="0.5n",
