@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
+from snapsense import stimulus
 from snapsense.model import spice
 from snapsense.model.spice import ROOT, SimulationError
 from snapsense.waveform import WaveformError, load, read_table
@@ -42,7 +43,6 @@ FINGER_COUNT    = 64
 SLOT_COUNT      = 40
 SEARCH_SPAN     = 0.024
 SEARCH_STEPS    = 7
-EDGE            = 100e-12
 STROBE          = 0.3e-9
 STROBE_SETTLE   = 5e-9
 STROBE_STEP     = 20e-12
@@ -476,7 +476,7 @@ def simulate_offsets(corner, references):
         path.write_text(seeded_header(header, index))
         log = spice.run(corner, name, f"misdetect offset {index}: comparator pair by binary search",
                         body("misdetect_offset", library=library, steps=SEARCH_STEPS,
-                             span=SEARCH_SPAN, strobe=STROBE, strobe_end=STROBE + EDGE,
+                             span=SEARCH_SPAN, strobe=STROBE, strobe_end=STROBE + stimulus.EDGE,
                              step=STROBE_STEP, max_step=STROBE_MAX_STEP, stop=STROBE + STROBE_SETTLE,
                              vref_hi=references["vref_hi_level"],
                              vref_lo=references["vref_lo_level"]), header=path)
