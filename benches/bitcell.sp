@@ -34,7 +34,7 @@ rblb     blb_drive blb     50
 * Cell under test
 * ----------------------------------------------------------------------------
 
-xcell    bl blb wl vdd 0 pw sram6t
+xcell    bl blb wl vdd 0 pw vdd sram6t
 
 * storage node forcing
 vforce   force    0        0

@@ -13,10 +13,10 @@
 
 xcol0 bl0 blb0
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ vdd vss pw column16
++ vdd vss pw vdd column16
 xcol1 bl1 blb1
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ vdd vss pw column16
++ vdd vss pw vdd column16
 
 * ----------------------------------------------------------------------------
 * Write drivers, precharge, mux and sense amplifier

@@ -13,7 +13,7 @@ vpw   pw       0   {bias}
 vwl   wl       0   0
 vbl   bl       0   {vdd}
 vblb  blb      0   {vdd}
-xcell bl blb wl vdd 0 pw sram6t
+xcell bl blb wl vdd 0 pw vdd sram6t
 .nodeset v(xcell.q)=0 v(xcell.qb)={vdd}
 
 .control

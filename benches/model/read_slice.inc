@@ -20,10 +20,10 @@ rpw      pw_drive   pw       10        ; bias rail and selector switch
 
 xcol0 bl0 blb0
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ vdd 0 pw column16
++ vdd 0 pw vdd column16
 xcol1 bl1 blb1
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ vdd 0 pw column16
++ vdd 0 pw vdd column16
 
 xcsel_inv  csel   0 0 vdd vdd csel_b  sky130_fd_sc_hd__inv_1
 xwrite0    bl0 blb0 din we csel_b clk vdd 0  write_driver
