@@ -16,6 +16,7 @@ include syn/Makefile.inc
 include layout/Makefile.inc
 
 STIMULUS := $(foreach name,read march idle,build/stimulus/$(name)_stimulus.inc)
+STIMULUS += $(foreach name,read idd march,build/stimulus/macro_$(name)_stimulus.inc)
 
 build: synth stimulus layout
 
@@ -28,11 +29,13 @@ test: build
 	$(PYTHON3) -m pytest -q tests
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
-# PWL stimulus of the read, march and idle testbenches
+# PWL stimulus of the read, march and idle testbenches, and of the macro's
+# read, idd and march testbenches
 stimulus: $(STIMULUS)
 
-$(STIMULUS) &: snapsense/stimulus.py
+$(STIMULUS) &: snapsense/stimulus.py snapsense/macro_stimulus.py
 	$(PYTHON3) -m snapsense.stimulus build/stimulus
+	$(PYTHON3) -m snapsense.macro_stimulus build/stimulus
 
 # A whole run of a configuration outside CI, with its table committed under
 # doc/, misses too

@@ -38,6 +38,18 @@ class Read:
     kick: float = None
 
 
+def sense_figures(wave, column, expected, t_se):
+    """Differential of a column's bitlines at sense enable, positive towards the
+    expected bit, and the kick on its high bitline after sense enable."""
+    high, low = f"bl{column}", f"blb{column}"
+    if not expected:
+        high, low = low, high
+    at_se = wave.at(high, t_se)
+    after = (wave.time > t_se) & (wave.time <= t_se + KICK_WINDOW)
+    kick = at_se - float(np.min(wave[high][after], initial=at_se))
+    return at_se - wave.at(low, t_se), kick
+
+
 def reads(wave, vdd, bitlines=True):
     """One Read for each rising sense enable, in time order."""
     half = vdd / 2
@@ -64,13 +76,7 @@ def reads(wave, vdd, bitlines=True):
         if t_dout is not None:
             read.access = t_dout - t_wl
         if bitlines:
-            high, low = f"bl{read.column}", f"blb{read.column}"
-            if not read.expected:
-                high, low = low, high
-            at_se = wave.at(high, t_se)
-            read.differential = at_se - wave.at(low, t_se)
-            after = (time > t_se) & (time <= t_se + KICK_WINDOW)
-            read.kick = at_se - float(np.min(wave[high][after], initial=at_se))
+            read.differential, read.kick = sense_figures(wave, read.column, read.expected, t_se)
         found.append(read)
     return found
 
@@ -107,14 +113,19 @@ def march_figures(wave, vdd):
     return sum(read.bit == read.expected for read in found)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="figures of the read and march testbenches")
+def parse_arguments(description, argv=None):
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("bench", choices=["read", "march"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     arguments = parser.parse_args(argv)
     if arguments.vdd != arguments.vdd:
         parser.error("no supply given (--vdd or SIGNOFF_VDD)")
+    return arguments
+
+
+def main(argv=None):
+    arguments = parse_arguments("figures of the read and march testbenches", argv)
     directory = Path(arguments.dir)
 
     try:

@@ -1,0 +1,200 @@
+# ----------------------------------------------------------------------------
+# macro_readout.py
+# Bits, access and sense timing of the macro testbenches
+# ----------------------------------------------------------------------------
+
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from snapsense import macro_stimulus, readout, stimulus
+from snapsense.macro_stimulus import BITS, COLUMNS, physical_column
+from snapsense.readout import Read
+from snapsense.waveform import WaveformError, crossings, first_crossing, load
+
+SENSE = [f"se{bit}" for bit in range(BITS)]
+DOUT = [f"dout{bit}" for bit in range(BITS)]
+EXPECT = [f"expect{bit}" for bit in range(BITS)]
+BITLINES = [f"bl{column}" for column in range(COLUMNS)] + [f"blb{column}" for column in range(COLUMNS)]
+
+READ_SIGNALS = ["clk", "we", "a0", "wl"] + SENSE + DOUT + EXPECT + BITLINES
+MARCH_SIGNALS = ["clk", "we"] + DOUT + EXPECT
+
+# A clock rise belongs to a planned cycle when it lies this close to the
+# planned time, which leaves room for the input drivers' delay.
+CLOCK_WINDOW = stimulus.T_CYCLE / 4
+
+
+@dataclass
+class WordRead:
+    t_clk: float
+    t_fall: float
+    column: int
+    t_wl: float = None
+    bits: list = field(default_factory=list)
+
+
+def level(wave, name, when, vdd):
+    return int(wave.at(name, when) > vdd / 2)
+
+
+def in_window(times, after, before):
+    return times[(times > after) & (times < before)]
+
+
+def cycle_edges(wave, plan, vdd):
+    """(clk rise, clk fall) of every planned cycle."""
+    half = vdd / 2
+    rises = crossings(wave.time, wave["clk"], half, rising=True)
+    edges = []
+    for index in range(len(plan)):
+        planned = stimulus.T_FIRST_CYCLE + index * stimulus.T_CYCLE
+        near = in_window(rises, planned - CLOCK_WINDOW, planned + CLOCK_WINDOW)
+        if len(near) != 1:
+            raise WaveformError(f"{len(near)} clock rises near {planned:.4g} s, expected 1")
+        t_fall = first_crossing(wave.time, wave["clk"], half, rising=False, after=near[0])
+        if t_fall is None:
+            raise WaveformError(f"no clock fall after {near[0]:.4g} s")
+        edges.append((float(near[0]), t_fall))
+    if len(rises) != len(plan):
+        raise WaveformError(f"{len(rises)} clock rises, the plan has {len(plan)} cycles")
+    return edges
+
+
+def sensed(wave, t_clk, t_fall, vdd):
+    return any(len(in_window(crossings(wave.time, wave[name], vdd / 2, rising=True), t_clk, t_fall))
+               for name in SENSE)
+
+
+def read_cycles(wave, plan, vdd, by_sense):
+    """The cycles that read, checked against the plan: by a rising sense enable
+    where the file has one, else by we."""
+    edges = cycle_edges(wave, plan, vdd)
+    planned = [index for index, cycle in enumerate(plan) if not cycle.write]
+    if by_sense:
+        found = [index for index, (t_clk, t_fall) in enumerate(edges) if sensed(wave, t_clk, t_fall, vdd)]
+    else:
+        found = [index for index, (t_clk, _) in enumerate(edges) if not level(wave, "we", t_clk, vdd)]
+    if len(found) != len(planned):
+        raise WaveformError(f"{len(found)} reads, the plan has {len(planned)}")
+    for index in planned:
+        t_clk, _ = edges[index]
+        if index not in found:
+            raise WaveformError(f"cycle at {t_clk:.4g} s does not read, the plan has it read")
+        if level(wave, "we", t_clk, vdd):
+            raise WaveformError(f"we is high in the read at {t_clk:.4g} s")
+    return [(plan[index], edges[index]) for index in planned]
+
+
+def word_reads(wave, plan, vdd, timed=True):
+    """One WordRead for each planned read, timed with access, wordline, sense
+    enables and bitlines unless only the bits are wanted.
+
+    A wrong bit is kept with no access. A right bit must have moved unless the
+    previous read of that bit was wrong and left dout where it now belongs.
+    The first read counts like any other, so the testbench must start dout
+    opposite to the first word read.
+    """
+    half = vdd / 2
+    time = wave.time
+    edges = {}
+
+    def edge_times(name, rising):
+        if (name, rising) not in edges:
+            edges[name, rising] = crossings(time, wave[name], half, rising)
+        return edges[name, rising]
+
+    left = [None] * BITS
+    found = []
+    for cycle, (t_clk, t_fall) in read_cycles(wave, plan, vdd, timed):
+        word = WordRead(t_clk=t_clk, t_fall=t_fall, column=cycle.column)
+        if timed:
+            if level(wave, "a0", t_clk, vdd) != cycle.column:
+                raise WaveformError(f"a0 in the read at {t_clk:.4g} s differs from the plan")
+            word.t_wl = first_crossing(time, wave["wl"], half, rising=True, after=t_clk, before=t_fall)
+            if word.t_wl is None:
+                raise WaveformError(f"no wordline in the read at {t_clk:.4g} s")
+
+        for bit in range(BITS):
+            expected = level(wave, f"expect{bit}", t_fall, vdd)
+            if expected != cycle.bits[bit]:
+                raise WaveformError(f"expect{bit} in the read at {t_clk:.4g} s differs from the plan")
+            read = Read(t_se=None, column=physical_column(bit, cycle.column), expected=expected,
+                        bit=level(wave, f"dout{bit}", t_fall, vdd))
+            word.bits.append(read)
+            if not timed:
+                continue
+
+            moves = in_window(edge_times(f"dout{bit}", bool(expected)), t_clk, t_fall)
+            if len(moves) and read.bit == expected:
+                read.access = float(moves[-1]) - t_clk
+            elif read.bit == expected and left[bit] != expected:
+                raise WaveformError(f"dout{bit} did not move in the read at {t_clk:.4g} s")
+            left[bit] = read.bit
+
+            rises = in_window(edge_times(f"se{bit}", True), t_clk, t_fall)
+            if not len(rises):
+                raise WaveformError(f"no rising se{bit} in the read at {t_clk:.4g} s")
+            read.t_se = float(rises[0])
+            if read.t_se < word.t_wl:
+                raise WaveformError(f"se{bit} rises ahead of the wordline in the read at {t_clk:.4g} s")
+            read.differential, read.kick = readout.sense_figures(wave, read.column, expected, read.t_se)
+        found.append(word)
+    return found
+
+
+def read_figures(wave, vdd):
+    """Bits right and the worst of every other figure over every read and bit.
+    Access comes only from the bits that were read right, and is None when
+    there are none."""
+    words = word_reads(wave, macro_stimulus.READ_PLAN, vdd)
+    bits = [read for word in words for read in word.bits]
+    accesses = [read.access for read in bits if read.access is not None]
+    return {
+        "bits_ok": sum(read.bit == read.expected for read in bits),
+        "access": max(accesses) if accesses else None,
+        "clk_to_wl": max(word.t_wl - word.t_clk for word in words),
+        "wl_to_se": max(read.t_se - word.t_wl for word in words for read in word.bits),
+        "dv_se": min(read.differential for read in bits),
+        "se_skew": max(max(read.t_se for read in word.bits) - min(read.t_se for read in word.bits)
+                       for word in words),
+        "kick": max(read.kick for read in bits),
+    }
+
+
+def march_figures(wave, vdd):
+    words = word_reads(wave, macro_stimulus.march_plan(), vdd, timed=False)
+    return sum(read.bit == read.expected for word in words for read in word.bits)
+
+
+def main(argv=None):
+    arguments = readout.parse_arguments("figures of the macro read and march testbenches", argv)
+    directory = Path(arguments.dir)
+
+    try:
+        if arguments.bench == "read":
+            t_end = stimulus.stop_time(macro_stimulus.READ_PLAN)
+            wave = load(directory / "macro_read.dat", READ_SIGNALS, t_end)
+            figures = read_figures(wave, arguments.vdd)
+            print(f"bits_ok = {figures['bits_ok']}")
+            if figures["access"] is not None:
+                print(f"access_ns = {figures['access'] * 1e9:.4f}")
+            print(f"clk_to_wl_ps = {figures['clk_to_wl'] * 1e12:.1f}")
+            print(f"wl_to_se_ps = {figures['wl_to_se'] * 1e12:.1f}")
+            print(f"dv_se_mv = {figures['dv_se'] * 1e3:.2f}")
+            print(f"se_skew_ps = {figures['se_skew'] * 1e12:.1f}")
+            print(f"kick_mv = {figures['kick'] * 1e3:.2f}")
+            if figures["access"] is None:
+                raise WaveformError("no dout moved to its right value, so access_ns has no figure")
+        else:
+            t_end = stimulus.stop_time(macro_stimulus.march_plan())
+            wave = load(directory / "macro_march.dat", MARCH_SIGNALS, t_end)
+            print(f"bits_ok = {march_figures(wave, arguments.vdd)}")
+    except WaveformError as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,392 @@
+# ----------------------------------------------------------------------------
+# test_macro_readout.py
+# Macro read and march figures on synthetic waveforms
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+import macro_synthetic
+from macro_synthetic import VDD, grid
+from snapsense import macro_readout, macro_stimulus
+from snapsense.waveform import Waveform, WaveformError
+
+READS = 4
+
+
+def planted(base, worst, read, bit, step):
+    """A read by bit table of unequal values with one worst at (read, bit)."""
+    values = [[base + step * ((3 * number + 5 * index) % 7) for index in range(8)]
+              for number in range(READS)]
+    values[read][bit] = worst
+    return values
+
+
+# Unequal tables, each with its worst away from the first and last read
+ACCESS = planted(0.9e-9, 1.37e-9, 2, 5, 20e-12)
+CLK_TO_WL = [0.52e-9, 0.71e-9, 0.64e-9, 0.58e-9]
+WL_TO_SE = planted(0.35e-9, 0.47e-9, 1, 6, 5e-12)
+DIFFERENTIAL = planted(0.6, 0.21, 2, 2, 0.05)
+KICK = planted(0.02, 0.09, 1, 4, 0.005)
+
+
+def reversed_table(table):
+    return [row[::-1] for row in table[::-1]]
+
+
+def known(**changes):
+    tables = dict(access=ACCESS, clk_to_wl=CLK_TO_WL, wl_to_se=WL_TO_SE, differential=DIFFERENTIAL,
+                  kick=KICK)
+    tables.update(changes)
+    return tables
+
+
+def figures_of(**tables):
+    time, columns = macro_synthetic.read_wave(**tables)
+    return macro_readout.read_figures(Waveform(time, columns), VDD)
+
+
+def write_read(directory, time, columns, names=macro_readout.READ_SIGNALS, rows=None):
+    macro_synthetic.write_wrdata(directory / "macro_read.dat", time, columns, names, rows)
+
+
+def run(bench, directory, capsys):
+    status = macro_readout.main([bench, "--dir", str(directory), "--vdd", str(VDD)])
+    out = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in out.splitlines())
+    return status, {name: float(value) for name, value in figures.items()}
+
+
+def skew_of(table, number):
+    return max(table[number]) - min(table[number])
+
+
+# ----------------------------------------------------------------------------
+# Read figures
+# ----------------------------------------------------------------------------
+
+def test_known_figures(tmp_path, capsys):
+    time, columns = macro_synthetic.read_wave(**known())
+    write_read(tmp_path, time, columns)
+    status, figures = run("read", tmp_path, capsys)
+    assert status == 0
+    assert figures["bits_ok"] == 32
+    assert figures["access_ns"] == pytest.approx(1.37, abs=1e-3)
+    assert figures["clk_to_wl_ps"] == pytest.approx(710, abs=0.2)
+    assert figures["wl_to_se_ps"] == pytest.approx(470, abs=0.2)
+    assert figures["dv_se_mv"] == pytest.approx(210, abs=0.1)
+    assert figures["se_skew_ps"] == pytest.approx(max(skew_of(WL_TO_SE, number) for number in range(READS))
+                                                  * 1e12, abs=0.2)
+    assert figures["kick_mv"] == pytest.approx(90, abs=0.1)
+
+
+def test_figures_of_even_tables():
+    figures = figures_of()
+    assert figures["bits_ok"] == 32
+    assert figures["access"] == pytest.approx(1.0e-9, abs=1e-13)
+    assert figures["clk_to_wl"] == pytest.approx(0.6e-9, abs=1e-13)
+    assert figures["wl_to_se"] == pytest.approx(0.4e-9, abs=1e-13)
+    assert figures["dv_se"] == pytest.approx(0.5, abs=1e-6)
+    assert figures["se_skew"] == pytest.approx(0, abs=1e-13)
+    assert figures["kick"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", ["first", "last"])
+def test_worst_in_both_orders(order):
+    # every worst in the first read and bit, or in the last
+    tables = dict(access=planted(0.9e-9, 1.37e-9, 0, 0, 20e-12), clk_to_wl=CLK_TO_WL[1:] + CLK_TO_WL[:1],
+                  wl_to_se=planted(0.35e-9, 0.47e-9, 0, 0, 5e-12), differential=planted(0.6, 0.21, 0, 0, 0.05),
+                  kick=planted(0.02, 0.09, 0, 0, 0.005))
+    if order == "last":
+        tables = {name: reversed_table(table) if isinstance(table[0], list) else table[::-1]
+                  for name, table in tables.items()}
+    assert tables["clk_to_wl"][0 if order == "first" else -1] == max(CLK_TO_WL)
+    figures = figures_of(**tables)
+    assert figures["access"] == pytest.approx(1.37e-9, abs=1e-13)
+    assert figures["clk_to_wl"] == pytest.approx(0.71e-9, abs=1e-13)
+    assert figures["wl_to_se"] == pytest.approx(0.47e-9, abs=1e-13)
+    assert figures["dv_se"] == pytest.approx(0.21, abs=1e-6)
+    assert figures["kick"] == pytest.approx(0.09, abs=1e-6)
+
+
+@pytest.mark.parametrize("latest", [0, 7])
+def test_skew_with_the_latest_sense_enable_first_and_last(latest):
+    wl_to_se = grid(0.40e-9, READS)
+    wl_to_se[1] = [0.38e-9] * 8
+    wl_to_se[1][latest] = 0.45e-9
+    wl_to_se[1][7 - latest] = 0.36e-9
+    wl_to_se[3][2] = 0.43e-9
+    figures = figures_of(wl_to_se=wl_to_se)
+    assert figures["se_skew"] == pytest.approx(90e-12, abs=1e-13)
+    assert figures["wl_to_se"] == pytest.approx(0.45e-9, abs=1e-13)
+
+
+def test_skew_is_taken_within_one_read():
+    wl_to_se = [[0.30e-9] * 8, [0.50e-9] * 8, [0.30e-9] * 8, [0.50e-9] * 8]
+    figures = figures_of(wl_to_se=wl_to_se)
+    assert figures["se_skew"] == pytest.approx(0, abs=1e-13)
+    assert figures["wl_to_se"] == pytest.approx(0.50e-9, abs=1e-13)
+
+
+def test_access_counts_from_the_clock_not_the_wordline():
+    figures = figures_of(access=grid(1.2e-9, READS), clk_to_wl=[0.9e-9] * READS)
+    assert figures["access"] == pytest.approx(1.2e-9, abs=1e-13)
+
+
+def test_access_is_taken_where_dout_settles():
+    # dout3 of the second read crosses near 1 ns, falls back and settles by 1.6 ns
+    time, columns = macro_synthetic.read_wave(**known())
+    t_clk = macro_synthetic.clock_rise(3)
+    back = (time > t_clk + 1.0e-9) & (time < t_clk + 1.6e-9)
+    columns["dout3"] = np.where(back, 0.2 * VDD, columns["dout3"])
+    figures = macro_readout.read_figures(Waveform(time, columns), VDD)
+    assert figures["access"] == pytest.approx(1.55e-9, abs=0.06e-9)
+
+
+def test_swapped_bitlines_give_a_negative_differential(tmp_path, capsys):
+    time, columns = macro_synthetic.read_wave(**known())
+    for column in range(macro_stimulus.COLUMNS):
+        columns[f"bl{column}"], columns[f"blb{column}"] = columns[f"blb{column}"], columns[f"bl{column}"]
+    write_read(tmp_path, time, columns)
+    status, figures = run("read", tmp_path, capsys)
+    assert status == 0
+    assert figures["dv_se_mv"] == pytest.approx(-max(map(max, DIFFERENTIAL)) * 1e3, abs=0.1)
+
+
+def test_unselected_columns_do_not_count():
+    # each bit's neighbour column points the other way during every read
+    time, columns = macro_synthetic.read_wave(**known())
+    for number, cycle in enumerate(macro_stimulus.IDD_PLAN):
+        index = 2 * number + 1
+        window = (time > macro_synthetic.clock_rise(index)) & (time < macro_synthetic.clock_rise(index + 1))
+        for bit in range(8):
+            selected = 2 * bit + cycle.column
+            other = 2 * bit + 1 - cycle.column
+            columns[f"bl{other}"] = np.where(window, columns[f"blb{selected}"], columns[f"bl{other}"])
+            columns[f"blb{other}"] = np.where(window, columns[f"bl{selected}"], columns[f"blb{other}"])
+    figures = macro_readout.read_figures(Waveform(time, columns), VDD)
+    assert figures["dv_se"] == pytest.approx(0.21, abs=1e-6)
+    assert figures["kick"] == pytest.approx(0.09, abs=1e-6)
+
+
+def test_wrong_bits_are_counted(tmp_path, capsys):
+    # bit 3 stays low in the read of FF, and bit 6 high in the last read of FF
+    time, columns = macro_synthetic.read_wave(**known(), stuck={(1, 3), (3, 6)})
+    write_read(tmp_path, time, columns)
+    status, figures = run("read", tmp_path, capsys)
+    assert status == 0
+    assert figures["bits_ok"] == 30
+    assert figures["access_ns"] == pytest.approx(1.37, abs=1e-3)
+    assert figures["dv_se_mv"] == pytest.approx(210, abs=0.1)
+
+
+def test_late_dout_is_a_wrong_bit():
+    access = [row[:] for row in ACCESS]
+    access[0][4] = 11e-9
+    figures = figures_of(**known(access=access))
+    assert figures["bits_ok"] == 31
+    assert figures["access"] == pytest.approx(1.37e-9, abs=1e-13)
+
+
+def test_dout_that_does_not_move_fails(tmp_path, capsys):
+    # dout already holds the first read's word, so it has nothing to do
+    time, columns = macro_synthetic.read_wave(**known(), dout_start=[0] * 8)
+    write_read(tmp_path, time, columns)
+    status, figures = run("read", tmp_path, capsys)
+    assert status == 1
+    assert figures == {}
+
+
+def test_dout_that_never_moves_prints_bits_and_fails(tmp_path, capsys):
+    stuck = {(number, bit) for number in range(READS) for bit in range(8)}
+    time, columns = macro_synthetic.read_wave(**known(), stuck=stuck)
+    write_read(tmp_path, time, columns)
+    status, figures = run("read", tmp_path, capsys)
+    assert status == 1
+    assert figures["bits_ok"] == 16
+    assert "access_ns" not in figures
+
+
+# ----------------------------------------------------------------------------
+# Broken reads
+# ----------------------------------------------------------------------------
+
+def fails(time, columns):
+    with pytest.raises(WaveformError):
+        macro_readout.read_figures(Waveform(time, columns), VDD)
+
+
+def test_swapped_wordline_and_sense_enable_fail(tmp_path, capsys):
+    time, columns = macro_synthetic.read_wave(**known())
+    columns["wl"], columns["se0"] = columns["se0"], columns["wl"]
+    write_read(tmp_path, time, columns)
+    status, figures = run("read", tmp_path, capsys)
+    assert status == 1
+    assert figures == {}
+
+
+def test_sense_enable_ahead_of_the_wordline_fails():
+    wl_to_se = [row[:] for row in WL_TO_SE]
+    wl_to_se[1][3] = -0.2e-9
+    time, columns = macro_synthetic.read_wave(**known(wl_to_se=wl_to_se))
+    with pytest.raises(WaveformError, match="ahead of the wordline"):
+        macro_readout.read_figures(Waveform(time, columns), VDD)
+
+
+def test_inverted_sense_enable_fails():
+    time, columns = macro_synthetic.read_wave(**known())
+    columns["se3"] = VDD - columns["se3"]
+    fails(time, columns)
+
+
+def test_missing_sense_enable_fails():
+    time, columns = macro_synthetic.read_wave(**known())
+    window = (time > macro_synthetic.clock_rise(5)) & (time < macro_synthetic.clock_rise(6))
+    columns["se5"][window] = 0
+    fails(time, columns)
+
+
+def test_sense_enable_in_a_write_is_an_extra_read():
+    time, columns = macro_synthetic.read_wave(**known())
+    t_clk = macro_synthetic.clock_rise(2)
+    pulse = (time > t_clk + 1e-9) & (time < t_clk + 2e-9)
+    columns["se0"] = np.where(pulse, VDD, columns["se0"])
+    with pytest.raises(WaveformError, match="5 reads, the plan has 4"):
+        macro_readout.read_figures(Waveform(time, columns), VDD)
+
+
+def test_missing_clock_cycle_fails():
+    time, columns = macro_synthetic.read_wave(**known())
+    window = (time > macro_synthetic.clock_rise(3) - 1e-9) & (time < macro_synthetic.clock_fall(3) + 1e-9)
+    columns["clk"][window] = 0
+    fails(time, columns)
+
+
+def test_wrong_address_fails():
+    time, columns = macro_synthetic.read_wave(**known())
+    columns["a0"] = VDD - columns["a0"]
+    fails(time, columns)
+
+
+def test_write_enable_high_in_a_read_fails():
+    time, columns = macro_synthetic.read_wave(**known())
+    columns["we"] = np.full_like(time, VDD)
+    fails(time, columns)
+
+
+def test_expected_bits_off_the_plan_fail():
+    time, columns = macro_synthetic.read_wave(**known())
+    columns["expect2"] = VDD - columns["expect2"]
+    fails(time, columns)
+
+
+# ----------------------------------------------------------------------------
+# Broken files
+# ----------------------------------------------------------------------------
+
+def test_truncated_file_fails(tmp_path, capsys):
+    time, columns = macro_synthetic.read_wave(**known())
+    write_read(tmp_path, time, columns, rows=len(time) - 10)
+    status, figures = run("read", tmp_path, capsys)
+    assert status == 1
+    assert figures == {}
+
+
+def test_garbled_field_fails(tmp_path, capsys):
+    time, columns = macro_synthetic.read_wave(**known())
+    write_read(tmp_path, time, columns)
+    path = tmp_path / "macro_read.dat"
+    lines = path.read_text().splitlines()
+    fields = lines[1500].split()
+    fields[20] = fields[20].replace("e", "x", 1)
+    lines[1500] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    status, figures = run("read", tmp_path, capsys)
+    assert status == 1
+    assert figures == {}
+
+
+def test_missing_column_fails(tmp_path, capsys):
+    time, columns = macro_synthetic.read_wave(**known())
+    write_read(tmp_path, time, columns, [name for name in macro_readout.READ_SIGNALS if name != "blb9"])
+    status, figures = run("read", tmp_path, capsys)
+    assert status == 1
+    assert figures == {}
+
+
+def test_missing_file_fails(tmp_path, capsys):
+    status, _ = run("read", tmp_path, capsys)
+    assert status == 1
+
+
+def test_wrapped_and_bare_names_read_alike(tmp_path, capsys):
+    time, columns = macro_synthetic.read_wave(**known())
+    path = tmp_path / "macro_read.dat"
+    header = "time " + " ".join(f"v({name})" for name in macro_readout.READ_SIGNALS)
+    data = np.column_stack([time] + [columns[name] for name in macro_readout.READ_SIGNALS])
+    path.write_text("\n".join([header] + [" ".join(f"{value:.10e}" for value in row) for row in data]) + "\n")
+    status, figures = run("read", tmp_path, capsys)
+    assert status == 0
+    assert figures["access_ns"] == pytest.approx(1.37, abs=1e-3)
+
+
+def test_without_supply_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    with pytest.raises(SystemExit):
+        macro_readout.main(["read", "--dir", str(tmp_path)])
+
+
+# ----------------------------------------------------------------------------
+# March bits
+# ----------------------------------------------------------------------------
+
+def write_march(directory, rows=None, **changes):
+    time, columns = macro_synthetic.march_wave(**changes)
+    macro_synthetic.write_wrdata(directory / "macro_march.dat", time, columns,
+                                 macro_readout.MARCH_SIGNALS, rows)
+    return time, columns
+
+
+def test_march_all_bits(tmp_path, capsys):
+    write_march(tmp_path)
+    status, figures = run("march", tmp_path, capsys)
+    assert status == 0
+    assert figures == {"bits_ok": 512}
+
+
+def test_march_counts_wrong_bits(tmp_path, capsys):
+    write_march(tmp_path, wrong={(0, 0), (17, 4), (40, 4), (63, 7)})
+    status, figures = run("march", tmp_path, capsys)
+    assert status == 0
+    assert figures == {"bits_ok": 508}
+
+
+def test_march_truncated_fails(tmp_path, capsys):
+    time, _ = macro_synthetic.march_wave()
+    write_march(tmp_path, rows=len(time) // 2)
+    status, figures = run("march", tmp_path, capsys)
+    assert status == 1
+    assert figures == {}
+
+
+def test_march_read_with_write_enable_high_fails():
+    time, columns = macro_synthetic.march_wave()
+    # the last read of the plan taken for a write
+    t_clk = macro_synthetic.clock_rise(127)
+    window = (time > t_clk - 3e-9) & (time < t_clk + 3e-9)
+    columns["we"][window] = VDD
+    with pytest.raises(WaveformError, match="63 reads, the plan has 64"):
+        macro_readout.march_figures(Waveform(time, columns), VDD)
+
+
+def test_march_garbled_field_fails(tmp_path, capsys):
+    write_march(tmp_path)
+    path = tmp_path / "macro_march.dat"
+    lines = path.read_text().splitlines()
+    fields = lines[9000].split()
+    fields[5] = "nan"
+    lines[9000] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    status, figures = run("march", tmp_path, capsys)
+    assert status == 1
+    assert figures == {}
