@@ -69,3 +69,61 @@ def write_wrdata(path, time, columns, names, rows=None):
         data = data[:rows]
     lines = [header] + [" ".join(f"{value:.10e}" for value in row) for row in data]
     path.write_text("\n".join(lines) + "\n")
+
+
+# ----------------------------------------------------------------------------
+# Model tables
+# ----------------------------------------------------------------------------
+
+def write_columns(path, columns, names=None, rows=None):
+    """A wrdata file of the named columns in the given order, cut to rows."""
+    names = list(columns) if names is None else names
+    data = np.column_stack([columns[name] for name in names])
+    if rows is not None:
+        data = data[:rows]
+    lines = [" ".join(names)] + [" ".join(f"{value:.10e}" for value in row) for row in data]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def single_read(t_wl, sense_delay, slope, lag, t_stop, vdd=VDD):
+    """Columns of single_read.dat. The wordline's 50% point is at t_wl and
+    sense enable's sense_delay later, where the wordline falls again. bl
+    falls at slope from t_wl and sa_p lag seconds behind it, while blb and
+    sa_n stay at vdd."""
+    time = np.arange(0, t_stop + STEP / 2, STEP)
+    t_se = t_wl + sense_delay
+    edge = stimulus.EDGE
+    wl = np.interp(time, [0, t_wl - edge / 2, t_wl + edge / 2, t_se - edge / 2, t_se + edge / 2, t_stop],
+                   [0, 0, vdd, vdd, 0, 0])
+    se = np.interp(time, [0, t_se - edge / 2, t_se + edge / 2, t_stop], [0, 0, vdd, vdd])
+    return {
+        "time": time,
+        "wl": wl,
+        "sense": se,
+        "bl": np.maximum(vdd - slope * np.clip(time - t_wl, 0, None), 0),
+        "blb": np.full_like(time, vdd),
+        "sa_p": np.maximum(vdd - slope * np.clip(time - t_wl - lag, 0, None), 0),
+        "sa_n": np.full_like(time, vdd),
+    }
+
+
+def nested_sweep(inner, outer, function, inner_name="v-sweep", outer_name="outer",
+                 value_name="value"):
+    """Columns of a nested DC sweep, inner levels fastest."""
+    inner_levels = np.tile(inner, len(outer))
+    outer_levels = np.repeat(outer, len(inner))
+    return {inner_name: inner_levels, outer_name: outer_levels,
+            value_name: function(outer_levels, inner_levels)}
+
+
+def bitline_ramp(capacitance, leak, coupling, vdd=VDD, t_ramp=20e-9, step=20e-12):
+    """Columns of bitline_charge.dat: bl held, ramped to 0 and back over
+    t_ramp each way, and held again, with the currents into bl and into the
+    held blb."""
+    t_stop = 2 * t_ramp + 3e-9
+    time = np.arange(0, t_stop + step / 2, step)
+    level = np.interp(time, [0, 1e-9, 1e-9 + t_ramp, 2e-9 + t_ramp, 2e-9 + 2 * t_ramp, t_stop],
+                      [vdd, vdd, 0, 0, vdd, vdd])
+    slope = np.gradient(level, time)
+    return {"time": time, "level": level, "into": capacitance * slope + leak,
+            "coupled": -coupling * slope + leak}

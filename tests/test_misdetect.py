@@ -5,6 +5,8 @@
 
 import numpy as np
 import pytest
+from scipy.integrate import quad
+from scipy.stats import norm
 
 from snapsense.model import misdetect
 from snapsense.model.misdetect import FBB, RBB, ZBB, Monitor
@@ -308,6 +310,33 @@ def test_misdetection_falls_with_fingers_to_the_comparator_limit():
     assert one > 2 * many
     assert many == pytest.approx(limit, abs=0.01)
     assert 0 < limit < 0.05
+
+
+def blurred_misbinning(sigma_z, edge=misdetect.REGION_EDGE):
+    """Fraction of all dies read on the wrong side of one of the two edges
+    at +-edge when the reading is z plus a normal error of sigma_z."""
+    one_edge, _ = quad(lambda z: norm.pdf(z) * norm.sf(abs(z - edge) / sigma_z),
+                       edge - 12 * sigma_z, edge + 12 * sigma_z, points=[edge])
+    return 2 * one_edge
+
+
+def test_blurred_reading_misbins_0207_sigma_z():
+    # Small-sigma limit of both edges: 2 x 2 phi(1.5) sigma_z / sqrt(2 pi).
+    limit = 4 * norm.pdf(1.5) / np.sqrt(2 * np.pi)
+    assert limit == pytest.approx(0.2067, abs=1e-4)
+    assert blurred_misbinning(0.02) == pytest.approx(limit * 0.02, rel=2e-3)
+
+    # The comparators alone blur the synthetic monitor's reading: an offset
+    # of sigma_z times the discharge's slope in z at each edge.
+    sigma_z = 0.05
+    monitor = synthetic_monitor()
+    monitor.finger_sigma = 0.0
+    slope = 0.4
+    monitor.offset_hi = (0.0, sigma_z * slope * discharge_at(-1.5))
+    monitor.offset_lo = (0.0, sigma_z * slope * discharge_at(1.5))
+    found = misdetect.misdetection(monitor, FINGERS, dies=400_000)
+    assert found == pytest.approx(blurred_misbinning(sigma_z), rel=0.04)
+    assert found == pytest.approx(0.207 * sigma_z, rel=0.04)
 
 
 def test_ideal_monitor_never_misbins():

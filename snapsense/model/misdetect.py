@@ -13,11 +13,11 @@ import numpy as np
 
 from snapsense import stimulus
 from snapsense.model import spice
-from snapsense.model.spice import ROOT, SimulationError
+from snapsense.model.spice import ROOT, SimulationError, spice_number
 from snapsense.waveform import WaveformError, load, read_table
 
-BODIES = ROOT / "benches" / "model"
-BENCH_INCLUDE = ROOT / "benches" / "snapsense_bench.inc"
+BODIES = spice.DECKS
+BENCH_INCLUDE = ROOT / "benches" / "supplies.inc"
 CALIBRATE_DECK = ROOT / "benches" / "calibrate.sp"
 CELL_LIBRARY = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -60,21 +60,9 @@ DIES            = 100_000
 CHUNK           = 10_000
 SEED            = 1
 
-SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
-               "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
 # ----------------------------------------------------------------------------
 # Values given once elsewhere
 # ----------------------------------------------------------------------------
-
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?[a-z]*",
-                         text.strip().lower())
-    if not match:
-        raise SimulationError(f"{text!r} is not a number")
-    return float(match.group(1)) * SPICE_SCALE.get(match.group(2), 1.0)
-
 
 def read_params(path, names):
     """Plain numeric .param values from a deck, each of which must be there."""

@@ -60,11 +60,11 @@ def failure_plot(runs, path):
             curve = run["model"][bias]
             time = np.array(curve["time"])
             keep = time > 0
-            log_p = [failure.log10_q(dv / sigma) for dv in np.array(curve["differential"])[keep]]
+            log_p = [failure.log10_q(dv / sigma) for dv in np.array(curve["sense"])[keep]]
             axis.plot(1e12 * time[keep], log_p, color=f"C{index}", linestyle=style,
                       label=f"{corner} {bias.upper()}")
     axis.axhline(-9, color="grey", linewidth=0.8)
-    axis.set_xlim(0, 60)
+    axis.set_xlim(0, 100)
     axis.set_ylim(-15, 0)
     axis.set_xlabel("sense delay after wordline 50% (ps)")
     axis.set_ylabel("log10 read failure probability")

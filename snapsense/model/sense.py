@@ -10,21 +10,24 @@ from snapsense.model import failure, spice
 INSTANCES = 30
 HALVINGS = 8
 SEARCH_SPAN = 0.06
-BITLINE_LOAD = "20f"
-SENSE_HEADROOM = 0.075
+NOISE_START = 1e6
+NOISE_STOP = 1e12
 
 
 # ----------------------------------------------------------------------------
 # Offset: a parallel binary search on separate read_core instances
 # ----------------------------------------------------------------------------
 
-def offset_deck(instances=INSTANCES, halvings=HALVINGS):
+def offset_deck(load, headroom, instances=INSTANCES, halvings=HALVINGS):
     """Each instance draws its own mismatch and has its own input, so one
-    search of `halvings` transients finds every instance's offset."""
+    search of `halvings` transients finds every instance's offset. Each
+    bitline carries load farads, and the inputs sit headroom volts below
+    vdd."""
+    capacitor = f"{load:.4g}"
     lines = [
         "* mismatch on, whatever the corner run's own setting",
         ".param MC_MM_SWITCH=1",
-        f".param vcm = {{vdd - {SENSE_HEADROOM}}}",
+        f".param vcm = {{vdd - {headroom:.6g}}}",
         ".csparam vdc = {vdd}",
         "",
         "vdd   vdd  0  {vdd}",
@@ -46,10 +49,10 @@ def offset_deck(instances=INSTANCES, halvings=HALVINGS):
             f"rblb0_{k} blb0_drive_{k} blb0_{k} 50",
             f"rbl1_{k}  vdd bl1_{k}  50",
             f"rblb1_{k} vdd blb1_{k} 50",
-            f"cbl0_{k}  bl0_{k}  0 {BITLINE_LOAD}   ; column16 bitline, cells and wire",
-            f"cblb0_{k} blb0_{k} 0 {BITLINE_LOAD}",
-            f"cbl1_{k}  bl1_{k}  0 {BITLINE_LOAD}",
-            f"cblb1_{k} blb1_{k} 0 {BITLINE_LOAD}",
+            f"cbl0_{k}  bl0_{k}  0 {capacitor}   ; column16 bitline, cells, wire and write driver",
+            f"cblb0_{k} blb0_{k} 0 {capacitor}",
+            f"cbl1_{k}  bl1_{k}  0 {capacitor}",
+            f"cblb1_{k} blb1_{k} 0 {capacitor}",
             f"xcore_{k} bl0_{k} blb0_{k} bl1_{k} blb1_{k} clk_{k} se_{k} csel_{k} dout_{k} vdd 0 read_core",
             f"xload_{k} dout_{k} 0 0 vdd_load vdd_load dout_load_{k} sky130_fd_sc_hd__inv_1",
             f"cdout_{k} dout_{k} 0 5f     ; wire estimate to the next stage",
@@ -95,9 +98,9 @@ def read_offsets(log_text, instances=INSTANCES):
     return np.array([values[k] for k in range(instances)])
 
 
-def offset_sigma_mv(corner):
+def offset_sigma_mv(corner, load, headroom):
     log = spice.run(corner, "sa_offset", "model: sense amplifier offsets of separate instances",
-                    offset_deck())
+                    offset_deck(load, headroom))
     offsets = read_offsets(log.read_text(errors="replace"))
     if np.max(np.abs(offsets)) > 0.95 * 1000 * SEARCH_SPAN:
         raise spice.SimulationError("an offset reached the end of the search span")
@@ -115,14 +118,14 @@ def offset_sigma_mv(corner):
 # noise is therefore taken from the cell's own tail and input pair, biased
 # as they integrate, with the drains held at DC through inductors and left
 # free above 1 MHz. The input-referred density is then the pair's drain
-# current noise over its gm. The window comes from a transient of the whole
-# sense amplifier with equal inputs.
+# current noise over its gm. A transient of the whole sense amplifier with
+# equal inputs gives the window and the drains' mean level over it.
 INPUT_STAGE = ("xtail", "xinp", "xinn")
-DRAIN_DROP = 0.2
 
 NOISE_DECK = """\
-.param vcm = {vdd - %(headroom)s}
+.param vcm = {vdd - %(headroom).6g}
 .param se_start = 0
+.param drain_level = {vdd}
 .csparam vdc = {vdd}
 
 .subckt sense_input drain_p drain_n inp inn se vss
@@ -141,9 +144,9 @@ xsa    inp inn se dout vdd 0 sense_amp
 cdout  dout     0  5f
 
 * input stage at its integration bias
-vdp    dp_bias  0  {vdd - %(drop)s}
+vdp    dp_bias  0  {drain_level}
 ldp    dp_bias  drain_p  1
-vdn    dn_bias  0  {vdd - %(drop)s}
+vdn    dn_bias  0  {drain_level}
 ldn    dn_bias  drain_n  1
 xstage drain_p drain_n inp inn se 0 sense_input
 
@@ -159,11 +162,14 @@ let leave = 0.9*vdc
 meas tran t_leave when v(xsa.out_p)=$&leave fall=1
 let window = t_leave - t_enable
 echo "noise_window_s = $&window"
+meas tran drain_mean avg v(xsa.drain_p) from=$&t_enable to=$&t_leave
+echo "noise_drain_v = $&drain_mean"
 
+alterparam drain_level = $&drain_mean
 alterparam se_start = $&vdc
 reset
 op
-noise v(drain_p, drain_n) vin dec 40 1e6 1e12
+noise v(drain_p, drain_n) vin dec 40 %(start)g %(stop)g
 setplot noise1
 let density = inoise_spectrum
 wrdata sa_noise.dat density
@@ -180,17 +186,38 @@ def input_stage(path=None):
     return "\n".join(lines)
 
 
-def noise_sigma_mv(corner):
-    body = NOISE_DECK % {"headroom": SENSE_HEADROOM, "stage": input_stage(), "drop": DRAIN_DROP}
-    log = spice.run(corner, "sa_noise", "model: sense amplifier input noise (.noise estimate)", body)
-    window = None
-    for line in log.read_text(errors="replace").splitlines():
+def noise_log(log_text, vdd):
+    """Window and drain level that the noise deck echoes, each once."""
+    values = {}
+    for line in log_text.splitlines():
         fields = line.replace("=", " ").split()
-        if len(fields) == 2 and fields[0] == "noise_window_s":
-            window = float(fields[1])
-    if window is None or not window > 0:
+        if len(fields) == 2 and fields[0] in ("noise_window_s", "noise_drain_v"):
+            if fields[0] in values:
+                raise spice.SimulationError(f"sa_noise: {fields[0]} printed twice")
+            try:
+                values[fields[0]] = float(fields[1])
+            except ValueError as error:
+                raise spice.SimulationError(f"sa_noise: {fields[0]} is not a number") from error
+    window = values.get("noise_window_s")
+    drain = values.get("noise_drain_v")
+    if window is None or not 0 < window < 1e-9:
         raise spice.SimulationError("sa_noise: no sensing window")
-    header, data = spice.table(corner, "sa_noise.dat", ["frequency", "density"])
-    frequency = data[:, header.index("frequency")]
-    density = data[:, header.index("density")]
-    return window, 1000 * failure.integrated_noise(frequency, density, window)
+    if drain is None or not 0 < drain < vdd:
+        raise spice.SimulationError("sa_noise: no drain level inside the supply")
+    return window, drain
+
+
+def read_noise(path):
+    header, data = spice.read_swept(path, ["frequency", "density"],
+                                    {"frequency": (NOISE_START, NOISE_STOP)})
+    return data[:, header.index("frequency")], data[:, header.index("density")]
+
+
+def noise_sigma_mv(corner, headroom):
+    body = NOISE_DECK % {"headroom": headroom, "stage": input_stage(),
+                         "start": NOISE_START, "stop": NOISE_STOP}
+    log = spice.run(corner, "sa_noise", "model: sense amplifier input noise (.noise estimate)", body)
+    window, drain = noise_log(log.read_text(errors="replace"), corner.vdd)
+    frequency, density = read_noise(corner.directory / "sa_noise.dat")
+    return {"window": window, "drain_level": drain,
+            "sigma_mv": 1000 * failure.integrated_noise(frequency, density, window)}

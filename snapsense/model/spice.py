@@ -4,13 +4,21 @@
 # ----------------------------------------------------------------------------
 
 import os
+import re
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from snapsense.waveform import WaveformError, read_table
 
 ROOT = Path(__file__).resolve().parents[2]
+DECKS = Path(__file__).resolve().parent / "decks"
+
+SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+               "k": 1e3, "meg": 1e6, "g": 1e9}
+NUMBER = r"(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class SimulationError(RuntimeError):
@@ -47,6 +55,57 @@ def corner_from_environment(environ=None):
         raise SimulationError(f"{error.args[0]} is not set") from error
 
 
+# ----------------------------------------------------------------------------
+# Deck values
+# ----------------------------------------------------------------------------
+
+def spice_number(text):
+    match = re.fullmatch(rf"([-+]?{NUMBER})(meg|[fpnumkg])?[a-z]*", text.strip().lower())
+    if not match:
+        raise SimulationError(f"{text!r} is not a number")
+    return float(match.group(1)) * SPICE_SCALE.get(match.group(2), 1.0)
+
+
+def param_value(text, name, known=None):
+    """The value of .param NAME in a deck, with its expression worked out
+    from the deck's other .params and the known values. Only numbers, names
+    and + - * / ( ) may appear."""
+    known = dict(known or {})
+    expressions = {}
+    for line in text.splitlines():
+        match = re.match(r"\s*\.param\s+(\w+)\s*=\s*(.+?)\s*$", line, re.IGNORECASE)
+        if match:
+            expressions[match.group(1).lower()] = match.group(2).strip("{} ")
+
+    def value(word, chain):
+        word = word.lower()
+        if word in known:
+            return known[word]
+        if word not in expressions or word in chain:
+            raise SimulationError(f"no value for {word}")
+        expression = expressions[word]
+
+        def number(match):
+            return repr(spice_number(match.group(0)))
+
+        def reference(match):
+            return repr(value(match.group(0), chain | {word}))
+
+        worked = re.sub(rf"(?<![\w.]){NUMBER}(?:meg|[fpnumkg])?[a-z]*", number, expression,
+                        flags=re.IGNORECASE)
+        worked = re.sub(r"\b[a-zA-Z_]\w*\b", reference, worked)
+        if not re.fullmatch(r"[\d.eE+\-*/() ]+", worked):
+            raise SimulationError(f"{word} = {expression} is not arithmetic")
+        known[word] = float(eval(worked, {"__builtins__": {}}))
+        return known[word]
+
+    return value(name, frozenset())
+
+
+# ----------------------------------------------------------------------------
+# Runs and tables
+# ----------------------------------------------------------------------------
+
 def deck_text(title, corner, body, header=None):
     header = corner.header if header is None else header
     return "\n".join([
@@ -80,8 +139,33 @@ def run(corner, name, title, body, header=None):
     return log
 
 
-def table(corner, filename, names):
+def covers(values, low, high, tolerance=1e-3):
+    """True when values reach down to low and up to high. Each bound is
+    allowed a small fraction of itself, or of the other bound where it is 0,
+    so that a log sweep is judged at each end on its own scale."""
+    slack_low = tolerance * abs(low if low else high)
+    slack_high = tolerance * abs(high if high else low)
+    return bool(np.min(values) <= low + slack_low and np.max(values) >= high - slack_high)
+
+
+def read_swept(path, names, spans):
+    """A wrdata table whose columns in spans each run from low to high. A
+    cut sweep or transient fails here rather than give a figure from part of
+    its range."""
+    path = Path(path)
     try:
-        return read_table(corner.directory / filename, names)
+        header, data = read_table(path, list(names))
     except WaveformError as error:
         raise SimulationError(str(error)) from error
+    for name, (low, high) in spans.items():
+        if name.lower() not in header:
+            raise SimulationError(f"{path.name}: no column {name}")
+        values = data[:, header.index(name.lower())]
+        if not covers(values, low, high):
+            raise SimulationError(f"{path.name}: {name} covers {np.min(values):.4g} to "
+                                  f"{np.max(values):.4g}, expected {low:.4g} to {high:.4g}")
+    return header, data
+
+
+def table(corner, filename, names, spans):
+    return read_swept(corner.directory / filename, names, spans)

@@ -12,8 +12,8 @@
 .csparam vdc      = {vdd}
 .csparam t_ramp_c = {t_ramp}
 
-.include $ROOT/benches/model/read_slice.inc
-.include $ROOT/benches/model/read_data.inc
+.include $ROOT/snapsense/model/decks/read_slice.inc
+.include $ROOT/snapsense/model/decks/read_data.inc
 
 vclk   clk   0  {vdd}
 vse    se    0  0

@@ -12,7 +12,7 @@
 .param t_stop = {t_se + 2n}
 .csparam t_stop_c = {t_stop}
 
-.include $ROOT/benches/model/read_slice.inc
+.include $ROOT/snapsense/model/decks/read_slice.inc
 
 vclk   clk_drive  0  pwl(0 0 {t_clk - edge/2} 0 {t_clk + edge/2} {vdd})
 rclk   clk_drive  clk  50
@@ -21,16 +21,18 @@ rwl0   wl0_drive  wl0  50
 vse    se_drive   0  pwl(0 0 {t_se - edge/2} 0 {t_se + edge/2} {vdd})
 rse    se_drive   se   50
 
-.include $ROOT/benches/model/read_data.inc
+.include $ROOT/snapsense/model/decks/read_data.inc
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(wl0) v(se) v(bl0) v(blb0) v(dout)
+save v(wl0) v(se) v(bl0) v(blb0) v(xcore.sa_p) v(xcore.sa_n) v(dout)
 tran 5p $&t_stop_c
 let wl = v(wl0)
 let sense = v(se)
 let bl = v(bl0)
 let blb = v(blb0)
-wrdata single_read.dat wl sense bl blb
+let sa_p = v(xcore.sa_p)
+let sa_n = v(xcore.sa_n)
+wrdata single_read.dat wl sense bl blb sa_p sa_n
 .endc
