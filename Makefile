@@ -9,14 +9,14 @@ CONFIG  := signoff/snapsense.toml
 JOBS    ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: build sim test stimulus crossings schematic plots clean
+.PHONY: build sim test stimulus crossings schematic macro-march plots clean
 .DEFAULT_GOAL := build
 
 include syn/Makefile.inc
 include layout/Makefile.inc
 
 STIMULUS := $(foreach name,read march idle,build/stimulus/$(name)_stimulus.inc)
-STIMULUS += $(foreach name,read idd march,build/stimulus/macro_$(name)_stimulus.inc)
+STIMULUS += $(foreach name,macro_read macro_idd macro_march timer,build/stimulus/$(name)_stimulus.inc)
 
 build: synth stimulus layout
 
@@ -30,7 +30,7 @@ test: build
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # PWL stimulus of the read, march and idle testbenches, and of the macro's
-# read, idd and march testbenches
+# read, idd, march and timer testbenches
 stimulus: $(STIMULUS)
 
 $(STIMULUS) &: snapsense/stimulus.py snapsense/macro_stimulus.py
@@ -55,6 +55,10 @@ crossings: build
 # The specification's rows with read_core as a schematic
 schematic: build
 	$(call offline_run,compare/schematic.toml,schematic)
+
+# Every address of the macro at typical
+macro-march: build
+	$(call offline_run,offline/macro_march.toml,macro_march)
 
 # The datasheet's curves, from the model's runs in the last make test, or
 # from a run of the model at every corner where there is none

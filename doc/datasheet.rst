@@ -564,9 +564,9 @@ array.
 
 read_core is drawn by layout/read_core.py, a klayout.db script, as 18.64 um
 by 35.58 um. The sense amplifier is mirror-symmetric about the set-reset
-latch, its input pair is split into four fingers a device in common centroid
-with dummies at both ends, and the bitline pins of both columns sit at one
-pitch. signoff/read_core.toml finds zero DRC errors (the PDK's KLayout deck
+latch. Its input pair is split into four fingers a device, drawn side by
+side (A A A A B B B B) with a dummy at both ends, so it is not common
+centroid, and the bitline pins of both columns sit at one pitch. signoff/read_core.toml finds zero DRC errors (the PDK's KLayout deck
 and Magic's full rules) and an LVS match in netgen, and simulates the
 capacitance-only extraction. Every row of section 5 marked extracted uses
 that netlist. The picture is drawn by ``make layout-png``.

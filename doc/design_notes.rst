@@ -735,10 +735,14 @@ mux row, which is mirror-symmetric about the core's axis. The logic row
 holds the select decode and the set-reset latch, whose two NAND gates are
 mirrored about the same axis. Below it lie the sense amplifier's PMOS row,
 its latch NMOS, its input pair and its tail. The input pair is one
-diffusion of four 1.25 um fingers a device in the order D A A B B B B A A D,
-and the latch NMOS are split ABBA with a dummy at both ends of every
-diffusion. Every dummy's gate is tied to its outer diffusion, so that LVS
-drops it. signoff/read_core.toml gives zero DRC errors (KLayout and Magic),
+diffusion of four 1.25 um fingers a device in the order D A A A A B B B B D,
+with a dummy (D) at both ends. The latch NMOS are two diffusions side by
+side, xnl on the left and xnr on the right, each of four fingers with a
+dummy at both ends. Every dummy's gate is tied to its outer diffusion, so
+that LVS drops it. The placement is mirror-symmetric about the core's axis
+but not common centroid, so a gradient across the core shifts the offset in
+one direction. The pair is to be redrawn in common centroid with the
+pitch-matched core of the 16 x 16 array. signoff/read_core.toml gives zero DRC errors (KLayout and Magic),
 an LVS match, and core_resolve at tt, ss and ff, and it catches the planted
 fault input_finger_swapped (an inner input finger's gate on sa_n) in LVS.
 

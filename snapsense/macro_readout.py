@@ -8,17 +8,30 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from snapsense import macro_stimulus, readout, stimulus
-from snapsense.macro_stimulus import BITS, COLUMNS, physical_column
+from snapsense.macro_stimulus import BITS, physical_column
 from snapsense.readout import Read
 from snapsense.waveform import WaveformError, crossings, first_crossing, load
 
-SENSE = [f"se{bit}" for bit in range(BITS)]
-DOUT = [f"dout{bit}" for bit in range(BITS)]
-EXPECT = [f"expect{bit}" for bit in range(BITS)]
-BITLINES = [f"bl{column}" for column in range(COLUMNS)] + [f"blb{column}" for column in range(COLUMNS)]
+# The timer testbench holds the pair of bit 0 alone.
+TIMER_BITS = 1
 
-READ_SIGNALS = ["clk", "we", "a0", "wl"] + SENSE + DOUT + EXPECT + BITLINES
-MARCH_SIGNALS = ["clk", "we"] + DOUT + EXPECT
+
+def names(prefix, count):
+    return [f"{prefix}{index}" for index in range(count)]
+
+
+def read_signals(bits):
+    columns = 2 * bits
+    return (["clk", "we", "a0", "wl"] + names("se", bits) + names("dout", bits) + names("expect", bits)
+            + names("bl", columns) + names("blb", columns))
+
+
+SENSE = names("se", BITS)
+EXPECT = names("expect", BITS)
+BITLINES = names("bl", 2 * BITS) + names("blb", 2 * BITS)
+READ_SIGNALS = read_signals(BITS)
+TIMER_SIGNALS = read_signals(TIMER_BITS)
+MARCH_SIGNALS = ["clk", "we"] + names("dout", BITS) + EXPECT
 
 # A clock rise belongs to a planned cycle when it lies this close to the
 # planned time, which leaves room for the input drivers' delay.
@@ -61,18 +74,19 @@ def cycle_edges(wave, plan, vdd):
     return edges
 
 
-def sensed(wave, t_clk, t_fall, vdd):
+def sensed(wave, t_clk, t_fall, vdd, bits):
     return any(len(in_window(crossings(wave.time, wave[name], vdd / 2, rising=True), t_clk, t_fall))
-               for name in SENSE)
+               for name in names("se", bits))
 
 
-def read_cycles(wave, plan, vdd, by_sense):
+def read_cycles(wave, plan, vdd, by_sense, bits=BITS):
     """The cycles that read, checked against the plan: by a rising sense enable
     where the file has one, else by we."""
     edges = cycle_edges(wave, plan, vdd)
     planned = [index for index, cycle in enumerate(plan) if not cycle.write]
     if by_sense:
-        found = [index for index, (t_clk, t_fall) in enumerate(edges) if sensed(wave, t_clk, t_fall, vdd)]
+        found = [index for index, (t_clk, t_fall) in enumerate(edges)
+                 if sensed(wave, t_clk, t_fall, vdd, bits)]
     else:
         found = [index for index, (t_clk, _) in enumerate(edges) if not level(wave, "we", t_clk, vdd)]
     if len(found) != len(planned):
@@ -86,7 +100,7 @@ def read_cycles(wave, plan, vdd, by_sense):
     return [(plan[index], edges[index]) for index in planned]
 
 
-def word_reads(wave, plan, vdd, timed=True):
+def word_reads(wave, plan, vdd, timed=True, bits=BITS):
     """One WordRead for each planned read, timed with access, wordline, sense
     enables and bitlines unless only the bits are wanted.
 
@@ -104,9 +118,9 @@ def word_reads(wave, plan, vdd, timed=True):
             edges[name, rising] = crossings(time, wave[name], half, rising)
         return edges[name, rising]
 
-    left = [None] * BITS
+    left = [None] * bits
     found = []
-    for cycle, (t_clk, t_fall) in read_cycles(wave, plan, vdd, timed):
+    for cycle, (t_clk, t_fall) in read_cycles(wave, plan, vdd, timed, bits):
         word = WordRead(t_clk=t_clk, t_fall=t_fall, column=cycle.column)
         if timed:
             if level(wave, "a0", t_clk, vdd) != cycle.column:
@@ -115,7 +129,7 @@ def word_reads(wave, plan, vdd, timed=True):
             if word.t_wl is None:
                 raise WaveformError(f"no wordline in the read at {t_clk:.4g} s")
 
-        for bit in range(BITS):
+        for bit in range(bits):
             expected = level(wave, f"expect{bit}", t_fall, vdd)
             if expected != cycle.bits[bit]:
                 raise WaveformError(f"expect{bit} in the read at {t_clk:.4g} s differs from the plan")
@@ -143,11 +157,11 @@ def word_reads(wave, plan, vdd, timed=True):
     return found
 
 
-def read_figures(wave, vdd):
+def read_figures(wave, vdd, plan=macro_stimulus.READ_PLAN, bits=BITS):
     """Bits right and the worst of every other figure over every read and bit.
     Access comes only from the bits that were read right, and is None when
     there are none."""
-    words = word_reads(wave, macro_stimulus.READ_PLAN, vdd)
+    words = word_reads(wave, plan, vdd, bits=bits)
     bits = [read for word in words for read in word.bits]
     accesses = [read.access for read in bits if read.access is not None]
     return {
@@ -167,15 +181,24 @@ def march_figures(wave, vdd):
     return sum(read.bit == read.expected for word in words for read in word.bits)
 
 
+READS = {
+    "read": (macro_stimulus.READ_PLAN, BITS, READ_SIGNALS),
+    "timer": (macro_stimulus.IDD_PLAN, TIMER_BITS, TIMER_SIGNALS),
+}
+FILES = {"read": "macro_read", "timer": "timer", "march": "macro_march"}
+
+
 def main(argv=None):
-    arguments = readout.parse_arguments("figures of the macro read and march testbenches", argv)
+    arguments = readout.parse_arguments("figures of the macro read, timer and march testbenches", argv,
+                                        ["read", "timer", "march"])
     directory = Path(arguments.dir)
 
     try:
-        if arguments.bench == "read":
-            t_end = stimulus.stop_time(macro_stimulus.READ_PLAN)
-            wave = load(directory / "macro_read.dat", READ_SIGNALS, t_end)
-            figures = read_figures(wave, arguments.vdd)
+        if arguments.bench in ("read", "timer"):
+            plan, bits, signals = READS[arguments.bench]
+            t_end = stimulus.stop_time(plan)
+            wave = load(directory / f"{FILES[arguments.bench]}.dat", signals, t_end)
+            figures = read_figures(wave, arguments.vdd, plan, bits)
             print(f"bits_ok = {figures['bits_ok']}")
             if figures["access"] is not None:
                 print(f"access_ns = {figures['access'] * 1e9:.4f}")
@@ -188,7 +211,7 @@ def main(argv=None):
                 raise WaveformError("no dout moved to its right value, so access_ns has no figure")
         else:
             t_end = stimulus.stop_time(macro_stimulus.march_plan())
-            wave = load(directory / "macro_march.dat", MARCH_SIGNALS, t_end)
+            wave = load(directory / f"{FILES['march']}.dat", MARCH_SIGNALS, t_end)
             print(f"bits_ok = {march_figures(wave, arguments.vdd)}")
     except WaveformError as error:
         print(f"Error: {error}", file=sys.stderr)

@@ -80,6 +80,11 @@ def idd_initial():
     return every_cell()
 
 
+def timer_initial():
+    """The timer testbench holds the first column pair alone."""
+    return {cell: bit for cell, bit in idd_initial().items() if cell[1] < WORD_COLUMNS}
+
+
 def march_pass(inverse):
     return [Cycle(write, row, column, pattern(row, column, inverse))
             for write, row, column in stimulus.march_order(ROWS, WORD_COLUMNS)]
@@ -152,6 +157,7 @@ INCLUDES = {
     "macro_read": (READ_PLAN, read_initial),
     "macro_idd": (IDD_PLAN, idd_initial),
     "macro_march": (march_plan(), march_initial),
+    "timer": (IDD_PLAN, timer_initial),
 }
 
 

@@ -113,9 +113,9 @@ def march_figures(wave, vdd):
     return sum(read.bit == read.expected for read in found)
 
 
-def parse_arguments(description, argv=None):
+def parse_arguments(description, argv=None, benches=("read", "march")):
     parser = argparse.ArgumentParser(description=description)
-    parser.add_argument("bench", choices=["read", "march"])
+    parser.add_argument("bench", choices=benches)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     arguments = parser.parse_args(argv)

@@ -390,3 +390,59 @@ def test_march_garbled_field_fails(tmp_path, capsys):
     status, figures = run("march", tmp_path, capsys)
     assert status == 1
     assert figures == {}
+
+
+# ----------------------------------------------------------------------------
+# Timer figures: the pair of bit 0 alone
+# ----------------------------------------------------------------------------
+
+def timer_tables(worst_read):
+    """Four reads of bit 0 with the smallest differential and latest se in
+    worst_read; the other bits carry values that the timer file leaves out."""
+    differential = grid(0.5, READS)
+    wl_to_se = grid(0.3e-9, READS)
+    for read in range(READS):
+        differential[read][0] = 0.8 - 0.1 * read if read != worst_read else 0.23
+        wl_to_se[read][0] = 0.30e-9 + 10e-12 * read if read != worst_read else 0.41e-9
+    for read in range(READS):
+        differential[read][3] = 0.05
+        wl_to_se[read][3] = 0.9e-9
+    return dict(plan=macro_stimulus.IDD_PLAN, differential=differential, wl_to_se=wl_to_se)
+
+
+@pytest.mark.parametrize("worst_read", [0, 3])
+def test_timer_reads_bit_zero_alone(tmp_path, capsys, worst_read):
+    time, columns = macro_synthetic.read_wave(**timer_tables(worst_read))
+    macro_synthetic.write_wrdata(tmp_path / "timer.dat", time, columns, macro_readout.TIMER_SIGNALS)
+    status, figures = run("timer", tmp_path, capsys)
+    assert status == 0
+    assert figures["bits_ok"] == 4
+    assert figures["dv_se_mv"] == pytest.approx(230, abs=0.1)
+    assert figures["wl_to_se_ps"] == pytest.approx(410, abs=0.2)
+
+
+def test_timer_swapped_bitlines_give_a_negative_differential(tmp_path, capsys):
+    time, columns = macro_synthetic.read_wave(**timer_tables(1))
+    columns["bl0"], columns["blb0"] = columns["blb0"], columns["bl0"]
+    macro_synthetic.write_wrdata(tmp_path / "timer.dat", time, columns, macro_readout.TIMER_SIGNALS)
+    status, figures = run("timer", tmp_path, capsys)
+    assert status == 0
+    assert figures["dv_se_mv"] < 0
+
+
+def test_timer_truncated_fails(tmp_path, capsys):
+    time, columns = macro_synthetic.read_wave(**timer_tables(1))
+    macro_synthetic.write_wrdata(tmp_path / "timer.dat", time, columns, macro_readout.TIMER_SIGNALS,
+                                 rows=len(time) * 3 // 4)
+    status, figures = run("timer", tmp_path, capsys)
+    assert status == 1
+    assert figures == {}
+
+
+def test_timer_missing_column_fails(tmp_path, capsys):
+    time, columns = macro_synthetic.read_wave(**timer_tables(1))
+    names = [name for name in macro_readout.TIMER_SIGNALS if name != "blb1"]
+    macro_synthetic.write_wrdata(tmp_path / "timer.dat", time, columns, names)
+    status, figures = run("timer", tmp_path, capsys)
+    assert status == 1
+    assert figures == {}

@@ -1,0 +1,72 @@
+* ----------------------------------------------------------------------------
+* macro_bench.inc
+* Supplies, rails, references and loads around snapsense_macro
+* ----------------------------------------------------------------------------
+
+.include $ROOT/cells/column16.spice
+.include $ROOT/cells/replica_column.spice
+.include $ROOT/cells/row_decoder.spice
+.include $ROOT/cells/se_timer.spice
+.include $ROOT/cells/bias_switch.spice
+.include $ROOT/cells/bias_selector.spice
+.include $ROOT/cells/snapsense_macro.spice
+
+.include $ROOT/benches/supplies.inc
+
+* input drivers of the stimulus
+vin      vdd_in        0             {vdd}
+
+* ----------------------------------------------------------------------------
+* Circuit under test
+* ----------------------------------------------------------------------------
+
+xdut vdd 0 vfbb vrbb clk a0 a1 a2 a3 a4 we
++ din0 din1 din2 din3 din4 din5 din6 din7
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
++ rst_n cal win vpre vref_hi vref_lo sel_fbb sel_zbb sel_rbb
++ snapsense_macro
+
+* Every sense amplifier's set-reset latch starts at one, so the first read of
+* a zero moves each dout. The nets are those of the extracted read_core.
+.ic v(xdut.xcore0.xsa_q)={vdd} v(xdut.xcore0.xsa_q_b)=0
+.ic v(xdut.xcore1.xsa_q)={vdd} v(xdut.xcore1.xsa_q_b)=0
+.ic v(xdut.xcore2.xsa_q)={vdd} v(xdut.xcore2.xsa_q_b)=0
+.ic v(xdut.xcore3.xsa_q)={vdd} v(xdut.xcore3.xsa_q_b)=0
+.ic v(xdut.xcore4.xsa_q)={vdd} v(xdut.xcore4.xsa_q_b)=0
+.ic v(xdut.xcore5.xsa_q)={vdd} v(xdut.xcore5.xsa_q_b)=0
+.ic v(xdut.xcore6.xsa_q)={vdd} v(xdut.xcore6.xsa_q_b)=0
+.ic v(xdut.xcore7.xsa_q)={vdd} v(xdut.xcore7.xsa_q_b)=0
+
+* ----------------------------------------------------------------------------
+* Next-stage loads, on their own supply
+* ----------------------------------------------------------------------------
+
+vload    vdd_load      0             {vdd}
+xload0   dout0   0 0 vdd_load vdd_load dout0_load   sky130_fd_sc_hd__inv_1
+xload1   dout1   0 0 vdd_load vdd_load dout1_load   sky130_fd_sc_hd__inv_1
+xload2   dout2   0 0 vdd_load vdd_load dout2_load   sky130_fd_sc_hd__inv_1
+xload3   dout3   0 0 vdd_load vdd_load dout3_load   sky130_fd_sc_hd__inv_1
+xload4   dout4   0 0 vdd_load vdd_load dout4_load   sky130_fd_sc_hd__inv_1
+xload5   dout5   0 0 vdd_load vdd_load dout5_load   sky130_fd_sc_hd__inv_1
+xload6   dout6   0 0 vdd_load vdd_load dout6_load   sky130_fd_sc_hd__inv_1
+xload7   dout7   0 0 vdd_load vdd_load dout7_load   sky130_fd_sc_hd__inv_1
+xload8   sel_fbb 0 0 vdd_load vdd_load sel_fbb_load sky130_fd_sc_hd__inv_1
+xload9   sel_zbb 0 0 vdd_load vdd_load sel_zbb_load sky130_fd_sc_hd__inv_1
+xload10  sel_rbb 0 0 vdd_load vdd_load sel_rbb_load sky130_fd_sc_hd__inv_1
+cdout0   dout0   0 5f     ; wire estimate, 25 um to the next stage
+cdout1   dout1   0 5f
+cdout2   dout2   0 5f
+cdout3   dout3   0 5f
+cdout4   dout4   0 5f
+cdout5   dout5   0 5f
+cdout6   dout6   0 5f
+cdout7   dout7   0 5f
+
+* ----------------------------------------------------------------------------
+* Forced calibration references
+* ----------------------------------------------------------------------------
+
+vref_hi  vref_hi_drive 0 {force_hi}
+rref_hi  vref_hi_drive vref_hi 50
+vref_lo  vref_lo_drive 0 {force_lo}
+rref_lo  vref_lo_drive vref_lo 50

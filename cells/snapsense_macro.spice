@@ -1,0 +1,235 @@
+* ----------------------------------------------------------------------------
+* snapsense_macro.spice
+* 16 x 16 self-timed SRAM macro with body-bias calibration
+* ----------------------------------------------------------------------------
+
+.subckt snapsense_macro vdd vss vfbb vrbb clk a0 a1 a2 a3 a4 we
++ din0 din1 din2 din3 din4 din5 din6 din7
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
++ rst_n cal win vpre vref_hi vref_lo sel_fbb sel_zbb sel_rbb
+
+* ----------------------------------------------------------------------------
+* Array in the shared p-well
+* ----------------------------------------------------------------------------
+
+* Physical column c holds bit c/2 of the words with a0 = c mod 2.
+xcol0   bl0 blb0
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ vdd vss pw_col0 nw column16
+xcol1   bl1 blb1
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ vdd vss pw_col1 nw column16
+xcol2   bl2 blb2
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ vdd vss pw_col2 nw column16
+xcol3   bl3 blb3
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ vdd vss pw_col3 nw column16
+xcol4   bl4 blb4
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ vdd vss pw_col4 nw column16
+xcol5   bl5 blb5
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ vdd vss pw_col5 nw column16
+xcol6   bl6 blb6
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ vdd vss pw_col6 nw column16
+xcol7   bl7 blb7
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ vdd vss pw_col7 nw column16
+xcol8   bl8 blb8
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ vdd vss pw_col8 nw column16
+xcol9   bl9 blb9
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ vdd vss pw_col9 nw column16
+xcol10  bl10 blb10
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ vdd vss pw_col10 nw column16
+xcol11  bl11 blb11
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ vdd vss pw_col11 nw column16
+xcol12  bl12 blb12
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ vdd vss pw_col12 nw column16
+xcol13  bl13 blb13
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ vdd vss pw_col13 nw column16
+xcol14  bl14 blb14
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ vdd vss pw_col14 nw column16
+xcol15  bl15 blb15
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ vdd vss pw_col15 nw column16
+xreplica rbl rwl clk_int vdd vss pw_replica nw replica_column
+
+* ----------------------------------------------------------------------------
+* Row decoder and sense-enable timer
+* ----------------------------------------------------------------------------
+
+xrow     a1 a2 a3 a4 wl_en
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ vdd vss row_decoder
+xtimer   clk_int we_int rbl rwl wl_en se vdd vss se_timer
+
+* ----------------------------------------------------------------------------
+* Periphery of each column pair
+* ----------------------------------------------------------------------------
+
+xwrite0   bl0 blb0 din0 we_int a0_b   clk_int vdd vss  write_driver
+xwrite1   bl1 blb1 din0 we_int a0_int clk_int vdd vss  write_driver
+xcore0    bl0 blb0 bl1 blb1 clk_int se0 a0_int dout0 vdd vss  read_core
+xwrite2   bl2 blb2 din1 we_int a0_b   clk_int vdd vss  write_driver
+xwrite3   bl3 blb3 din1 we_int a0_int clk_int vdd vss  write_driver
+xcore1    bl2 blb2 bl3 blb3 clk_int se1 a0_int dout1 vdd vss  read_core
+xwrite4   bl4 blb4 din2 we_int a0_b   clk_int vdd vss  write_driver
+xwrite5   bl5 blb5 din2 we_int a0_int clk_int vdd vss  write_driver
+xcore2    bl4 blb4 bl5 blb5 clk_int se2 a0_int dout2 vdd vss  read_core
+xwrite6   bl6 blb6 din3 we_int a0_b   clk_int vdd vss  write_driver
+xwrite7   bl7 blb7 din3 we_int a0_int clk_int vdd vss  write_driver
+xcore3    bl6 blb6 bl7 blb7 clk_int se3 a0_int dout3 vdd vss  read_core
+xwrite8   bl8 blb8 din4 we_int a0_b   clk_int vdd vss  write_driver
+xwrite9   bl9 blb9 din4 we_int a0_int clk_int vdd vss  write_driver
+xcore4    bl8 blb8 bl9 blb9 clk_int se4 a0_int dout4 vdd vss  read_core
+xwrite10  bl10 blb10 din5 we_int a0_b   clk_int vdd vss  write_driver
+xwrite11  bl11 blb11 din5 we_int a0_int clk_int vdd vss  write_driver
+xcore5    bl10 blb10 bl11 blb11 clk_int se5 a0_int dout5 vdd vss  read_core
+xwrite12  bl12 blb12 din6 we_int a0_b   clk_int vdd vss  write_driver
+xwrite13  bl13 blb13 din6 we_int a0_int clk_int vdd vss  write_driver
+xcore6    bl12 blb12 bl13 blb13 clk_int se6 a0_int dout6 vdd vss  read_core
+xwrite14  bl14 blb14 din7 we_int a0_b   clk_int vdd vss  write_driver
+xwrite15  bl15 blb15 din7 we_int a0_int clk_int vdd vss  write_driver
+xcore7    bl14 blb14 bl15 blb15 clk_int se7 a0_int dout7 vdd vss  read_core
+
+* ----------------------------------------------------------------------------
+* Input buffers
+* ----------------------------------------------------------------------------
+
+* The wordline enable takes clk straight from the pin. The precharge, mux
+* and write enables take the buffered copy, which releases the precharge
+* ahead of the wordline.
+xclkbuf  clk    vss vss vdd vdd clk_int  sky130_fd_sc_hd__buf_8
+xa0buf   a0     vss vss vdd vdd a0_int   sky130_fd_sc_hd__buf_4
+xa0inv   a0     vss vss vdd vdd a0_b     sky130_fd_sc_hd__inv_4
+xwebuf   we     vss vss vdd vdd we_int   sky130_fd_sc_hd__buf_4
+
+* ----------------------------------------------------------------------------
+* Calibration: monitor, comparators, logic and selector
+* ----------------------------------------------------------------------------
+
+xmonitor   mon cal vpre vfbb pw vdd vss  leak_monitor
+xcmp_hi    mon vref_hi win cmp_hi vdd vss  dyn_comparator
+xcmp_lo    mon vref_lo win cmp_lo vdd vss  dyn_comparator
+xlogic     rst_n cal cmp_hi cmp_lo sel_fbb sel_zbb sel_rbb vdd vss  bias_calibration
+xselector  sel_fbb sel_zbb sel_rbb vfbb vrbb pw vdd vss  bias_selector
+
+* ----------------------------------------------------------------------------
+* Wells
+* ----------------------------------------------------------------------------
+
+* The deep n-well is also the n-well of every pull-up, and its junction to
+* the p-well couples the supply edges into the cells' body. It is tied to
+* vdd through 10.7 kOhm of poly, which with the well's own capacitance makes
+* a low-pass of about 17 ns. Its taps sit in the strap rows, within the
+* kit's 15 um latch-up reach of every diffusion, and only their connection to
+* vdd runs through the resistor.
+xrnw     vdd    nw     vss  sky130_fd_pr__res_high_po  w=0.35 l=10.5  ; 325 ohm/sq, 30 squares and two heads
+xjdnw    vss    nw     dnw_junction  area=2900 perim=220  ; 63.5 x 45 um, array, strap rows and monitor replica
+
+* Every column's p-well is a 3.5 um strip, tapped in a strap row every two
+* rows (nine strap rows). The resistor is the Elmore equivalent of its eight
+* 4 um segments, each fed from both ends, at the kit's isolated p-well sheet
+* resistance. Straps every four rows left 27 mV of p-well dip at the far
+* cells when eight bitlines fall together (fs, 85 C).
+rpw0   pw_strap pw_col0  {0.0179*sw_pw_rs}
+rpw1   pw_strap pw_col1  {0.0179*sw_pw_rs}
+rpw2   pw_strap pw_col2  {0.0179*sw_pw_rs}
+rpw3   pw_strap pw_col3  {0.0179*sw_pw_rs}
+rpw4   pw_strap pw_col4  {0.0179*sw_pw_rs}
+rpw5   pw_strap pw_col5  {0.0179*sw_pw_rs}
+rpw6   pw_strap pw_col6  {0.0179*sw_pw_rs}
+rpw7   pw_strap pw_col7  {0.0179*sw_pw_rs}
+rpw8   pw_strap pw_col8  {0.0179*sw_pw_rs}
+rpw9   pw_strap pw_col9  {0.0179*sw_pw_rs}
+rpw10  pw_strap pw_col10 {0.0179*sw_pw_rs}
+rpw11  pw_strap pw_col11 {0.0179*sw_pw_rs}
+rpw12  pw_strap pw_col12 {0.0179*sw_pw_rs}
+rpw13  pw_strap pw_col13 {0.0179*sw_pw_rs}
+rpw14  pw_strap pw_col14 {0.0179*sw_pw_rs}
+rpw15  pw_strap pw_col15 {0.0179*sw_pw_rs}
+rpwrep  pw_strap pw_replica {0.0179*sw_pw_rs}
+rstrap   pw     pw_strap  1     ; wire estimate, nine 60 um strap rows in met1 and met2 and the run to the selector
+xjstrap  pw_strap nw    pwell_junction  area=540 perim=140  ; 9 x 60 um of p-well under the strap rows
+
+* Stacked MIM over the array holds the strap rows while the bitlines fall.
+* The eight bitlines of a read couple about 120 fC into the p-well through
+* the pass gate drains, which the switch and the bias rail's own 10 ohm
+* cannot return within the fall.
+xcpw0    pw_strap vss  sky130_fd_pr__cap_mim_m3_1  w=24 l=24  ; 4 x 24 x 24 um on met3 over the array
+xcpw1    pw_strap vss  sky130_fd_pr__cap_mim_m3_1  w=24 l=24
+xcpw2    pw_strap vss  sky130_fd_pr__cap_mim_m3_1  w=24 l=24
+xcpw3    pw_strap vss  sky130_fd_pr__cap_mim_m3_1  w=24 l=24
+xcpw4    pw_strap vss  sky130_fd_pr__cap_mim_m3_2  w=24 l=24  ; the same on met4, stacked
+xcpw5    pw_strap vss  sky130_fd_pr__cap_mim_m3_2  w=24 l=24
+xcpw6    pw_strap vss  sky130_fd_pr__cap_mim_m3_2  w=24 l=24
+xcpw7    pw_strap vss  sky130_fd_pr__cap_mim_m3_2  w=24 l=24
+
+* ----------------------------------------------------------------------------
+* Wire estimates
+* ----------------------------------------------------------------------------
+
+* 0.2 fF/um of met1 or met2 over the lengths given
+cwl0   wl0    vss  12f    ; wire estimate, 60 um across 16 columns and the replica
+cwl1   wl1    vss  12f    ; wire estimate, 60 um across 16 columns and the replica
+cwl2   wl2    vss  12f    ; wire estimate, 60 um across 16 columns and the replica
+cwl3   wl3    vss  12f    ; wire estimate, 60 um across 16 columns and the replica
+cwl4   wl4    vss  12f    ; wire estimate, 60 um across 16 columns and the replica
+cwl5   wl5    vss  12f    ; wire estimate, 60 um across 16 columns and the replica
+cwl6   wl6    vss  12f    ; wire estimate, 60 um across 16 columns and the replica
+cwl7   wl7    vss  12f    ; wire estimate, 60 um across 16 columns and the replica
+cwl8   wl8    vss  12f    ; wire estimate, 60 um across 16 columns and the replica
+cwl9   wl9    vss  12f    ; wire estimate, 60 um across 16 columns and the replica
+cwl10  wl10   vss  12f    ; wire estimate, 60 um across 16 columns and the replica
+cwl11  wl11   vss  12f    ; wire estimate, 60 um across 16 columns and the replica
+cwl12  wl12   vss  12f    ; wire estimate, 60 um across 16 columns and the replica
+cwl13  wl13   vss  12f    ; wire estimate, 60 um across 16 columns and the replica
+cwl14  wl14   vss  12f    ; wire estimate, 60 um across 16 columns and the replica
+cwl15  wl15   vss  12f    ; wire estimate, 60 um across 16 columns and the replica
+cwl_en   wl_en   vss  12f    ; wire estimate, 60 um from the timer to the decoder
+cclk     clk_int vss  24f    ; wire estimate, 120 um along the cores and write drivers
+ca0      a0_int  vss  12f    ; wire estimate, 60 um along the cores
+ca0b     a0_b    vss  12f
+cwe      we_int  vss  12f
+cdin0   din0    vss  2f     ; wire estimate, 10 um to both write drivers
+cdin1   din1    vss  2f     ; wire estimate, 10 um to both write drivers
+cdin2   din2    vss  2f     ; wire estimate, 10 um to both write drivers
+cdin3   din3    vss  2f     ; wire estimate, 10 um to both write drivers
+cdin4   din4    vss  2f     ; wire estimate, 10 um to both write drivers
+cdin5   din5    vss  2f     ; wire estimate, 10 um to both write drivers
+cdin6   din6    vss  2f     ; wire estimate, 10 um to both write drivers
+cdin7   din7    vss  2f     ; wire estimate, 10 um to both write drivers
+
+* The timer sits beside the replica column at core 7, so se reaches core 7
+* first and core 0 last, 7 um of met1 a core.
+rse7    se    se7    6      ; wire estimate, 7 um of met1, 0.14 um wide
+cse7    se7    vss   1.4f
+rse6    se7   se6    6      ; wire estimate, 7 um of met1, 0.14 um wide
+cse6    se6    vss   1.4f
+rse5    se6   se5    6      ; wire estimate, 7 um of met1, 0.14 um wide
+cse5    se5    vss   1.4f
+rse4    se5   se4    6      ; wire estimate, 7 um of met1, 0.14 um wide
+cse4    se4    vss   1.4f
+rse3    se4   se3    6      ; wire estimate, 7 um of met1, 0.14 um wide
+cse3    se3    vss   1.4f
+rse2    se3   se2    6      ; wire estimate, 7 um of met1, 0.14 um wide
+cse2    se2    vss   1.4f
+rse1    se2   se1    6      ; wire estimate, 7 um of met1, 0.14 um wide
+cse1    se1    vss   1.4f
+rse0    se1   se0    6      ; wire estimate, 7 um of met1, 0.14 um wide
+cse0    se0    vss   1.4f
+cmon     mon     vss  2f     ; 10 um from monitor to both comparators
+ccmp0    cmp_hi  vss  4f     ; 20 um to the logic
+ccmp1    cmp_lo  vss  4f
+cpw      pw_strap vss 110f   ; wire estimate, strap rows and the run to the selector
+
+.ends snapsense_macro

@@ -122,9 +122,9 @@ the crossings of the ranges, with the extracted core, are all met
 
 read_core is drawn by layout/read_core.py, a klayout.db script, as 18.64 um
 x 35.58 um (663 um2). The sense amplifier is mirror-symmetric about the
-set-reset latch, its input pair is split into four fingers a device in common
-centroid with dummies at both ends, and the bitline pins of both columns sit
-at one pitch. signoff/read_core.toml finds zero DRC errors (KLayout and
+set-reset latch. Its input pair is split into four fingers a device, drawn
+side by side with a dummy at both ends (not common centroid), and the
+bitline pins of both columns sit at one pitch. signoff/read_core.toml finds zero DRC errors (KLayout and
 Magic), an LVS match and a capacitance-only extraction, and the design notes
 (section 7) describe it. The picture is made by `make layout-png`.
 
