@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from snapsense import stimulus
-from snapsense.model import bitline, failure, misdetect, sense, spice
+from snapsense.model import bitline, failure, misdetect, sense, spice, timer
 from snapsense.waveform import WaveformError, first_crossing
 
 BIASES = {"rbb": -0.3, "zbb": 0.0, "fbb": 0.3}
@@ -100,25 +100,15 @@ def read_mux(path, vdd):
         data[:, header.index("mux_current")])
 
 
-def read_ramp(path, vdd, names):
-    """A bitline ramp from vdd to 0 and back, which must end where it began."""
-    header, data = spice.read_swept(path, ["time", "level"] + names, {"level": (0.0, vdd)})
-    level = data[:, header.index("level")]
-    for name, value in (("starts", level[0]), ("ends", level[-1])):
-        if abs(value - vdd) > 0.01 * vdd:
-            raise spice.SimulationError(f"{Path(path).name}: the ramp {name} at {value:.4g} V")
-    return data[:, header.index("time")], level, {name: data[:, header.index(name)] for name in names}
-
-
 def read_charge(path, vdd):
-    time, level, current = read_ramp(path, vdd, ["into", "coupled"])
+    time, level, current = spice.read_ramp(path, vdd, ["into", "coupled"])
     span = (0.0, vdd)
     return (bitline.capacitance_from_ramps(time, level, current["into"], span=span),
             bitline.coupling_from_ramps(time, level, current["coupled"], span=span))
 
 
 def read_core_charge(path, vdd):
-    time, level, current = read_ramp(path, vdd, ["into"])
+    time, level, current = spice.read_ramp(path, vdd, ["into"])
     return bitline.capacitance_from_ramps(time, level, current["into"], span=(0.0, vdd))
 
 
@@ -292,6 +282,12 @@ def main():
         figures[f"sense_delay_min_ps_{name}"] = 1e12 * delay
     figures["sense_delay_min_ps"] = figures[f"sense_delay_min_ps_{bin_name}"]
 
+    # replica timer and the differential at its own sense enable
+    capacitance, coupling = capacitances[bin_name]
+    timer_figures, timer_record = timer.figures(corner, cells[bin_name], capacitance, coupling,
+                                                sense_node)
+    figures.update(timer_figures)
+
     # corner misdetection, from the typical run, which holds every die
     if corner.process == "tt":
         figures.update(misdetect.figures(corner))
@@ -305,6 +301,7 @@ def main():
         "model": {name: {"time": curve.time.tolist(), "differential": curve.differential.tolist(),
                          "sense": curve.sense_differential.tolist()}
                   for name, curve in curves.items()},
+        "timer": timer_record,
         "figures": figures,
     }
     (corner.directory / "model.json").write_text(json.dumps(record))

@@ -218,10 +218,12 @@ def first_reach(time, values, level):
 
 
 def discharge(cell, capacitance, wordline, v_start, t_start, t_end, leaking_cells=0,
-              coupling=0.0, points=400, read_cells=1, sense=None):
+              coupling=0.0, points=400, read_cells=1, sense=None, assisting_cells=0):
     """Both bitlines from v_start. bl carries read_cells cells in parallel on
     the wordline, blb the leakage of leaking_cells unselected cells that hold
-    their zero on its side, each the table's current at a low wordline.
+    their zero on its side, each the table's current at a low wordline. The
+    leakage of assisting_cells unselected cells with their zero on bl's side
+    adds to the read.
 
     capacitance is a bitline's whole load with the other bitline held, so
     it holds the coupling between the two. Each line then obeys
@@ -239,7 +241,7 @@ def discharge(cell, capacitance, wordline, v_start, t_start, t_end, leaking_cell
             raise TableError("the sense node holds the whole bitline load")
 
     def bitline_rates(t, bl, blb, into_bl, into_blb):
-        read = read_cells * cell(wordline(t), bl)
+        read = read_cells * cell(wordline(t), bl) + assisting_cells * cell(0.0, bl)
         leak = leaking_cells * cell(0.0, blb)
         net_bl, net_blb = into_bl - read, into_blb - leak
         c_bl, c_blb = own(bl), own(blb)

@@ -169,3 +169,13 @@ def read_swept(path, names, spans):
 
 def table(corner, filename, names, spans):
     return read_swept(corner.directory / filename, names, spans)
+
+
+def read_ramp(path, vdd, names):
+    """A bitline ramp from vdd to 0 and back, which must end where it began."""
+    header, data = read_swept(path, ["time", "level"] + names, {"level": (0.0, vdd)})
+    level = data[:, header.index("level")]
+    for name, value in (("starts", level[0]), ("ends", level[-1])):
+        if abs(value - vdd) > 0.01 * vdd:
+            raise SimulationError(f"{Path(path).name}: the ramp {name} at {value:.4g} V")
+    return data[:, header.index("time")], level, {name: data[:, header.index(name)] for name in names}
