@@ -13,6 +13,11 @@
 
 .include $ROOT/benches/supplies.inc
 
+* The default truncation tolerance takes about 70 ps steps through a read
+* and put se about 28 ps early in the timer slice at fs. trtol=1 lands within
+* 1 ps of a 20 ps step in about the same run time.
+.option trtol=1
+
 * input drivers of the stimulus
 vin      vdd_in        0             {vdd}
 

@@ -14,7 +14,7 @@
 
 .control
 save v(clk) v(we) v(a0) v(sel_fbb) v(sel_zbb) v(sel_rbb) v(vdd)
-+ v(xdut.wl0) v(xdut.wl15) v(xdut.se0) v(xdut.se1) v(xdut.se2) v(xdut.se3)
++ v(xdut.wle0) v(xdut.wlo0) v(xdut.wle15) v(xdut.wlo15) v(xdut.se0) v(xdut.se1) v(xdut.se2) v(xdut.se3)
 + v(xdut.se4) v(xdut.se5) v(xdut.se6) v(xdut.se7)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(expect0) v(expect1) v(expect2) v(expect3) v(expect4) v(expect5) v(expect6) v(expect7)
@@ -56,7 +56,7 @@ let nwell_forward_mv = 1000 * nwell_drop_max
 echo "nwell_forward_mv = $&nwell_forward_mv"
 
 * wordlines, sense enables and bitlines under the readout's names
-let wl = v(xdut.wl0) + v(xdut.wl15)
+let wl = v(xdut.wle0) + v(xdut.wlo0) + v(xdut.wle15) + v(xdut.wlo15)
 let se0 = v(xdut.se0)
 let se1 = v(xdut.se1)
 let se2 = v(xdut.se2)

@@ -8,6 +8,10 @@
 * Mismatch alone moves the differential here, so the supply carries no ripple.
 .param ripple_pp    = 0
 .param ripple_delay = 0
+* The default truncation tolerance takes about 70 ps steps through a read
+* and put se about 28 ps early in the timer slice at fs. trtol=1 lands within
+* 1 ps of a 20 ps step in about the same run time.
+.option trtol=1
 .include $ROOT/build/stimulus/timer_stimulus.inc
 .include $ROOT/benches/timer_slice.inc
 .include $ROOT/benches/supplies.inc
@@ -38,7 +42,7 @@ rref_lo  vref_lo_drive vref_lo 50
 
 .control
 save v(clk) v(we) v(a0) v(sel_fbb) v(sel_zbb) v(sel_rbb)
-+ v(xdut.wl0) v(xdut.wl15) v(xdut.se0) v(dout0) v(expect0)
++ v(xdut.wle0) v(xdut.wlo0) v(xdut.wle15) v(xdut.wlo15) v(xdut.se0) v(dout0) v(expect0)
 + v(xdut.bl0) v(xdut.blb0) v(xdut.bl1) v(xdut.blb1)
 set wr_singlescale
 set wr_vecnames
@@ -57,7 +61,7 @@ if bias_ok < 1
 end
 
 * wordlines, sense enable and bitlines under the readout's names
-let wl = v(xdut.wl0) + v(xdut.wl15)
+let wl = v(xdut.wle0) + v(xdut.wlo0) + v(xdut.wle15) + v(xdut.wlo15)
 let se0 = v(xdut.se0)
 let bl0 = v(xdut.bl0)
 let bl1 = v(xdut.bl1)

@@ -13,9 +13,9 @@
 * The slice keeps the macro's netlist for the pair of bit 0: decoder, both
 * columns, the replica column, the timer, one read_core and its write
 * drivers, the calibration blocks and the wells. Rows 0 and 15, the rows that
-* the testbench reads, carry a whole row's pass gates and wire. The other
+* the testbench reads, carry a whole wordline's pass gates and wire. The other
 * seven sense amplifiers stand on se as their inputs and the extracted
-* read_core's se wiring.
+* read_core's se wiring, and their clock inputs on clk_int.
 
 .subckt timer_slice vdd vss vfbb vrbb clk a0 a1 a2 a3 a4 we din0 dout0
 + rst_n cal win vpre vref_hi vref_lo sel_fbb sel_zbb sel_rbb
@@ -25,49 +25,83 @@
 * ----------------------------------------------------------------------------
 
 xcol0    bl0 blb0
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ wle0 wle1 wle2 wle3 wle4 wle5 wle6 wle7 wle8 wle9 wle10 wle11 wle12 wle13 wle14 wle15
 + vdd vss pw_col0 nw column16
 xcol1    bl1 blb1
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ wlo0 wlo1 wlo2 wlo3 wlo4 wlo5 wlo6 wlo7 wlo8 wlo9 wlo10 wlo11 wlo12 wlo13 wlo14 wlo15
 + vdd vss pw_col1 nw column16
 xreplica rbl rwl clk_int vdd vss pw_replica nw replica_column
-xrow     a1 a2 a3 a4 wl_en
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
+xrow     a0_int a1 a2 a3 a4 wl_en
++ wle0 wle1 wle2 wle3 wle4 wle5 wle6 wle7 wle8 wle9 wle10 wle11 wle12 wle13 wle14 wle15
++ wlo0 wlo1 wlo2 wlo3 wlo4 wlo5 wlo6 wlo7 wlo8 wlo9 wlo10 wlo11 wlo12 wlo13 wlo14 wlo15
 + vdd vss row_decoder
 xtimer   clk_int we_int rbl rwl wl_en se vdd vss se_timer
-xwrite0  bl0 blb0 din0 we_int a0_b   clk_int vdd vss  write_driver
-xwrite1  bl1 blb1 din0 we_int a0_int clk_int vdd vss  write_driver
+xwrite0  bl0 blb0 din0 we_int a0_b   clk_write vdd vss  write_driver
+xwrite1  bl1 blb1 din0 we_int a0_int clk_write vdd vss  write_driver
 xcore0   bl0 blb0 bl1 blb1 clk_int se0 a0_int dout0 vdd vss  read_core
-xclkbuf  clk    vss vss vdd vdd clk_int  sky130_fd_sc_hd__buf_8
-xa0buf   a0     vss vss vdd vdd a0_int   sky130_fd_sc_hd__buf_4
-xa0inv   a0     vss vss vdd vdd a0_b     sky130_fd_sc_hd__inv_4
-xwebuf   we     vss vss vdd vdd we_int   sky130_fd_sc_hd__buf_4
+xclkp1   clk_b  clk     vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=3.0  ad=0.87 as=0.87 pd=6.58  ps=6.58
+xclkn1   clk_b  clk     vss  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=1.5  ad=0.44 as=0.44 pd=3.58  ps=3.58
+xclkp2   clk_int clk_b  vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=10.0 ad=2.90 as=2.90 pd=20.58 ps=20.58
+xclkn2   clk_int clk_b  vss  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=5.0  ad=1.45 as=1.45 pd=10.58 ps=10.58
+xwclk    clk_int we_int vss vss vdd vdd clk_write sky130_fd_sc_hd__and2_2
+xa0buf   a0     vss vss vdd vdd a0_int   sky130_fd_sc_hd__buf_2
+xa0inv   a0     vss vss vdd vdd a0_b     sky130_fd_sc_hd__inv_2
+xwebuf   we     vss vss vdd vdd we_int   sky130_fd_sc_hd__buf_2
 
-* rows 0 and 15 carry the pass gates of the other 14 columns
-xload0   wl0   vdd vss pw_col0  row_load
-xload15  wl15  vdd vss pw_col0  row_load
+* the wordlines of rows 0 and 15 carry the pass gates of their other seven
+* columns
+xloade0  wle0  vdd vss pw_col0  row_load
+xloado0  wlo0  vdd vss pw_col1  row_load
+xloade15 wle15 vdd vss pw_col0  row_load
+xloado15 wlo15 vdd vss pw_col1  row_load
 
-cwl0   wl0    vss  12f    ; wire estimate, 60 um across 16 columns and the replica
-cwl1   wl1    vss  12f    ; wire estimate, 60 um across 16 columns and the replica
-cwl2   wl2    vss  12f    ; wire estimate, 60 um across 16 columns and the replica
-cwl3   wl3    vss  12f    ; wire estimate, 60 um across 16 columns and the replica
-cwl4   wl4    vss  12f    ; wire estimate, 60 um across 16 columns and the replica
-cwl5   wl5    vss  12f    ; wire estimate, 60 um across 16 columns and the replica
-cwl6   wl6    vss  12f    ; wire estimate, 60 um across 16 columns and the replica
-cwl7   wl7    vss  12f    ; wire estimate, 60 um across 16 columns and the replica
-cwl8   wl8    vss  12f    ; wire estimate, 60 um across 16 columns and the replica
-cwl9   wl9    vss  12f    ; wire estimate, 60 um across 16 columns and the replica
-cwl10  wl10   vss  12f    ; wire estimate, 60 um across 16 columns and the replica
-cwl11  wl11   vss  12f    ; wire estimate, 60 um across 16 columns and the replica
-cwl12  wl12   vss  12f    ; wire estimate, 60 um across 16 columns and the replica
-cwl13  wl13   vss  12f    ; wire estimate, 60 um across 16 columns and the replica
-cwl14  wl14   vss  12f    ; wire estimate, 60 um across 16 columns and the replica
-cwl15  wl15   vss  12f    ; wire estimate, 60 um across 16 columns and the replica
+cwle0   wle0    vss  12f    ; wire estimate, 60 um across 16 columns and the replica
+cwlo0   wlo0    vss  12f
+cwle1   wle1    vss  12f    ; wire estimate, 60 um across 16 columns and the replica
+cwlo1   wlo1    vss  12f
+cwle2   wle2    vss  12f    ; wire estimate, 60 um across 16 columns and the replica
+cwlo2   wlo2    vss  12f
+cwle3   wle3    vss  12f    ; wire estimate, 60 um across 16 columns and the replica
+cwlo3   wlo3    vss  12f
+cwle4   wle4    vss  12f    ; wire estimate, 60 um across 16 columns and the replica
+cwlo4   wlo4    vss  12f
+cwle5   wle5    vss  12f    ; wire estimate, 60 um across 16 columns and the replica
+cwlo5   wlo5    vss  12f
+cwle6   wle6    vss  12f    ; wire estimate, 60 um across 16 columns and the replica
+cwlo6   wlo6    vss  12f
+cwle7   wle7    vss  12f    ; wire estimate, 60 um across 16 columns and the replica
+cwlo7   wlo7    vss  12f
+cwle8   wle8    vss  12f    ; wire estimate, 60 um across 16 columns and the replica
+cwlo8   wlo8    vss  12f
+cwle9   wle9    vss  12f    ; wire estimate, 60 um across 16 columns and the replica
+cwlo9   wlo9    vss  12f
+cwle10  wle10   vss  12f    ; wire estimate, 60 um across 16 columns and the replica
+cwlo10  wlo10   vss  12f
+cwle11  wle11   vss  12f    ; wire estimate, 60 um across 16 columns and the replica
+cwlo11  wlo11   vss  12f
+cwle12  wle12   vss  12f    ; wire estimate, 60 um across 16 columns and the replica
+cwlo12  wlo12   vss  12f
+cwle13  wle13   vss  12f    ; wire estimate, 60 um across 16 columns and the replica
+cwlo13  wlo13   vss  12f
+cwle14  wle14   vss  12f    ; wire estimate, 60 um across 16 columns and the replica
+cwlo14  wlo14   vss  12f
+cwle15  wle15   vss  12f    ; wire estimate, 60 um across 16 columns and the replica
+cwlo15  wlo15   vss  12f
 cwl_en   wl_en   vss  12f    ; wire estimate, 60 um from the timer to the decoder
-cclk     clk_int vss  24f    ; wire estimate, 120 um along the cores and write drivers
+cclk     clk_int vss  16f    ; wire estimate, 80 um along the cores
+cwclk    clk_write vss 12f   ; wire estimate, 60 um along the write drivers
 ca0      a0_int  vss  12f    ; wire estimate, 60 um along the cores
 ca0b     a0_b    vss  12f
 cwe      we_int  vss  12f
+
+* the clock inputs of the other seven cores
+xclkl1   clk_int vdd vss clk_load
+xclkl2   clk_int vdd vss clk_load
+xclkl3   clk_int vdd vss clk_load
+xclkl4   clk_int vdd vss clk_load
+xclkl5   clk_int vdd vss clk_load
+xclkl6   clk_int vdd vss clk_load
+xclkl7   clk_int vdd vss clk_load
 
 * se wire as in the macro, core 0 at its far end
 rse7    se    se7    6      ; wire estimate, 7 um of met1, 0.14 um wide
@@ -126,7 +160,7 @@ cpw      pw_strap vss 20f
 * Stand-ins for the rest of the macro
 * ----------------------------------------------------------------------------
 
-* 28 pass gates of sram6t, half onto a stored zero and half onto a one
+* 14 pass gates of sram6t, half onto a stored zero and half onto a one
 .subckt row_load wl vdd vss pw
 xon0   vss  wl  vss  pw  sky130_fd_pr__nfet_01v8  l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xon1   vss  wl  vss  pw  sky130_fd_pr__nfet_01v8  l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -135,13 +169,6 @@ xon3   vss  wl  vss  pw  sky130_fd_pr__nfet_01v8  l=0.15 w=0.84 ad=0.24 as=0.24 
 xon4   vss  wl  vss  pw  sky130_fd_pr__nfet_01v8  l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xon5   vss  wl  vss  pw  sky130_fd_pr__nfet_01v8  l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xon6   vss  wl  vss  pw  sky130_fd_pr__nfet_01v8  l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xon7   vss  wl  vss  pw  sky130_fd_pr__nfet_01v8  l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xon8   vss  wl  vss  pw  sky130_fd_pr__nfet_01v8  l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xon9   vss  wl  vss  pw  sky130_fd_pr__nfet_01v8  l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xon10  vss  wl  vss  pw  sky130_fd_pr__nfet_01v8  l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xon11  vss  wl  vss  pw  sky130_fd_pr__nfet_01v8  l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xon12  vss  wl  vss  pw  sky130_fd_pr__nfet_01v8  l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xon13  vss  wl  vss  pw  sky130_fd_pr__nfet_01v8  l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xoff0  vdd  wl  vdd  pw  sky130_fd_pr__nfet_01v8  l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xoff1  vdd  wl  vdd  pw  sky130_fd_pr__nfet_01v8  l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xoff2  vdd  wl  vdd  pw  sky130_fd_pr__nfet_01v8  l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -149,13 +176,6 @@ xoff3  vdd  wl  vdd  pw  sky130_fd_pr__nfet_01v8  l=0.15 w=0.84 ad=0.24 as=0.24 
 xoff4  vdd  wl  vdd  pw  sky130_fd_pr__nfet_01v8  l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xoff5  vdd  wl  vdd  pw  sky130_fd_pr__nfet_01v8  l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xoff6  vdd  wl  vdd  pw  sky130_fd_pr__nfet_01v8  l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xoff7  vdd  wl  vdd  pw  sky130_fd_pr__nfet_01v8  l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xoff8  vdd  wl  vdd  pw  sky130_fd_pr__nfet_01v8  l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xoff9  vdd  wl  vdd  pw  sky130_fd_pr__nfet_01v8  l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xoff10 vdd  wl  vdd  pw  sky130_fd_pr__nfet_01v8  l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xoff11 vdd  wl  vdd  pw  sky130_fd_pr__nfet_01v8  l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xoff12 vdd  wl  vdd  pw  sky130_fd_pr__nfet_01v8  l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xoff13 vdd  wl  vdd  pw  sky130_fd_pr__nfet_01v8  l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends row_load
 
 * the se inputs of one read_core
@@ -168,3 +188,10 @@ xrdr   vdd   se    vdd   vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=0.42 ad=0.12 as=
 xinv   se    vss   vss   vdd  vdd  se_b  sky130_fd_sc_hd__inv_1
 cwire  se    vss   16f    ; wire estimate, se wiring of the extracted read_core
 .ends se_load
+
+* the clock inputs of one read_core, its precharge buffer and mux decode
+.subckt clk_load clk vdd vss
+xbuf   clk    vss   vss   vdd   vdd   pre_b   sky130_fd_sc_hd__buf_2
+xdec0  clk    vdd   vdd   vss   vss   vdd   vdd   mux0_b  sky130_fd_sc_hd__nand3_1
+xdec1  clk    vdd   vdd   vss   vss   vdd   vdd   mux1_b  sky130_fd_sc_hd__nand3_1
+.ends clk_load

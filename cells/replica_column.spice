@@ -39,35 +39,20 @@ xjpw  pw   nw   pwell_junction  area=112  perim=72  ; 32 x 3.5 um of p-well unde
 * Replica wordline load
 * ----------------------------------------------------------------------------
 
-* rwl carries a row's 32 pass gates. The 4 cells above bring two each, one
-* that turns on like a pass gate onto a stored zero and one that stays off
-* like a pass gate onto a stored one. The dummies add the rest in the same
-* halves, the first with source and drain on vss, the second on vdd.
+* rwl carries a wordline's 16 pass gates, those of the eight columns of one
+* word. The 4 cells above bring two each, one that turns on like a pass gate
+* onto a stored zero and one that stays off like a pass gate onto a stored
+* one. The dummies add the rest in the same halves, the first with source and
+* drain on vss, the second on vdd.
 xdon0   vss  rwl  vss  pw   sky130_fd_pr__nfet_01v8  l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xdon1   vss  rwl  vss  pw   sky130_fd_pr__nfet_01v8  l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xdon2   vss  rwl  vss  pw   sky130_fd_pr__nfet_01v8  l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xdon3   vss  rwl  vss  pw   sky130_fd_pr__nfet_01v8  l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xdon4   vss  rwl  vss  pw   sky130_fd_pr__nfet_01v8  l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xdon5   vss  rwl  vss  pw   sky130_fd_pr__nfet_01v8  l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xdon6   vss  rwl  vss  pw   sky130_fd_pr__nfet_01v8  l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xdon7   vss  rwl  vss  pw   sky130_fd_pr__nfet_01v8  l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xdon8   vss  rwl  vss  pw   sky130_fd_pr__nfet_01v8  l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xdon9   vss  rwl  vss  pw   sky130_fd_pr__nfet_01v8  l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xdon10  vss  rwl  vss  pw   sky130_fd_pr__nfet_01v8  l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xdon11  vss  rwl  vss  pw   sky130_fd_pr__nfet_01v8  l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xdoff0  vdd  rwl  vdd  pw   sky130_fd_pr__nfet_01v8  l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xdoff1  vdd  rwl  vdd  pw   sky130_fd_pr__nfet_01v8  l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xdoff2  vdd  rwl  vdd  pw   sky130_fd_pr__nfet_01v8  l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xdoff3  vdd  rwl  vdd  pw   sky130_fd_pr__nfet_01v8  l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xdoff4  vdd  rwl  vdd  pw   sky130_fd_pr__nfet_01v8  l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xdoff5  vdd  rwl  vdd  pw   sky130_fd_pr__nfet_01v8  l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xdoff6  vdd  rwl  vdd  pw   sky130_fd_pr__nfet_01v8  l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xdoff7  vdd  rwl  vdd  pw   sky130_fd_pr__nfet_01v8  l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xdoff8  vdd  rwl  vdd  pw   sky130_fd_pr__nfet_01v8  l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xdoff9  vdd  rwl  vdd  pw   sky130_fd_pr__nfet_01v8  l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xdoff10 vdd  rwl  vdd  pw   sky130_fd_pr__nfet_01v8  l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xdoff11 vdd  rwl  vdd  pw   sky130_fd_pr__nfet_01v8  l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
-crwl  rwl  vss  12f    ; wire estimate, 60 um across the array at 0.2 fF/um
+crwl  rwl  vss  12f    ; wire estimate, a wordline's 60 um across the array at 0.2 fF/um
 
 * ----------------------------------------------------------------------------
 * Precharge and sense load of a read_core column

@@ -11,12 +11,12 @@
 
 * wl_en follows clk until the replica trips, and is taken ahead of the sense
 * enable buffer so the wordlines start to fall as se rises.
-xenp1  wl_en_b  clk      vdd   vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=1.0  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xenp2  wl_en_b  det_b    vdd   vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=1.0  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xenn1  wl_en_b  clk      en_s  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=1.5  ad=0.44 as=0.44 pd=3.58 ps=3.58 ; clk on the output side, the fast input
-xenn2  en_s     det_b    vss   vss  sky130_fd_pr__nfet_01v8  l=0.15 w=1.5  ad=0.44 as=0.44 pd=3.58 ps=3.58
-xendp  wl_en    wl_en_b  vdd   vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=6.0  ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 17 final gates and 92 um of wire
-xendn  wl_en    wl_en_b  vss   vss  sky130_fd_pr__nfet_01v8  l=0.15 w=3.0  ad=0.87 as=0.87 pd=6.58 ps=6.58
+xenp1  wl_en_b  clk      vdd   vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=2.0  ad=0.58 as=0.58 pd=4.58 ps=4.58 ; wl_en falls within 0.2 ns of det_b at ss, -40 C
+xenp2  wl_en_b  det_b    vdd   vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=2.0  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xenn1  wl_en_b  clk      en_s  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=3.0  ad=0.87 as=0.87 pd=6.58 ps=6.58 ; clk on the output side, the fast input
+xenn2  en_s     det_b    vss   vss  sky130_fd_pr__nfet_01v8  l=0.15 w=3.0  ad=0.87 as=0.87 pd=6.58 ps=6.58
+xendp  wl_en    wl_en_b  vdd   vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=10.0 ad=2.90 as=2.90 pd=20.58 ps=20.58 ; 33 final gates and 92 um of wire, about 70 fF
+xendn  wl_en    wl_en_b  vss   vss  sky130_fd_pr__nfet_01v8  l=0.15 w=5.0  ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * ----------------------------------------------------------------------------
 * Replica wordline
@@ -34,9 +34,9 @@ xrwl   we_b     vdd  wl_en  rwl  vdd  vss  wordline_driver
 * small so that rbl carries no more than a bitline's own load.
 xdetp  det      rbl      vdd   vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xdetn  det      rbl      vss   vss  sky130_fd_pr__nfet_01v8  l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmidp  det_b    det      vdd   vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=2.0  ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmidn  det_b    det      vss   vss  sky130_fd_pr__nfet_01v8  l=0.15 w=1.5  ad=0.44 as=0.44 pd=3.58 ps=3.58 ; falls fast, which starts both se and the wordline fall
-xsep   se       det_b    vdd   vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=12.0 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; eight sense amplifiers and 56 um of wire
+xmidp  det_b    det      vdd   vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=2.5  ad=0.73 as=0.73 pd=5.58 ps=5.58
+xmidn  det_b    det      vss   vss  sky130_fd_pr__nfet_01v8  l=0.15 w=2.5  ad=0.73 as=0.73 pd=5.58 ps=5.58 ; falls fast, which starts both se and the wordline fall
+xsep   se       det_b    vdd   vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=14.0 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; eight sense amplifiers and 56 um of wire, about 250 fF
 xsen   se       det_b    vss   vss  sky130_fd_pr__nfet_01v8  l=0.15 w=4.0  ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends se_timer

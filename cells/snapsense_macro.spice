@@ -12,54 +12,55 @@
 * Array in the shared p-well
 * ----------------------------------------------------------------------------
 
-* Physical column c holds bit c/2 of the words with a0 = c mod 2.
+* Physical column c holds bit c/2 of the words with a0 = c mod 2. Even
+* columns hang on the wle wordlines and odd ones on wlo.
 xcol0   bl0 blb0
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ wle0 wle1 wle2 wle3 wle4 wle5 wle6 wle7 wle8 wle9 wle10 wle11 wle12 wle13 wle14 wle15
 + vdd vss pw_col0 nw column16
 xcol1   bl1 blb1
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ wlo0 wlo1 wlo2 wlo3 wlo4 wlo5 wlo6 wlo7 wlo8 wlo9 wlo10 wlo11 wlo12 wlo13 wlo14 wlo15
 + vdd vss pw_col1 nw column16
 xcol2   bl2 blb2
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ wle0 wle1 wle2 wle3 wle4 wle5 wle6 wle7 wle8 wle9 wle10 wle11 wle12 wle13 wle14 wle15
 + vdd vss pw_col2 nw column16
 xcol3   bl3 blb3
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ wlo0 wlo1 wlo2 wlo3 wlo4 wlo5 wlo6 wlo7 wlo8 wlo9 wlo10 wlo11 wlo12 wlo13 wlo14 wlo15
 + vdd vss pw_col3 nw column16
 xcol4   bl4 blb4
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ wle0 wle1 wle2 wle3 wle4 wle5 wle6 wle7 wle8 wle9 wle10 wle11 wle12 wle13 wle14 wle15
 + vdd vss pw_col4 nw column16
 xcol5   bl5 blb5
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ wlo0 wlo1 wlo2 wlo3 wlo4 wlo5 wlo6 wlo7 wlo8 wlo9 wlo10 wlo11 wlo12 wlo13 wlo14 wlo15
 + vdd vss pw_col5 nw column16
 xcol6   bl6 blb6
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ wle0 wle1 wle2 wle3 wle4 wle5 wle6 wle7 wle8 wle9 wle10 wle11 wle12 wle13 wle14 wle15
 + vdd vss pw_col6 nw column16
 xcol7   bl7 blb7
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ wlo0 wlo1 wlo2 wlo3 wlo4 wlo5 wlo6 wlo7 wlo8 wlo9 wlo10 wlo11 wlo12 wlo13 wlo14 wlo15
 + vdd vss pw_col7 nw column16
 xcol8   bl8 blb8
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ wle0 wle1 wle2 wle3 wle4 wle5 wle6 wle7 wle8 wle9 wle10 wle11 wle12 wle13 wle14 wle15
 + vdd vss pw_col8 nw column16
 xcol9   bl9 blb9
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ wlo0 wlo1 wlo2 wlo3 wlo4 wlo5 wlo6 wlo7 wlo8 wlo9 wlo10 wlo11 wlo12 wlo13 wlo14 wlo15
 + vdd vss pw_col9 nw column16
 xcol10  bl10 blb10
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ wle0 wle1 wle2 wle3 wle4 wle5 wle6 wle7 wle8 wle9 wle10 wle11 wle12 wle13 wle14 wle15
 + vdd vss pw_col10 nw column16
 xcol11  bl11 blb11
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ wlo0 wlo1 wlo2 wlo3 wlo4 wlo5 wlo6 wlo7 wlo8 wlo9 wlo10 wlo11 wlo12 wlo13 wlo14 wlo15
 + vdd vss pw_col11 nw column16
 xcol12  bl12 blb12
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ wle0 wle1 wle2 wle3 wle4 wle5 wle6 wle7 wle8 wle9 wle10 wle11 wle12 wle13 wle14 wle15
 + vdd vss pw_col12 nw column16
 xcol13  bl13 blb13
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ wlo0 wlo1 wlo2 wlo3 wlo4 wlo5 wlo6 wlo7 wlo8 wlo9 wlo10 wlo11 wlo12 wlo13 wlo14 wlo15
 + vdd vss pw_col13 nw column16
 xcol14  bl14 blb14
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ wle0 wle1 wle2 wle3 wle4 wle5 wle6 wle7 wle8 wle9 wle10 wle11 wle12 wle13 wle14 wle15
 + vdd vss pw_col14 nw column16
 xcol15  bl15 blb15
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ wlo0 wlo1 wlo2 wlo3 wlo4 wlo5 wlo6 wlo7 wlo8 wlo9 wlo10 wlo11 wlo12 wlo13 wlo14 wlo15
 + vdd vss pw_col15 nw column16
 xreplica rbl rwl clk_int vdd vss pw_replica nw replica_column
 
@@ -67,8 +68,9 @@ xreplica rbl rwl clk_int vdd vss pw_replica nw replica_column
 * Row decoder and sense-enable timer
 * ----------------------------------------------------------------------------
 
-xrow     a1 a2 a3 a4 wl_en
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
+xrow     a0_int a1 a2 a3 a4 wl_en
++ wle0 wle1 wle2 wle3 wle4 wle5 wle6 wle7 wle8 wle9 wle10 wle11 wle12 wle13 wle14 wle15
++ wlo0 wlo1 wlo2 wlo3 wlo4 wlo5 wlo6 wlo7 wlo8 wlo9 wlo10 wlo11 wlo12 wlo13 wlo14 wlo15
 + vdd vss row_decoder
 xtimer   clk_int we_int rbl rwl wl_en se vdd vss se_timer
 
@@ -76,42 +78,47 @@ xtimer   clk_int we_int rbl rwl wl_en se vdd vss se_timer
 * Periphery of each column pair
 * ----------------------------------------------------------------------------
 
-xwrite0   bl0 blb0 din0 we_int a0_b   clk_int vdd vss  write_driver
-xwrite1   bl1 blb1 din0 we_int a0_int clk_int vdd vss  write_driver
+xwrite0   bl0 blb0 din0 we_int a0_b   clk_write vdd vss  write_driver
+xwrite1   bl1 blb1 din0 we_int a0_int clk_write vdd vss  write_driver
 xcore0    bl0 blb0 bl1 blb1 clk_int se0 a0_int dout0 vdd vss  read_core
-xwrite2   bl2 blb2 din1 we_int a0_b   clk_int vdd vss  write_driver
-xwrite3   bl3 blb3 din1 we_int a0_int clk_int vdd vss  write_driver
+xwrite2   bl2 blb2 din1 we_int a0_b   clk_write vdd vss  write_driver
+xwrite3   bl3 blb3 din1 we_int a0_int clk_write vdd vss  write_driver
 xcore1    bl2 blb2 bl3 blb3 clk_int se1 a0_int dout1 vdd vss  read_core
-xwrite4   bl4 blb4 din2 we_int a0_b   clk_int vdd vss  write_driver
-xwrite5   bl5 blb5 din2 we_int a0_int clk_int vdd vss  write_driver
+xwrite4   bl4 blb4 din2 we_int a0_b   clk_write vdd vss  write_driver
+xwrite5   bl5 blb5 din2 we_int a0_int clk_write vdd vss  write_driver
 xcore2    bl4 blb4 bl5 blb5 clk_int se2 a0_int dout2 vdd vss  read_core
-xwrite6   bl6 blb6 din3 we_int a0_b   clk_int vdd vss  write_driver
-xwrite7   bl7 blb7 din3 we_int a0_int clk_int vdd vss  write_driver
+xwrite6   bl6 blb6 din3 we_int a0_b   clk_write vdd vss  write_driver
+xwrite7   bl7 blb7 din3 we_int a0_int clk_write vdd vss  write_driver
 xcore3    bl6 blb6 bl7 blb7 clk_int se3 a0_int dout3 vdd vss  read_core
-xwrite8   bl8 blb8 din4 we_int a0_b   clk_int vdd vss  write_driver
-xwrite9   bl9 blb9 din4 we_int a0_int clk_int vdd vss  write_driver
+xwrite8   bl8 blb8 din4 we_int a0_b   clk_write vdd vss  write_driver
+xwrite9   bl9 blb9 din4 we_int a0_int clk_write vdd vss  write_driver
 xcore4    bl8 blb8 bl9 blb9 clk_int se4 a0_int dout4 vdd vss  read_core
-xwrite10  bl10 blb10 din5 we_int a0_b   clk_int vdd vss  write_driver
-xwrite11  bl11 blb11 din5 we_int a0_int clk_int vdd vss  write_driver
+xwrite10  bl10 blb10 din5 we_int a0_b   clk_write vdd vss  write_driver
+xwrite11  bl11 blb11 din5 we_int a0_int clk_write vdd vss  write_driver
 xcore5    bl10 blb10 bl11 blb11 clk_int se5 a0_int dout5 vdd vss  read_core
-xwrite12  bl12 blb12 din6 we_int a0_b   clk_int vdd vss  write_driver
-xwrite13  bl13 blb13 din6 we_int a0_int clk_int vdd vss  write_driver
+xwrite12  bl12 blb12 din6 we_int a0_b   clk_write vdd vss  write_driver
+xwrite13  bl13 blb13 din6 we_int a0_int clk_write vdd vss  write_driver
 xcore6    bl12 blb12 bl13 blb13 clk_int se6 a0_int dout6 vdd vss  read_core
-xwrite14  bl14 blb14 din7 we_int a0_b   clk_int vdd vss  write_driver
-xwrite15  bl15 blb15 din7 we_int a0_int clk_int vdd vss  write_driver
+xwrite14  bl14 blb14 din7 we_int a0_b   clk_write vdd vss  write_driver
+xwrite15  bl15 blb15 din7 we_int a0_int clk_write vdd vss  write_driver
 xcore7    bl14 blb14 bl15 blb15 clk_int se7 a0_int dout7 vdd vss  read_core
 
 * ----------------------------------------------------------------------------
 * Input buffers
 * ----------------------------------------------------------------------------
 
-* The wordline enable takes clk straight from the pin. The precharge, mux
-* and write enables take the buffered copy, which releases the precharge
-* ahead of the wordline.
-xclkbuf  clk    vss vss vdd vdd clk_int  sky130_fd_sc_hd__buf_8
-xa0buf   a0     vss vss vdd vdd a0_int   sky130_fd_sc_hd__buf_4
-xa0inv   a0     vss vss vdd vdd a0_b     sky130_fd_sc_hd__inv_4
-xwebuf   we     vss vss vdd vdd we_int   sky130_fd_sc_hd__buf_4
+* clock buffer
+* Every block takes the buffered clock, the timer too, so the cores' own
+* precharge buffers release the bitlines ahead of the wordline. The write
+* drivers take a copy gated by we, so reads do not switch their enables.
+xclkp1   clk_b  clk     vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=3.0  ad=0.87 as=0.87 pd=6.58  ps=6.58
+xclkn1   clk_b  clk     vss  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=1.5  ad=0.44 as=0.44 pd=3.58  ps=3.58
+xclkp2   clk_int clk_b  vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=10.0 ad=2.90 as=2.90 pd=20.58 ps=20.58 ; eight cores, the replica and the timer, about 100 fF
+xclkn2   clk_int clk_b  vss  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=5.0  ad=1.45 as=1.45 pd=10.58 ps=10.58
+xwclk    clk_int we_int vss vss vdd vdd clk_write sky130_fd_sc_hd__and2_2
+xa0buf   a0     vss vss vdd vdd a0_int   sky130_fd_sc_hd__buf_2
+xa0inv   a0     vss vss vdd vdd a0_b     sky130_fd_sc_hd__inv_2
+xwebuf   we     vss vss vdd vdd we_int   sky130_fd_sc_hd__buf_2
 
 * ----------------------------------------------------------------------------
 * Calibration: monitor, comparators, logic and selector
@@ -179,24 +186,41 @@ xcpw7    pw_strap vss  sky130_fd_pr__cap_mim_m3_2  w=24 l=24
 * ----------------------------------------------------------------------------
 
 * 0.2 fF/um of met1 or met2 over the lengths given
-cwl0   wl0    vss  12f    ; wire estimate, 60 um across 16 columns and the replica
-cwl1   wl1    vss  12f    ; wire estimate, 60 um across 16 columns and the replica
-cwl2   wl2    vss  12f    ; wire estimate, 60 um across 16 columns and the replica
-cwl3   wl3    vss  12f    ; wire estimate, 60 um across 16 columns and the replica
-cwl4   wl4    vss  12f    ; wire estimate, 60 um across 16 columns and the replica
-cwl5   wl5    vss  12f    ; wire estimate, 60 um across 16 columns and the replica
-cwl6   wl6    vss  12f    ; wire estimate, 60 um across 16 columns and the replica
-cwl7   wl7    vss  12f    ; wire estimate, 60 um across 16 columns and the replica
-cwl8   wl8    vss  12f    ; wire estimate, 60 um across 16 columns and the replica
-cwl9   wl9    vss  12f    ; wire estimate, 60 um across 16 columns and the replica
-cwl10  wl10   vss  12f    ; wire estimate, 60 um across 16 columns and the replica
-cwl11  wl11   vss  12f    ; wire estimate, 60 um across 16 columns and the replica
-cwl12  wl12   vss  12f    ; wire estimate, 60 um across 16 columns and the replica
-cwl13  wl13   vss  12f    ; wire estimate, 60 um across 16 columns and the replica
-cwl14  wl14   vss  12f    ; wire estimate, 60 um across 16 columns and the replica
-cwl15  wl15   vss  12f    ; wire estimate, 60 um across 16 columns and the replica
+cwle0   wle0    vss  12f    ; wire estimate, 60 um across 16 columns and the replica
+cwlo0   wlo0    vss  12f
+cwle1   wle1    vss  12f    ; wire estimate, 60 um across 16 columns and the replica
+cwlo1   wlo1    vss  12f
+cwle2   wle2    vss  12f    ; wire estimate, 60 um across 16 columns and the replica
+cwlo2   wlo2    vss  12f
+cwle3   wle3    vss  12f    ; wire estimate, 60 um across 16 columns and the replica
+cwlo3   wlo3    vss  12f
+cwle4   wle4    vss  12f    ; wire estimate, 60 um across 16 columns and the replica
+cwlo4   wlo4    vss  12f
+cwle5   wle5    vss  12f    ; wire estimate, 60 um across 16 columns and the replica
+cwlo5   wlo5    vss  12f
+cwle6   wle6    vss  12f    ; wire estimate, 60 um across 16 columns and the replica
+cwlo6   wlo6    vss  12f
+cwle7   wle7    vss  12f    ; wire estimate, 60 um across 16 columns and the replica
+cwlo7   wlo7    vss  12f
+cwle8   wle8    vss  12f    ; wire estimate, 60 um across 16 columns and the replica
+cwlo8   wlo8    vss  12f
+cwle9   wle9    vss  12f    ; wire estimate, 60 um across 16 columns and the replica
+cwlo9   wlo9    vss  12f
+cwle10  wle10   vss  12f    ; wire estimate, 60 um across 16 columns and the replica
+cwlo10  wlo10   vss  12f
+cwle11  wle11   vss  12f    ; wire estimate, 60 um across 16 columns and the replica
+cwlo11  wlo11   vss  12f
+cwle12  wle12   vss  12f    ; wire estimate, 60 um across 16 columns and the replica
+cwlo12  wlo12   vss  12f
+cwle13  wle13   vss  12f    ; wire estimate, 60 um across 16 columns and the replica
+cwlo13  wlo13   vss  12f
+cwle14  wle14   vss  12f    ; wire estimate, 60 um across 16 columns and the replica
+cwlo14  wlo14   vss  12f
+cwle15  wle15   vss  12f    ; wire estimate, 60 um across 16 columns and the replica
+cwlo15  wlo15   vss  12f
 cwl_en   wl_en   vss  12f    ; wire estimate, 60 um from the timer to the decoder
-cclk     clk_int vss  24f    ; wire estimate, 120 um along the cores and write drivers
+cclk     clk_int vss  16f    ; wire estimate, 80 um along the cores
+cwclk    clk_write vss 12f   ; wire estimate, 60 um along the write drivers
 ca0      a0_int  vss  12f    ; wire estimate, 60 um along the cores
 ca0b     a0_b    vss  12f
 cwe      we_int  vss  12f

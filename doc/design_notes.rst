@@ -933,3 +933,126 @@ comparator inputs to the flops) and 0.399 ns of hold slack (fast, cal
 through the zero-bias gating to the selects), and 240.23 um2 of standard
 cells, of which 130.1 um2 is the clock tree that the flow builds on cal
 (CI run of commit b634201). The flow took 60 s on one core in that run.
+
+
+10 The 16 x 16 macro
+====================
+
+10.1 Design
+-----------
+
+snapsense_macro holds 16 column16 blocks in the one isolated p-well, eight
+drawn read_cores, 16 write drivers, the replica column, the sense-enable
+timer, the divided-wordline decoder and the calibration blocks of the slice
+(monitor, comparators, logic and selector), unchanged. The array is not
+drawn yet. Its wire loads are estimates for a pitch-matched floorplan, in
+which each pair of columns has its periphery beneath it, 3.5 um a column.
+The table gives the estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Net
+     - Estimate
+   * - wordline (wle, wlo)
+     - 12 fF, 60 um across the 16 columns and the replica, plus 16 pass
+       gates of one word
+   * - replica wordline rwl
+     - the same, 16 pass gates and 12 fF
+   * - wl_en
+     - 12 fF from the timer to the decoder and 6.4 fF along the 32 final
+       gates
+   * - se
+     - 7 um of met1 a core, 6 ohm and 1.4 fF a segment, core 7 first
+   * - clk_int, clk_write, a0, we
+     - 16, 12, 12 and 12 fF
+   * - p-well strap
+     - 1 ohm and 110 fF, nine strap rows of met1 and met2 and the run to
+       the selector
+   * - p-well of a column
+     - the kit's isolated p-well sheet resistance (3816 ohm/sq nominal)
+       times 0.0179, the Elmore equivalent of eight 4 um segments of a
+       3.5 um strip, each fed from both ends
+   * - deep n-well
+     - 2900 um2 and 220 um to the substrate, tied to vdd through 10.7 kOhm
+       of res_high_po
+
+A read cycle runs as follows. clk is buffered by two own inverters into
+clk_int, which drives the eight cores, the replica's precharge and the
+timer. The timer raises wl_en from clk_int, the decoder raises one wordline
+of the addressed row (wle for a0 = 0, wlo for a0 = 1) and the replica
+wordline through equal drivers, and four replica cells discharge rbl. The
+detector inverter trips near half supply, its second stage drops wl_en and
+the buffer raises se into the eight cores. se stays high until clk falls and
+the precharge restores rbl. A write keeps rwl low, so se stays low and the
+wordline follows clk. The write drivers take a copy of clk_int gated by we,
+so reads do not switch their enables.
+
+10.2 Failures and fixes
+-----------------------
+
+Each failure below was met in macro_read, macro_idd or timer_mismatch run
+by ``signoff sim`` at one corner, or in ngspice on a copy of such a run's
+deck with one part changed (a scratch run, named so). Every run holds the
+extracted read_core and the schematics of the other blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - ngspice took 70 s to expand 2,000 kit FETs (DC operating point of
+       an array of nfet_01v8) and 184 s for the first macro.
+     - The default expansion grows with the square of the device count,
+       because the kit's binned models stay in the deck.
+     - ``set ngbehavior=hs`` for every simulation (benches/benches.toml). It
+       took 4 s for the same 2,000 FETs. The first macro deck gave the same
+       wordline, sense-enable and differential figures to five digits, and
+       the p-well ripple scratch run 10.98 mV against 10.99 mV.
+   * - With wl_en taken from the clk pin, the wordline rose at tt 240 ps
+       after clk, ahead of the cores' precharge release at 260 ps.
+     - Each core releases its precharge through its own buf_2 behind the
+       macro's clock buffer.
+     - The timer takes the buffered clock too, so the bitlines are free
+       before the wordline rises at every corner.
+   * - clk to wordline took 860 ps at ss, -40 C (budget 0.6 ns), and read
+       access from clk 1.99 ns.
+     - The kit buf_8 took 327 ps into the 125 fF of clk_int, and the
+       timer's wl_en gate 330 ps. se came 390 ps after rbl crossed half
+       supply through a 12 um buffer into 250 fF.
+     - An own two-inverter clock buffer, wider wl_en gate and driver, and a
+       16 um se buffer. clk to wordline fell to 506 ps and access to
+       1.56 ns at ss (macro_read, ss).
+   * - The p-well at the far cells dipped by up to 35 mV in every read and
+       write (half peak-to-peak 29.3 mV at tt and 38.4 mV at fs, 85 C, scratch
+       runs).
+     - The eight bitlines of a word, and the eight of the half-selected
+       word on the same wordline, fall together by about 1.7 V and couple
+       about 120 fC into the p-well through the pass gates' drains. The
+       switch (about 30 ohm) and the bias rail's own 10 ohm return it only
+       over about 1 ns, and the strips behind the strap rows add their
+       own resistance.
+     - Section 10.3. The macro_pwell_ripple row stays open.
+   * - The macro drew 220 uA reading at 50 MHz (macro_idd, tt), against the
+       200 uA of the macro's budget.
+     - The eight drawn cores take 146 uA (18 uA each, about the slice's
+       17.1 uA), the timer 42 uA, the clock 20 uA and the decoder 9 uA
+       (scratch run with each block on its own ammeter).
+     - Section 10.4. The macro_supply_current row stays open.
+   * - The timer slice put se 28 ps early at fs (351.6 ps against 323.2 ps
+       from the wordline with a 20 ps step).
+     - ngspice's default truncation tolerance takes steps of about 70 ps
+       through a read at tran 200p.
+     - ``.option trtol=1`` in the macro's and the timer's testbenches,
+       which lands within 1 ps of the 20 ps step in about the same run time.
+       The slice's own testbenches keep their steps and were not rerun so.
+   * - A new row's predecode line rises 311 ps (ff) to 434 ps (sf) after an
+       address change, while in a write the wordline falls up to 1.1 ns
+       after clk (row_decoder testbench).
+     - The decoder has no clock, so an address that changes soon after clk
+       falls can open a second row while wl_en is still high.
+     - The address and we change 5 ns after clk falls and settle 5 ns ahead
+       of its rise in every testbench, and the datasheet requires that.

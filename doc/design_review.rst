@@ -264,3 +264,205 @@ carries and the testbench run, test or pending row that covers it now.
        window of the whole sense amplifier, and is labelled an estimate.
      - model at every corner (sa_noise_estimate_mv) and
        test_flat_noise_through_the_window.
+
+2 The 16 x 16 macro
+===================
+
+The macro's plan was read in the same way before its blocks were drawn up,
+by hand calculation with gate delays from the PDK's sky130_fd_sc_hd Liberty
+tables. Rows M1 to M5 are the findings of that reading. Rows R29 onwards
+were met while the macro was built, and R35 is the review of the divided
+wordline, which changed the plan's decoder. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - M1
+     - high
+     - fs, 85 C, FBB. The junctions of 17 columns to the deep n-well (about
+       1.1 pF) draw 0.55 mA from one 100 mV supply edge through the slice's
+       30 ohm switch and the 10 ohm rail, about 17 mV of p-well ripple
+       before the reads add theirs.
+     - The deep n-well is tied to vdd through 10.7 kOhm of res_high_po, a
+       low-pass of about 20 ns with the well's own capacitance. Its taps stay
+       in the strap rows, within the PDK's 15 um latch-up reach (LU.2,
+       LU.3 of Magic's rules), and the resistor joins them to vdd.
+     - macro_read at every corner (project rows macro_pwell_ripple, which
+       stays open, and macro_nwell_forward).
+   * - M2
+     - medium
+     - sf, 1.98 V, -40 C. The detector, its buffer into eight cores and the
+       mux take 0.23 ns or more after the replica trips, by when a bitline
+       has swung about 1.8 V, so no replica ratio keeps the fastest corner's
+       swing small.
+     - The timer guarantees the differential at the slow corners and under
+       mismatch. wl_en is taken from the detector's second stage, ahead of
+       the se buffer, the replica ratio (4 cells) is set for access time,
+       and the supply current is budgeted at full swing.
+     - macro_read (wl_to_se_ps, dv_se_mv, project row macro_dv_se),
+       timer_mismatch (macro_dv_se_3sigma), macro_idd
+       (macro_supply_current).
+   * - M3
+     - medium
+     - ss, 1.62 V, -40 C. Kit gates on the wordline path put the wordline
+       1.07 to 1.19 ns after clk.
+     - The final gates, wordline drivers, clock buffer and timer are of own
+       sized devices.
+     - macro_read (access_ns, project row macro_read_access, and
+       clk_to_wl_ps); row_decoder at every corner.
+   * - M4
+     - medium
+     - The drawn read_core is 18.64 um wide for two columns of about 3.5 um,
+       so eight cores do not fit under the array, and spread columns would
+       load the wordlines and the replica unequally.
+     - The macro's wire estimates are those of a pitch-matched floorplan,
+       and the documents say so. The array and a pitch-matched core are not
+       drawn yet.
+     - signoff/pending (macro_layout).
+   * - M5
+     - low
+     - A 16-cycle macro_read and the 128-cycle march would exceed the CI
+       time and signoff's time limit for a run.
+     - macro_read runs 8 cycles, each read right after its write. The march
+       is ``make macro-march``, outside CI, with its own time limit.
+     - CI time in the closing note of the issue; doc/macro_march.md.
+   * - R29
+     - high
+     - Every read and write dips the p-well by up to 35 mV at the far cells
+       (fs, 85 C), because the word's eight bitlines, and those of the
+       half-selected word, fall together and couple about 120 fC through
+       the pass gates' drains, which the switch and the 10 ohm rail return
+       only over about 1 ns.
+     - Strap rows every two rows, stacked MIM of about 9 pF over the array
+       on the p-well strap, and the divided wordline of R35. Three more
+       attempts are recorded in the design notes (section 10.3), and the
+       row stays open.
+     - macro_read at every corner (project row macro_pwell_ripple, open in
+       signoff/pending).
+   * - R30
+     - medium
+     - With wl_en taken from the clk pin, the wordline rose 20 ps ahead of
+       the cores' precharge release at tt, so the cell fought the precharge.
+     - The timer takes the buffered clock, like every core.
+     - macro_read at every corner (macro_function, macro_dv_se).
+   * - R31
+     - medium
+     - A new row's predecode line rises 311 to 434 ps after an address
+       change, while the wordline of a write falls up to 1.1 ns after clk.
+       An address that changes soon after clk falls can open a second row.
+     - The address and we change 5 ns after clk falls and settle 5 ns ahead
+       of its rise, as the datasheet requires.
+     - macro_read and macro_march, whose inputs change 5 ns after clk falls.
+   * - R32
+     - medium
+     - The eight drawn cores alone draw about 130 uA reading at 50 MHz, so
+       the 200 uA budget leaves about 70 uA for the timer, clock, decoder
+       and replica.
+     - Divided wordline (R35), write drivers on a clock gated by we, and the
+       timer and buffers sized for power once timing was met. Three attempts
+       are recorded in the design notes (section 10.4).
+     - macro_idd (project row macro_supply_current).
+   * - R33
+     - medium
+     - The resistor in the deep n-well's tie lowers the latch-up trigger of
+       the pull-ups' parasitic PNP. At FBB the cell sources inject into the
+       p-well, and their collector current returns through the tie.
+     - The tie's drop is bounded by a row. A bias change or a supply edge
+       moves the n-well by less than 0.3 V.
+     - macro_read at every corner (project row macro_nwell_forward).
+   * - R34
+     - low
+     - ngspice's default step through a read put se 28 ps early in the timer
+       slice at fs.
+     - The macro's and the timer's testbenches set ``trtol=1``, within 1 ps
+       of a 20 ps step.
+     - macro_read, macro_idd, macro_march, timer_mismatch and the model's
+       timer deck.
+   * - R35
+     - medium
+     - The divided wordline (two wordlines a row, wle on the even columns and
+       wlo on the odd ones) adds a0 to the decoder's predecode and doubles
+       the final gates on wl_en. An a0 that settles late would open the
+       wrong word, and the doubled load slows wl_en.
+     - a0 settles with the rest of the address, 5 ns ahead of clk, long
+       before the 1.34 ns predecode at ss, -40 C. Each final gate's wl_en
+       input was cut to 1.4 to 2.3 fF, so the 33 loads stay near the 17 of
+       the plan.
+     - row_decoder at every corner (other_half_max_mv for the other word of
+       the selected row), macro_read at every corner.
+
+3 Repairs of the landed design
+==============================
+
+A later review of the landed design found the faults below. Each has its
+test or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - No.
+     - Failing case
+     - Repair
+     - Covered by
+   * - F1
+     - The model rows sit where they cannot fail. The transistors are at 91
+       to 99% of full swing both at sense enable and 0.3 ns after the
+       wordline, and scaling C_BL by two moves the sense-enable error by 3%.
+     - The model times the differential at the sense amplifier's inputs
+       (sa_p and sa_n, behind the mux) to 100 mV, with the mux current and
+       the sense node's capacitance from the corner's decks. Doubling C_BL
+       moves that time by 44%.
+     - model at every corner (project row model_sense_100mv).
+   * - F2
+     - transistor_read and the misdetection had no known-answer test, so
+       halving the misdetection or swapping the sign of the read passed
+       every test.
+     - Tests on a synthetic single_read table (known differential, swapped
+       wl and se, truncated file), and a known answer of 0.207 sigma_z of
+       misbinned dies for a reading blurred by sigma_z.
+     - tests/test_model.py and tests/test_misdetect.py.
+   * - F3
+     - A cell table, bitline-charge ramp or noise table cut short gave a
+       plausible wrong figure (22 uA for 100 uA, 28.8 fF for 35.0 fF,
+       0.19 mV for 0.67 mV).
+     - spice.table checks the range of every swept column.
+     - tests/test_model.py (one truncated case each).
+   * - F4
+     - The model typed in BITLINE_LOAD (20 fF against 27 to 35 fF),
+       SENSE_HEADROOM, DRAIN_DROP and the number of leaking cells.
+     - Each is taken from the corner's decks (the column's share of C_BL,
+       the model's sense-node level at 100 mV, the drains' mean level over
+       the noise window, the cells counted from the read deck).
+     - model at every corner.
+   * - F5
+     - The datasheet gave the shortest sense delay for a failure rate of
+       1e-9 as a property of the read.
+     - The datasheet states it as a bound on the bitline and sense node
+       alone, which leaves out se skew and jitter, a weak cell's current
+       and the confidence bound of a 30-sample sigma.
+     - datasheet, section 7.2.
+   * - F6
+     - The design notes, datasheet and README called read_core's input pair
+       common centroid, while it is drawn A A A A B B B B and its latch NMOS
+       side by side.
+     - The documents describe the drawing as it is. The common-centroid
+       redraw comes with the pitch-matched core.
+     - layout/read_core.py, read against the documents; signoff/pending
+       (macro_layout).
+   * - F7
+     - write_driver called its pull-downs 2.4 times the pass gate, which is
+       0.84 um, so they are 1.19 times.
+     - The reason beside the devices is corrected.
+     - macro_read at fs, 85 C, where every write flips all eight cells of
+       its word and every read returns it (macro_function).
+   * - F8
+     - The model's deck templates stood among the runnable benches.
+     - They live in snapsense/model/decks.
+     - model at every corner.
