@@ -136,10 +136,10 @@ xselector  sel_fbb sel_zbb sel_rbb vfbb vrbb pw vdd vss  bias_selector
 
 * The deep n-well is also the n-well of every pull-up, and its junction to
 * the p-well couples the supply edges into the cells' body. It is tied to
-* vdd through 10.7 kOhm of poly, which with the well's own capacitance makes
-* a low-pass of about 17 ns. Its taps sit in the strap rows, within the
-* kit's 15 um latch-up reach of every diffusion, and only their connection to
-* vdd runs through the resistor.
+* vdd through 10.7 kOhm of poly, which with the well's own capacitance
+* (about 1.8 pF) makes a low-pass of about 20 ns. Its taps sit in the strap
+* rows, within the kit's 15 um latch-up reach of every diffusion, and only
+* their connection to vdd runs through the resistor.
 xrnw     vdd    nw     vss  sky130_fd_pr__res_high_po  w=0.35 l=10.5  ; 325 ohm/sq, 30 squares and two heads
 xjdnw    vss    nw     dnw_junction  area=2900 perim=220  ; 63.5 x 45 um, array, strap rows and monitor replica
 

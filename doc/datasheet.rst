@@ -1,6 +1,6 @@
 .. ----------------------------------------------------------------------------
 .. datasheet.rst
-.. snapsense read-path IP datasheet
+.. snapsense SRAM macro datasheet
 .. ----------------------------------------------------------------------------
 
 ====================
@@ -10,51 +10,68 @@ snapsense datasheet
 1 Description
 =============
 
-snapsense is a self-calibrating SRAM read path for a SKY130 microcontroller,
-built at transistor level on the sky130A PDK. Two 16-row columns of 6T cells
-share one isolated p-well in a deep n-well. A PMOS precharge and equaliser,
-a write driver per column gated by the clock, a 2:1 PMOS read mux and a
-StrongARM sense amplifier with a set-reset latch read them at 50 MHz. At
+snapsense is a self-calibrating 16 x 16 SRAM macro for a SKY130
+microcontroller, built at transistor level on the sky130A PDK. It holds 32
+words of 8 bits, read and written at 50 MHz, and times its own sense enable
+from a replica bitline, so that the differential at the sense amplifiers
+follows each die's cell current under its own body bias. All 256 cells and
+the replica column sit in one isolated p-well in a deep n-well. At
 production test a leakage monitor discharges a MIM capacitor through an
 off-state replica array in the same p-well, two dynamic comparators bin the
-die against two references, and the calibration logic latches forward, zero
-or reverse body bias on the cell NMOS. A selector of g5v0d10v5 transmission
-gates connects the p-well to the +0.3 V rail (FBB), vss (ZBB) or the -0.3 V
-rail (RBB).
+die against two references, and the calibration logic latches forward,
+zero or reverse body bias on the cell NMOS. A selector of g5v0d10v5
+transmission gates connects the p-well to the +0.3 V rail (FBB), vss (ZBB)
+or the -0.3 V rail (RBB).
 
-The precharge, mux and sense amplifier (read_core) are drawn and simulated
-from their extracted layout. The other analog blocks are schematics with
-junction areas and estimated wire loads, and the calibration logic is
-synthesised to sky130_fd_sc_hd cells and closed in the stock OpenROAD flow.
+Each row has two wordlines, one for each word, so an access opens the eight
+columns of its word alone. Each pair of columns has a PMOS precharge and
+equaliser, a write driver per column, a 2:1 PMOS read mux and a StrongARM
+sense amplifier with a set-reset latch. The precharge, mux and sense
+amplifier (read_core) are drawn and simulated from their extracted layout.
+The array, decoder, timer and calibration blocks are schematics with
+junction areas and wire loads estimated for a pitch-matched floorplan, and
+the calibration logic is synthesised to sky130_fd_sc_hd cells and closed in
+the stock OpenROAD flow.
+
+The two-column slice snapsense, one pair of columns with its read_core and
+the same calibration blocks, timed by its testbench, is the vehicle on which
+the specification's rows are characterised (section 6).
 
 2 Block diagram
 ===============
 
-The diagram shows the blocks and the signals between them.
+The diagram shows the macro's blocks and the signals between them.
 
 .. code-block:: text
 
-               wl0..wl15                          clk se csel
-                  |                                   |
-      +-----------+-----------+        +--------------+-------------+
-      | column16 x2 (p-well)  |--bl----| read_core (drawn):         |--> dout
-      |                       |        | precharge_mux -> sense_amp |
-      +-----------+-----------+        +----------------------------+
-                  |      \__ write_driver x2 (we din csel clk)
-                  pw
-                  |
-      +-----------+-----------+            +------------------+
-      | bias_selector         |<--sel_*----| bias_calibration |<-- rst_n cal
-      | (vfbb, vss, vrbb)     |            +------------------+
-      +-----------------------+                ^ cmp_hi cmp_lo
-                                     +---------+---------+
-                      cal vpre ----->| leak_monitor      |--mon--> dyn_comparator x2 <-- win
-                                     +-------------------+         (vref_hi, vref_lo)
+        a4..a1 a0      clk                  we din0..7
+           |    |       |                       |
+   +-------+----+--+  wl_en  +-------------+    |
+   | row_decoder   |<--------| se_timer    |<---+-- rbl, rwl
+   | 32 wordlines  |         | (clk, we)   |--se--------------+
+   +-------+-------+         +-------------+                  |
+           | wle0..15, wlo0..15      ^ rbl                    |
+   +-------+---------------------+   |                        |
+   | column16 x16 (p-well)       +---+ replica_column         |
+   +-------+---------------------+                            |
+           | bl, blb x16                                      |
+   +-------+------------------------------------------+      |
+   | write_driver x16 | read_core x8 (drawn) <--------------+--> dout0..7
+   +--------------------------------------------------+
+           pw (strap rows, MIM)
+           |
+   +-------+---------------+          +------------------+
+   | bias_selector         |<-sel_*---| bias_calibration |<-- rst_n cal
+   | (vfbb, vss, vrbb)     |          +------------------+
+   +-----------------------+              ^ cmp_hi cmp_lo
+                              +-----------+-------+
+               cal vpre ----->| leak_monitor      |--mon--> dyn_comparator x2 <-- win
+                              +-------------------+         (vref_hi, vref_lo)
 
 3 Ports and timing
 ==================
 
-The IP has the following ports.
+The macro has the following ports.
 
 .. list-table::
    :header-rows: 1
@@ -71,20 +88,19 @@ The IP has the following ports.
      - +0.3 V and -0.3 V bias rails (vss is the zero-bias rail)
    * - clk
      - in
-     - precharge while low, access while high, 50 MHz
-   * - wl0..wl15
+     - precharge while low, access from its rise, 50 MHz
+   * - a0..a4
      - in
-     - wordlines shared by both columns
-   * - se
+     - address: a4..a1 the row, a0 the word of each column pair
+   * - we
      - in
-     - sense enable
-   * - csel, we, din
+     - write when high
+   * - din0..din7
      - in
-     - column select, write enable and write data
-   * - dout
+     - write data
+   * - dout0..dout7
      - out
-     - read data, held by the sense amplifier's latch through the next
-       precharge
+     - read data, held from the read's sense enable until the next read's
    * - rst_n, cal, win
      - in
      - logic reset (zero bias), calibrate, comparator strobe
@@ -95,15 +111,23 @@ The IP has the following ports.
      - out
      - the latched bias, for test
 
-A read cycle lasts 20 ns. The bitlines are precharged while clk is low. The
-wordline rises 1 ns after clk, and se rises 0.6 ns after the wordline's 50%
-point at every corner. The wordline falls and the mux opens at se, and dout
-holds the bit through the next precharge. A write driver pulls one bitline
-low only while clk, we and its own column select are all high. csel, we and
-din change only while clk is low. The testbenches drive every input through
-50 ohm with 100 ps edges and load dout with an inv_1 and 5 fF.
+A cycle lasts 20 ns, clk high for the first 10 ns. While clk is low every
+bitline is precharged. clk's rise releases the precharge and, through the
+timer's wl_en, raises the addressed wordline and the replica wordline
+together. When the replica bitline has fallen to the detector's threshold,
+the wordline falls and se rises in all eight sense amplifiers, which resolve
+and latch dout. A write holds the replica wordline low, so se stays low and
+the wordline follows clk, while the write drivers of the addressed word pull
+one bitline of each column low. a0..a4, we and din must settle 5 ns before
+clk rises and hold 5 ns after it falls, which is what every testbench
+applies. The decoder takes up to 1.34 ns to settle at ss, -40 C, and a
+write's wordline falls up to 1.1 ns after clk, so shorter times are not
+characterised. The testbenches drive every input through a kit inverter on
+its own supply (inv_4 for clk, inv_2 for the others) from a 100 ps edge
+through 50 ohm, and load each dout with an inv_1 and 5 fF.
 
-The timing of the read cycle is summarised below.
+The timing of the read cycle, at the worst corner of the CI run named in
+section 5, is summarised below.
 
 .. list-table::
    :header-rows: 1
@@ -112,12 +136,16 @@ The timing of the read cycle is summarised below.
      - Value
    * - Cycle, clk high
      - 20 ns, 10 ns
-   * - clk rise to wordline 50%
-     - 1 ns
-   * - Wordline 50% to se 50% (sense delay)
-     - 0.6 ns
-   * - Input edges (10 to 90%)
-     - 100 ps through 50 ohm
+   * - Address, we and din setup before clk rises, hold after it falls
+     - 5 ns, 5 ns (as tested)
+   * - clk 50% to wordline 50%
+     - 556 ps (ss)
+   * - Wordline 50% to se 50%
+     - 435 ps (ss)
+   * - se skew over the eight sense amplifiers
+     - 6.1 ps (ff)
+   * - Read access, clk 50% to dout 50%
+     - 1.625 ns (ss)
 
 A calibration runs at 27 C. cal rises and forces zero bias while it is high,
 the monitor discharges for 2 us, win rises and both comparators decide, and
@@ -144,6 +172,10 @@ testbench). The comparator code maps to the bias as follows.
    * - 1, 0
      - cannot occur with vref_hi above vref_lo
      - ZBB
+
+The slice's ports differ in that the testbench drives the wordlines
+wl0..wl15, se (0.6 ns after the wordline's 50% point, when the wordline
+falls) and csel, with one din and one dout.
 
 4 Operating conditions and bins
 ===============================
@@ -197,20 +229,208 @@ ff and ss.
 Rows that name other temperatures or supplies run there as well (read at
 -40 C and 85 C, calibration at 27 C and both supply ends).
 
-5 Results
-=========
+5 Macro results
+===============
 
-The table gives every row of the specification and the project's own rows
-(marked project), with the figure at tt and the worst figure with its
-corner. All figures come from one CI run of commit b634201 (.ci/run in a
-clean clone with an empty HOME, 1415 s on 8 cores, SIGNOFF PASS for both
-configurations). The source column says what was simulated. Extracted means
-read_core from its Magic extraction (capacitance only) inside the schematic
-of every other block, which signoff's own table labels "on the schematic".
-Schematic means a testbench that holds no read_core. Model means the Python
-model, which takes its parameters from decks that hold the extracted core
-and the schematics. Logic and flow figures come from Icarus and from the
-routed layout of the stock OpenROAD flow.
+Every figure in this section and the next comes from one CI run of commit
+cfbb35e (.ci/run in a clean clone with an empty HOME, 2071 s on 8 cores),
+which ended SIGNOFF PASS for signoff/read_core.toml and SIGNOFF OPEN for
+signoff/snapsense.toml, open on the two rows listed in signoff/pending. The
+macro's figures are extracted, meaning read_core from its Magic extraction
+(capacitance only) inside the schematics of every other block, which
+signoff's own table labels "on the schematic". Every read is timed by the
+macro's own replica, and every corner runs with its bin's bias and the
+supply ripple.
+
+The macro_read testbench writes a word and reads it back four times (rows 0
+and 15, both words of each pair, the checkerboard written over its
+inverse, so every write flips all eight cells and every dout bit toggles).
+The table gives its figures at each corner, each the worst over bits and
+reads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 7 10 9 9 9 8 8 10 10
+
+   * - Corner (bin)
+     - Bits
+     - Access from clk
+     - clk to wordline
+     - Wordline to se
+     - Differential at se
+     - se skew
+     - Kick
+     - P-well ripple
+     - N-well forward
+   * - tt (ZBB)
+     - 32
+     - 1.049 ns
+     - 376 ps
+     - 285 ps
+     - 1651 mV
+     - 5.6 ps
+     - 304 mV
+     - 12.0 mV
+     - 79 mV
+   * - ss (FBB)
+     - 32
+     - 1.625 ns
+     - 556 ps
+     - 435 ps
+     - 1548 mV
+     - 4.9 ps
+     - 253 mV
+     - 12.1 mV
+     - 83 mV
+   * - ff (RBB)
+     - 32
+     - 0.808 ns
+     - 304 ps
+     - 220 ps
+     - 1746 mV
+     - 6.1 ps
+     - 358 mV
+     - 12.4 mV
+     - 162 mV
+   * - sf (RBB)
+     - 32
+     - 0.874 ns
+     - 319 ps
+     - 257 ps
+     - 1866 mV
+     - 5.7 ps
+     - 331 mV
+     - 10.0 mV
+     - 140 mV
+   * - fs (FBB)
+     - 32
+     - 1.325 ns
+     - 464 ps
+     - 334 ps
+     - 1347 mV
+     - 4.9 ps
+     - 261 mV
+     - 13.3 mV
+     - 83 mV
+
+The macro's project rows are listed below with the figure at tt and the
+worst figure with its corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 18 26 14
+
+   * - Row
+     - Limit
+     - tt
+     - Worst (corner)
+     - State
+   * - macro_function
+     - 32 bits min
+     - 32
+     - 32 at every corner
+     - met
+   * - macro_read_access
+     - 4.0 ns max
+     - 1.049 ns
+     - 1.625 ns (ss)
+     - met
+   * - macro_dv_se
+     - 100 mV min
+     - 1651 mV
+     - 1347 mV (fs)
+     - met
+   * - macro_dv_se_3sigma
+     - 100 mV min
+     - fs only
+     - 1236 mV (fs, 40 samples)
+     - met
+   * - macro_pwell_ripple
+     - 10 mV max
+     - 12.0 mV
+     - 13.3 mV (fs)
+     - open
+   * - macro_nwell_forward
+     - 300 mV max
+     - 79 mV
+     - 162 mV (ff)
+     - met
+   * - macro_supply_current
+     - 200 uA max
+     - 203.1 uA
+     - tt only
+     - open
+   * - model_timer
+     - 15% max
+     - 0.23%
+     - 1.25% (ff)
+     - met
+
+timer_mismatch reads one column pair of the macro's read path (decoder,
+both columns, replica column, timer, one read_core and its write drivers,
+the other seven cores' se and clock inputs as loads) 40 times with mismatch
+at fs, 85 C. The differential at se has a mean of 1318.6 mV and a sigma of
+27.5 mV (95% upper bound 33.9 mV), so the mean less three sigma is 1236 mV,
+or 1217 mV with the bound. Wordline to se has a mean of 317.5 ps and a
+sigma of 7.8 ps.
+
+The macro draws 203.1 uA from vdd reading at 50 MHz at tt, 1.8 V, 27 C
+without ripple (macro_idd, four reads of alternating words), and about
+35 nA while idle. A scratch run with each block on its own ammeter put about
+130 uA in the eight cores and most of the rest in the timer, clock buffer
+and decoder (design notes, section 10.4).
+
+The budgets of the macro's plan stand as follows, at the worst corner of
+the run above or, for the wordline edge, of the row_decoder testbench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Budget
+     - Figure
+   * - Wordline rise, 10 to 90%, ss, -40 C
+     - 150 ps
+     - 139 ps (row_decoder, schematic)
+   * - clk 50% to wordline 50%, ss, -40 C
+     - 0.6 ns
+     - 556 ps
+   * - Wordline 50% to se 50%
+     - 0.5 ns
+     - 435 ps (ss)
+   * - se skew over the eight sense amplifiers
+     - 20 ps
+     - 6.1 ps (ff)
+   * - clk 50% to dout 50%
+     - 2.0 ns
+     - 1.625 ns (ss)
+   * - Differential at se, mean less 3 sigma
+     - 150 mV
+     - 1236 mV (fs)
+   * - Supply current reading, tt
+     - 200 uA
+     - 203.1 uA
+   * - P-well ripple during reads
+     - 10 mV
+     - 13.3 mV (fs)
+
+The march of every address, the checkerboard and its inverse (512 bits at
+tt), runs outside CI as ``make macro-march``, and doc/macro_march.md holds
+its table.
+
+6 Slice results
+===============
+
+The slice carries the specification's rows. The table gives every one of
+them and the project's own rows (marked project), with the figure at tt and
+the worst figure with its corner, from the CI run of section 5. The source
+column says what was simulated. Extracted means read_core from its Magic
+extraction inside the schematic of every other block. Schematic means a
+testbench that holds no read_core. Model means the Python model, which takes
+its parameters from decks that hold the extracted core and the schematics.
+Logic and flow figures come from Icarus and from the routed layout of the
+stock OpenROAD flow. A sigma from 40 samples is followed by its 95% upper
+bound.
 
 .. list-table::
    :header-rows: 1
@@ -238,7 +458,7 @@ routed layout of the stock OpenROAD flow.
      - extracted
    * - sa_offset_sigma
      - 12 mV max
-     - 10.80 mV (40 samples)
+     - 10.80 mV (40 samples, bound 13.30 mV)
      - tt only
      - extracted
    * - sa_resolve
@@ -268,8 +488,8 @@ routed layout of the stock OpenROAD flow.
      - extracted
    * - model_bitline_differential
      - 15% max
-     - 0.15%
-     - 0.57% (fs)
+     - 0.29%
+     - 0.52% (ff)
      - model
    * - function_typical
      - 64 bits min
@@ -308,8 +528,13 @@ routed layout of the stock OpenROAD flow.
      - flow
    * - model_mid_swing (project)
      - 15% max
-     - 1.54%
-     - 5.21% (fs)
+     - 0.57%
+     - 0.57% (tt)
+     - model
+   * - model_sense_100mv (project)
+     - 15% max
+     - 2.05%
+     - 2.97% (sf)
      - model
    * - misdetection (project)
      - 5% max
@@ -364,7 +589,7 @@ routed layout of the stock OpenROAD flow.
    * - bitcell_read_snm_sigma, _3sigma (project)
      - 20 mV max, 70 mV min
      - sf only
-     - 10.9 mV, 219.6 mV (sf, 85 C)
+     - 10.9 mV (bound 13.5 mV), 219.6 mV (sf, 85 C)
      - schematic
    * - bitcell_write_margin (project)
      - 130 mV min
@@ -374,16 +599,16 @@ routed layout of the stock OpenROAD flow.
    * - bitcell_write_margin_sigma, _3sigma (project)
      - 20 mV max, 70 mV min
      - ss only
-     - 11.7 mV, 654.9 mV (ss, 85 C)
+     - 11.7 mV (bound 14.4 mV), 654.9 mV (ss, 85 C)
      - schematic
    * - comparator_offset_hi_sigma (project)
      - 3.4 mV max
-     - 2.57 mV (40 samples)
+     - 2.57 mV (40 samples, bound 3.17 mV)
      - tt only
      - schematic
    * - comparator_offset_lo_sigma (project)
      - 3.4 mV max
-     - 3.19 mV (40 samples)
+     - 3.19 mV (40 samples, bound 3.93 mV)
      - tt only
      - schematic
 
@@ -394,26 +619,27 @@ faults of signoff/snapsense.toml (long bitcell pull-downs, swapped bias
 codes, replica gates on vss) and the layout fault of read_core.toml are each
 caught by their row.
 
-6 Model
+7 Model
 =======
 
-The model (snapsense/model, run as the command bench model) states three
+The model (snapsense/model, run as the command bench model) states four
 equations and takes every parameter from its own decks at the same corner,
 with the corner's bin on the p-well. The design notes (section 8) describe
-its decks. Its three headline figures, from the CI run of commit b634201,
-are:
+its decks. Its headline figures, from the CI run of section 5, are:
 
-* the model's bitline differential at sense enable lies within 0.57% of
-  the drawn core's at every corner (worst fs), and within 5.2% 0.3 ns
-  after the wordline,
+* the model's bitline differential lies within 0.52% of the drawn core's
+  at sense enable at every corner (worst ff) and within 0.57% 0.3 ns after
+  the wordline, and its time to 100 mV at the sense amplifier's inputs
+  within 2.97% (worst sf),
 * the shortest sense delay that keeps the read failure probability under
-  1e-9 is 34 ps after the wordline's 50% point (fs, FBB), against the
-  0.6 ns of the design, at which P is below 1e-4500 at every corner and
-  bias,
+  1e-9 is 59.0 ps after the wordline's 50% point (ss, FBB) at the corners'
+  own bins, against the slice's 0.6 ns and the macro's 220 to 435 ps,
+* the timer's differential at the macro's sense enable lies within 1.25%
+  of the transistors' (worst ff),
 * the corner misdetection probability of the 16-finger replica is 4.57%
   at 27 C.
 
-6.1 Bitline differential
+7.1 Bitline differential
 ------------------------
 
 The bitline obeys C_BL(V) dV/dt = -I_cell(V_wl(t), V), with I_cell a DC
@@ -440,50 +666,85 @@ wordline.
      - Transistors at 0.3 ns
      - Error
    * - tt (ZBB)
-     - 1704.2 mV
+     - 1696.7 mV
      - 1701.6 mV
-     - 0.15%
-     - 1670.8 mV
+     - 0.29%
+     - 1654.9 mV
      - 1645.6 mV
-     - 1.54%
-   * - ss (FBB)
-     - 1540.4 mV
-     - 1538.4 mV
-     - 0.13%
-     - 1492.0 mV
-     - 1480.8 mV
-     - 0.75%
-   * - ff (RBB)
-     - 1864.0 mV
-     - 1865.6 mV
-     - 0.08%
-     - 1848.5 mV
-     - 1814.9 mV
-     - 1.85%
-   * - sf (RBB)
-     - 1871.2 mV
-     - 1869.4 mV
-     - 0.10%
-     - 1870.5 mV
-     - 1844.0 mV
-     - 1.43%
-   * - fs (FBB)
-     - 1533.2 mV
-     - 1524.5 mV
      - 0.57%
-     - 1259.7 mV
+   * - ss (FBB)
+     - 1534.8 mV
+     - 1538.4 mV
+     - 0.23%
+     - 1486.4 mV
+     - 1480.8 mV
+     - 0.38%
+   * - ff (RBB)
+     - 1855.8 mV
+     - 1865.6 mV
+     - 0.52%
+     - 1821.8 mV
+     - 1814.9 mV
+     - 0.38%
+   * - sf (RBB)
+     - 1869.5 mV
+     - 1869.4 mV
+     - 0.00%
+     - 1852.6 mV
+     - 1844.0 mV
+     - 0.46%
+   * - fs (FBB)
+     - 1520.1 mV
+     - 1524.5 mV
+     - 0.28%
+     - 1335.9 mV
      - 1329.0 mV
-     - 5.21%
+     - 0.52%
 
-6.2 Read failure probability
+Near full swing these figures say little about the slope. The model
+therefore also follows each bitline through the mux's measured current to
+the sense amplifier's input node, whose capacitance comes from a charge
+ramp of read_core alone, and times the differential there to 100 mV from
+the wordline's 50% point. Doubling C_BL moves that time by 44% at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model
+     - Transistors
+     - Error
+   * - tt
+     - 56.2 ps
+     - 57.4 ps
+     - 2.05%
+   * - ss
+     - 74.5 ps
+     - 75.2 ps
+     - 0.88%
+   * - ff
+     - 43.1 ps
+     - 44.1 ps
+     - 2.28%
+   * - sf
+     - 44.6 ps
+     - 46.0 ps
+     - 2.97%
+   * - fs
+     - 70.9 ps
+     - 71.8 ps
+     - 1.25%
+
+7.2 Read failure probability
 ----------------------------
 
 A read fails with P = Q(dV / sqrt(sigma_os^2 + sigma_n^2)), with dV the
-model's differential under each bias. sigma_os comes from 30 separate
-instances of the drawn core with mismatch at the corner. sigma_n is an
-estimate from .noise of the sense amplifier's input stage, weighted by its
-sensing window, because ngspice has no periodic noise analysis. The
-figure gives log10 P against the sense delay for each corner and bias.
+model's differential at the sense amplifier's inputs under each bias.
+sigma_os comes from 30 separate instances of the drawn core with mismatch
+at the corner. sigma_n is an estimate from .noise of the sense amplifier's
+input stage, weighted by its sensing window, because ngspice has no
+periodic noise analysis. The figure gives log10 P against the sense delay
+for each corner and bias.
 
 .. image:: model_read_failure.png
    :alt: read failure probability against sense delay
@@ -500,42 +761,101 @@ The figures at each corner are as follows.
      - ZBB
      - RBB
    * - tt
-     - 11.06 mV
+     - 11.23 mV
      - 0.71 mV
-     - 21.7 ps
-     - 25.0 ps
-     - 27.3 ps
+     - 43.6 ps
+     - 46.8 ps
+     - 49.0 ps
    * - ss
-     - 10.00 mV
+     - 10.12 mV
      - 0.55 mV
-     - 31.3 ps
-     - 35.2 ps
-     - 38.0 ps
+     - 59.0 ps
+     - 62.9 ps
+     - 65.9 ps
    * - ff
-     - 11.96 mV
+     - 12.07 mV
      - 0.88 mV
-     - 13.6 ps
-     - 16.2 ps
-     - 18.0 ps
+     - 32.1 ps
+     - 34.7 ps
+     - 36.4 ps
    * - sf
-     - 11.33 mV
+     - 11.41 mV
      - 0.79 mV
-     - 11.2 ps
-     - 14.2 ps
-     - 16.1 ps
+     - 31.9 ps
+     - 34.8 ps
+     - 36.7 ps
    * - fs
-     - 10.51 mV
+     - 10.74 mV
      - 0.70 mV
-     - 34.1 ps
-     - 37.9 ps
-     - 40.5 ps
+     - 58.3 ps
+     - 62.2 ps
+     - 64.9 ps
 
 The delays are counted from the wordline's 50% point and give P < 1e-9 per
-read. At the design's 0.6 ns the differential is at least 1.52 V, or about
-145 sigma, so the read margin lies in the fixed sense delay, which the
-specification keeps the same at every corner.
+read. They are a bound on the bitline and the sense node alone. They leave
+out the skew and jitter of se, a cell weaker than the typical one of the
+corner, and the confidence bound of a sigma taken from 30 samples, so no
+design may time its sense enable from them. The slice's 0.6 ns and the
+macro's self-timed 220 to 435 ps lie far beyond them, with the differential
+at se at least 1.34 V.
 
-6.3 Corner misdetection
+7.3 Replica timer
+-----------------
+
+The replica bitline obeys C_RBL(V) dV/dt = -k I_cell(V_rwl(t), V) -
+(16 - k) I_cell(0, V), from the same cell table as the read bitline, with
+C_RBL(V) from a charge ramp of the replica column and k counted from the
+netlist. The model's sense enable is the time at which rbl reaches the
+detector's trip level (a DC sweep of the detector) plus the detector and
+buffer delay, both from a nominal run of the timer slice at the corner. The
+model's differential is the read bitline's at that instant. The table gives
+t_se from the wordline's 50% point and the differential, model against
+transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - k
+     - Trip level
+     - t_se, model / transistors
+     - Differential, model / transistors
+     - Error
+   * - tt
+     - 4
+     - 874 mV
+     - 277.2 / 270.4 ps
+     - 1633.4 / 1629.6 mV
+     - 0.23%
+   * - ss
+     - 4
+     - 770 mV
+     - 400.4 / 394.2 ps
+     - 1520.3 / 1538.4 mV
+     - 1.18%
+   * - ff
+     - 4
+     - 959 mV
+     - 220.5 / 215.7 ps
+     - 1741.6 / 1720.1 mV
+     - 1.25%
+   * - sf
+     - 4
+     - 807 mV
+     - 251.3 / 246.5 ps
+     - 1842.9 / 1845.4 mV
+     - 0.14%
+   * - fs
+     - 4
+     - 937 mV
+     - 316.7 / 311.2 ps
+     - 1354.3 / 1342.7 mV
+     - 0.87%
+
+The model's rbl reaches the trip level 5 to 7 ps later than the
+transistors', which moves t_se by 2.5% at most.
+
+7.4 Corner misdetection
 -----------------------
 
 Dies are drawn from an inter-die distribution whose -3 and +3 sigma are the
@@ -559,27 +879,28 @@ Tolerant Self-Repairing SRAM for Yield Enhancement in Nanoscaled CMOS"
 (IEEE Journal of Solid-State Circuits, 2007) reports about 7% for a 1-kB
 array.
 
-7 Layout
+8 Layout
 ========
 
 read_core is drawn by layout/read_core.py, a klayout.db script, as 18.64 um
 by 35.58 um. The sense amplifier is mirror-symmetric about the set-reset
 latch. Its input pair is split into four fingers a device, drawn side by
 side (A A A A B B B B) with a dummy at both ends, so it is not common
-centroid, and the bitline pins of both columns sit at one pitch. signoff/read_core.toml finds zero DRC errors (the PDK's KLayout deck
-and Magic's full rules) and an LVS match in netgen, and simulates the
-capacitance-only extraction. Every row of section 5 marked extracted uses
+centroid, and the bitline pins of both columns sit at one pitch.
+signoff/read_core.toml finds zero DRC errors (the PDK's KLayout deck and
+Magic's full rules) and an LVS match in netgen, and simulates the
+capacitance-only extraction. Every extracted figure of sections 5 and 6 uses
 that netlist. The picture is drawn by ``make layout-png``.
 
 .. image:: read_core_layout.png
    :alt: read_core layout
 
-8 Area
+9 Area
 ======
 
-The drawn and synthesised areas are given below. The columns, write
-drivers, monitor, comparators and selector are not drawn, so no area is
-given for them.
+The drawn and synthesised areas are given below. The macro's array,
+decoder and timer, the columns, write drivers, monitor, comparators and
+selector are not drawn, so no area is given for them.
 
 .. list-table::
    :header-rows: 1
@@ -596,12 +917,13 @@ given for them.
      - standard cells placed and routed by the stock OpenROAD flow (flow
        bench), die 60 um x 60 um
 
-9 Rail loads
-============
+10 Rail loads
+=============
 
-The read draws 17.1 uA from vdd at 50 MHz at tt, 1.8 V, 27 C without
-ripple (idd_read, extracted core, CI run of commit b634201). The bias rails carry only junction and switch leakage
-once the p-well has settled. The largest steady currents are 101.6 nA out of
+Reading at 50 MHz at tt, 1.8 V, 27 C without ripple, the macro draws
+203.1 uA from vdd (macro_idd) and the slice 17.1 uA (idd_read), both with
+the extracted core, in the CI run of section 5. The bias rails carry only
+junction and switch leakage once the p-well has settled. The largest steady currents are 101.6 nA out of
 vfbb with FBB at sf, 85 C, and 14.6 nA into vrbb with RBB at sf, 85 C. A
 bias change moves up to 0.38 pC through vfbb (FBB to ZBB at sf, 85 C) and
 1.27 pC through vrbb (ZBB to RBB at ff, 85 C). These figures come from the
@@ -610,7 +932,7 @@ corner with the first-cut bitcell, whose p-well junction area differs by a
 few per cent (design notes, section 6). rail_current has no row and is not
 run in CI.
 
-10 Stability and start-up
+11 Stability and start-up
 =========================
 
 No block has a feedback amplifier or a self-biased operating point. The
@@ -620,22 +942,40 @@ switches. No stability or start-up row therefore applies. The level
 converters of the selector take their power-up state from the logic, whose
 reset test shows every output at 0 or 1 from unknown flops (logic_reset).
 
-11 Open items
+12 Open items
 =============
 
-Nothing of the specification stands open. signoff/pending is empty, and
-both configurations end SIGNOFF PASS. The following are not covered by a
-row and are stated here instead:
+Two of the macro's project rows stand open in signoff/pending, each after
+the attempts recorded in the design notes (sections 10.3 and 10.4):
+
+* macro_pwell_ripple, 13.3 mV at fs against 10 mV. The eight bitlines of a
+  word couple about 120 fC into the p-well as they fall, and the switch and
+  the bias rail's 10 ohm return it over about 1 ns.
+* macro_supply_current, 203.1 uA at tt against 200 uA. The eight drawn
+  cores take about 130 uA of it.
+
+The 16 x 16 array and a pitch-matched read_core are not drawn
+(macro_layout in signoff/pending). The macro's wire loads are estimates,
+and read_core's input pair is not yet common centroid. Every row of the
+specification is met. The following are not covered by a row and are
+stated here instead:
 
 * The columns, write drivers, monitor, comparators, selector and logic are
   not drawn, so only read_core is simulated from a layout.
 * The flow times the logic with one typical RC extraction, not a maximum
   and minimum RC pair.
 * The sense amplifier's kick on the high bitline after sense enable is
-  up to 307 mV extracted (ff, 85 C), 4% above the schematic. The wordline
-  is closed by then, so no cell sees it, and no limit applies.
+  up to 307 mV in the slice (ff, 85 C, extracted), where the wordline is
+  already closed, and up to 358 mV in the macro (ff), where the wordline
+  falls a few gate delays after se, so the addressed cell sees part of it.
+  The cell holds its one against a bitline that has dropped by far less
+  than a write's swing, and every bit of macro_read reads back. No limit
+  applies.
 * The model's comparator offset at vref_hi (4.25 mV sigma from 40 pairs)
   differs from the cmp_offset testbench (2.57 mV from 40 samples) by about
   three standard errors, which is not explained.
 * The noise figures are .noise estimates, as ngspice has no periodic noise
   analysis and its devices are silent in a transient.
+* The slice's testbenches keep ngspice's default truncation tolerance,
+  which put se 28 ps early in the macro's timer slice. They were not rerun
+  with a finer step.

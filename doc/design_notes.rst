@@ -118,8 +118,9 @@ models) and name the testbench that made them.
        0.6 ns, the largest that the plan allows. The budget that the bitline
        should stay above the cell's low node at the fastest corner is not
        met at this delay. The model now gives the two apart (286 uA and
-       30.5 fF at tt) and a shortest delay of 34 ps for a failure
-       probability under 1e-9 (fs, FBB, section 8.2). The delay is kept at
+       30.5 fF at tt) and a shortest delay of 59 ps for a failure
+       probability under 1e-9 at the sense nodes (ss, FBB, section 8.2),
+       a bound on the bitline and sense node alone. The delay is kept at
        0.6 ns, the same at every corner as the plan requires.
    * - In a whole CI run on this machine the march testbench did not finish
        within signoff's 30 minutes at ss, ff, sf and fs, and the row
@@ -795,7 +796,7 @@ The failures met on the drawn core are:
 =======
 
 The model is one command bench, model (``python3 -m snapsense.model``). At
-each corner it runs its own decks (benches/model) through the corner's
+each corner it runs its own decks (snapsense/model/decks) through the corner's
 sign-off header and netlist, with the corner's bin on the p-well, and takes
 every parameter from them. read_core is the extracted layout in every deck
 that holds it.
@@ -816,13 +817,22 @@ transistor read. single_read.sp reads row 0 of column 0 on the same slice at
 the read timing. Both differentials are read at the transistors' se 50%
 point and 0.3 ns after the wordline's 50% point.
 
-The datasheet (section 6.1) gives the differentials at every corner from
-the CI run of commit b634201. The error is at most 0.57% at sense enable
-and 5.21% 0.3 ns after the wordline, both at fs. The coupling is 1.79 to
-2.01 fF of a 27.0 to 34.6 fF bitline. The model is slower than the
-transistors in the first 100 ps (about 20% at tt), where the sense nodes
-behind the mux do not yet follow the bitline, a load that the slow ramp
-counts in full.
+Each bitline then drives its sense node through the mux. mux_current.sp
+sweeps the devices between bl0 and sa_p as they stand in the corner's
+netlist, and core_charge.sp ramps bl0 of read_core alone with the mux open
+and then closed, whose difference is the sense node's C(V). The bitline
+keeps C_BL less that capacitance. The model times the differential at sa_p
+and sa_n to 100 mV from the wordline's 50% point, against the same nodes of
+single_read.sp. Below the mux's threshold (about 0.8 to 1.1 V) the two ramps
+disagree, so the sense node's C(V) there is not trusted, and it is floored
+at 1% of its value at vdd, a level that no read reaches.
+
+The datasheet (section 7.1) gives the figures at every corner from the CI
+run of commit cfbb35e. The error is at most 0.52% at sense enable (ff),
+0.57% 0.3 ns after the wordline (tt) and 2.97% at the sense nodes' 100 mV
+(sf). Doubling C_BL in the tt tables moves the 100 mV time by 44% and the
+differential at sense enable by 1.6%. The coupling is 1.79 to 2.01 fF of a
+27.0 to 34.6 fF bitline.
 
 8.2 Read failure probability
 ----------------------------
@@ -833,17 +843,19 @@ decision read 4 ns after sense enable. sigma_n is an estimate from .noise,
 because ngspice has no periodic noise analysis and its devices are silent in
 a transient. The integrating phase of the StrongARM has no DC operating
 point, so the estimate takes the cell's own tail and input pair with the
-drains held 0.2 V below vdd at DC through inductors, and weights the
+drains held at their mean level over the window (141.7 mV below vdd at tt,
+from the deck) at DC through inductors, and weights the
 input-referred density with sinc^2(pi f T) (noise bandwidth 1/2T). T is the
 time from se's 50% point until the balanced outputs of the whole sense
 amplifier leave vdd by a tenth. The failure probability of a read is
 P = Q(dV / sqrt(sigma_os^2 + sigma_n^2)), and P < 1e-9 needs 6.0 sigma.
 
-sigma_os is 10.0 to 12.0 mV over the corners and sigma_n 0.55 to 0.88 mV,
-with windows of 29 to 65 ps (datasheet, section 6.2). The shortest sense
-delay for P < 1e-9 is 34 ps at fs with FBB, and the differential at the
-design's 0.6 ns is at least 145 sigma. The 30-instance offset at tt
-(11.06 mV) agrees with sa_offset_sigma's 40 samples (10.80 mV).
+dV is the model's differential at the sense nodes. sigma_os is 10.1 to
+12.1 mV over the corners and sigma_n 0.55 to 0.88 mV (datasheet, section
+7.2). The shortest sense delay for P < 1e-9 is 59.0 ps at ss with FBB at
+the corners' own bins, a bound on the bitline and sense node alone. The
+30-instance offset at tt (11.23 mV) agrees with sa_offset_sigma's 40
+samples (10.80 mV).
 
 8.3 Corner misdetection
 -----------------------
@@ -876,7 +888,7 @@ blur of about a third of a sigma. snapsense's monitor must read the die to
 a quarter of a sigma, which gives 0.207 x 0.25 = 5.2%, so the row's limit
 is 5% at the 16 fingers of the design.
 
-The typical run in CI (commit b634201) gives 4.57% at 16 fingers, 3.44%
+The typical run in CI (commit cfbb35e) gives 4.57% at 16 fingers, 3.44%
 at 256 and 3.34% for a very large replica. Its parameters are 0.159,
 0.520 and 1.633 nA/um of replica current at -3, 0 and +3 sigma, a slope of
 92.5 mV a decade, a die spread of 15.6 mV of threshold a sigma, a finger
@@ -1023,9 +1035,10 @@ extracted read_core and the schematics of the other blocks.
      - The kit buf_8 took 327 ps into the 125 fF of clk_int, and the
        timer's wl_en gate 330 ps. se came 390 ps after rbl crossed half
        supply through a 12 um buffer into 250 fF.
-     - An own two-inverter clock buffer, wider wl_en gate and driver, and a
-       16 um se buffer. clk to wordline fell to 506 ps and access to
-       1.56 ns at ss (macro_read, ss).
+     - An own two-inverter clock buffer, a wider wl_en gate and driver,
+       and a wider detector and se buffer. clk to wordline fell to 506 ps
+       and access to 1.56 ns at ss (macro_read, ss). The sizes were then
+       trimmed for power (section 10.4) to 556 ps and 1.625 ns.
    * - The p-well at the far cells dipped by up to 35 mV in every read and
        write (half peak-to-peak 29.3 mV at tt and 38.4 mV at fs, 85 C, scratch
        runs).
@@ -1056,3 +1069,112 @@ extracted read_core and the schematics of the other blocks.
        falls can open a second row while wl_en is still high.
      - The address and we change 5 ns after clk falls and settle 5 ns ahead
        of its rise in every testbench, and the datasheet requires that.
+
+10.3 P-well ripple
+------------------
+
+The supply edges alone were measured first, in a scratch run of the 17
+columns' p-well with the bias selector at FBB and the bitlines held at vdd
+through 1 kOhm, at fs, 85 C, with strap rows every eight rows. The far
+column's p-well moved by 29.0 mV (half peak-to-peak) with the deep n-well on
+vdd and by 11.0 mV through a 10.7 kOhm tie. A 30 kOhm tie gave the same
+11.0 mV, because the n-well still follows 35 mV of each 100 mV edge through
+the pull-ups' junctions to vdd.
+
+Reads and writes then dominate (section 10.2). The attempts below were
+scratch runs of one write and one read, 200 ns of the macro_read deck that
+``signoff sim`` wrote at fs (and at ss and tt where given), with the first
+timer and one wordline a row, and one part of the p-well changed at a time.
+Each figure is half the peak-to-peak at the worst column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 40
+
+   * - Attempt
+     - P-well network
+     - Ripple
+   * - 1
+     - tie through poly, strap rows every four rows, 5 ohm strap, the
+       slice's switches
+     - 38.4 mV fs, 31.3 mV ss, 29.3 mV tt
+   * - 2
+     - strap rows every two rows, 1 ohm strap, switches four times wider
+     - 18.5 mV fs, 15.6 mV ss, 9.4 mV tt
+   * - 3
+     - strap rows every two rows, 1 ohm strap, the slice's switches, about
+       9 pF of stacked MIM (cap_mim_m3_1 and cap_mim_m3_2, 48 um a side)
+       over the array on the strap
+     - 15.3 mV fs
+   * - 4
+     - as 3 with switches twice as wide and about 19 pF of stacked MIM
+       (68 um a side, the whole macro's footprint)
+     - 10.8 mV fs
+
+Between them, 4.8 pF of single MIM with the slice's switches gave 19.8 mV at
+fs, and 9 pF with strap rows every four rows 27.0 mV, so the strips' own
+resistance matters as much as the strap. Attempt 3 is the design. Its nine
+strap rows add an estimated 9 um to the array's height at 1 um a row, and
+the MIM lies over the array on met3 to met5, which the floorplan keeps free
+of the array's wiring (an assumption until the array is drawn). Attempt 4
+doubles the three switches' wells (536 um2 each in bias_switch) and covers
+the whole macro with MIM, and still misses the row. In the full macro_read
+testbench attempt 3 gave 11.3 to 15.5 mV over the corners with one wordline
+a row, and the divided wordline, which halves the falling bitlines, brought
+fs to 13.4 mV. The dip lasts about 1 ns and, by a hand estimate of the body
+effect, moves the cells' threshold by about 5 mV. Every bit of macro_read is
+read back at every corner with it, but the row stays open in
+signoff/pending.
+
+10.4 Supply current
+-------------------
+
+The table gives macro_idd at tt for each step, from ``signoff sim``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 62 30
+
+   * - Attempt
+     - Design
+     - macro_idd
+   * - 1
+     - first timer, one wordline a row, kit buf_8 clock buffer
+     - 219.8 uA
+   * - 2
+     - own two-inverter clock buffer, wider timer, write drivers on a clock
+       gated by we
+     - 223.0 uA
+   * - 3
+     - divided wordline, so the eight columns of the other word stay
+       precharged
+     - 212.8 uA
+   * - 4
+     - wordline drivers, wl_en gate and se buffer sized for power once the
+       timing budgets were met
+     - 204.3 uA
+   * - 5
+     - smaller address and clock buffers
+     - 203.1 uA
+
+A scratch run of attempt 3 with each block on its own ammeter gave 130.6 uA
+in the eight cores, 49.5 uA in the timer, 15.3 uA in the clock buffer,
+10.2 uA in the decoder, 3.9 uA in the address buffers and 3.2 uA in the
+replica column, with 35 nA while idle. The cores are drawn and fixed in this
+step, and se alone must charge about 250 fF of their inputs every read,
+about 22 uA. The row stays open at 203 uA in signoff/pending.
+
+10.5 Results
+------------
+
+The CI run of commit cfbb35e (.ci/run in a clean clone with an empty HOME,
+2071 s on 8 cores) gave the figures of the datasheet's section 5, all with
+the extracted read_core. Every corner read back 32 of 32 bits with the
+replica's own sense enable, from 0.808 ns (ff) to 1.625 ns (ss) of access
+from clk, with 1347 mV (fs) to 1866 mV (sf) at se. timer_mismatch gave a
+mean of 1318.6 mV and a sigma of 27.5 mV at fs over 40 samples (95% upper
+bound of the sigma 33.9 mV). The p-well ripple ran from 10.0 mV (sf) to
+13.3 mV (fs), and the supply current was 203.1 uA at tt. Every figure of the
+slice's rows matched, to the digits printed in the datasheet of the CI run
+of commit b634201, the run before the macro and before ngspice's HSPICE
+compatibility mode.

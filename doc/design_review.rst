@@ -290,7 +290,8 @@ wordline, which changed the plan's decoder. No limit was eased.
        30 ohm switch and the 10 ohm rail, about 17 mV of p-well ripple
        before the reads add theirs.
      - The deep n-well is tied to vdd through 10.7 kOhm of res_high_po, a
-       low-pass of about 20 ns with the well's own capacitance. Its taps stay
+       low-pass estimated at about 20 ns with the well's own capacitance
+       (about 1.8 pF). Its taps stay
        in the strap rows, within the PDK's 15 um latch-up reach (LU.2,
        LU.3 of Magic's rules), and the resistor joins them to vdd.
      - macro_read at every corner (project rows macro_pwell_ripple, which
@@ -331,7 +332,7 @@ wordline, which changed the plan's decoder. No limit was eased.
        time and signoff's time limit for a run.
      - macro_read runs 8 cycles, each read right after its write. The march
        is ``make macro-march``, outside CI, with its own time limit.
-     - CI time in the closing note of the issue; doc/macro_march.md.
+     - CI took 2071 s on 8 cores (commit cfbb35e); doc/macro_march.md.
    * - R29
      - high
      - Every read and write dips the p-well by up to 35 mV at the far cells
