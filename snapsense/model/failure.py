@@ -8,6 +8,8 @@ import math
 import numpy as np
 from scipy.special import log_ndtr, ndtri
 
+from snapsense.model.bitline import first_reach
+
 TARGET = 1e-9
 
 
@@ -36,18 +38,7 @@ def required_differential(sigma_offset, sigma_noise, target=TARGET):
 
 def shortest_delay(time, differential, sigma_offset, sigma_noise, target=TARGET):
     """First time at which P falls under target; None if it never does."""
-    needed = required_differential(sigma_offset, sigma_noise, target)
-    time = np.asarray(time, float)
-    differential = np.asarray(differential, float)
-    above = np.flatnonzero(differential >= needed)
-    if len(above) == 0:
-        return None
-    index = above[0]
-    if index == 0:
-        return float(time[0])
-    t0, t1 = time[index - 1], time[index]
-    v0, v1 = differential[index - 1], differential[index]
-    return float(t0 + (needed - v0) * (t1 - t0) / (v1 - v0))
+    return first_reach(time, differential, required_differential(sigma_offset, sigma_noise, target))
 
 
 # ----------------------------------------------------------------------------
