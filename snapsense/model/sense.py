@@ -64,11 +64,13 @@ def offset_deck(load, headroom, instances=INSTANCES, halvings=HALVINGS):
         lines.append(f"let low_{k} = {-SEARCH_SPAN}")
         lines.append(f"let high_{k} = {SEARCH_SPAN}")
     lines += ["", "* dout is read 4 ns after sense enable, as in the offset testbench",
+              "* A 50 ps maximum step moved an instance by one halving (0.47 mV) at",
+              "* most and took a third of the CPU time of 10 ps.",
               f"repeat {halvings}"]
     for k in range(instances):
         lines.append(f"  let middle_{k} = (low_{k} + high_{k})/2")
         lines.append(f"  alterparam vin_{k} = $&middle_{k}")
-    lines += ["  reset", "  tran 10p 6n"]
+    lines += ["  reset", "  tran 50p 6n"]
     for k in range(instances):
         lines += [
             f"  let out = v(dout_{k})",
@@ -123,6 +125,8 @@ def offset_sigma_mv(corner, load, headroom):
 INPUT_STAGE = ("xtail", "xinp", "xinn")
 
 NOISE_DECK = """\
+* the header's KLU breaks .noise
+.option sparse
 .param vcm = {vdd - %(headroom).6g}
 .param se_start = 0
 .param drain_level = {vdd}
