@@ -183,7 +183,7 @@ def march_figures(wave, vdd):
 
 READS = {
     "read": (macro_stimulus.READ_PLAN, BITS, READ_SIGNALS),
-    "timer": (macro_stimulus.IDD_PLAN, TIMER_BITS, TIMER_SIGNALS),
+    "timer": (macro_stimulus.TIMER_PLAN, TIMER_BITS, TIMER_SIGNALS),
 }
 FILES = {"read": "macro_read", "timer": "timer", "march": "macro_march"}
 

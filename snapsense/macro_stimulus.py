@@ -71,6 +71,11 @@ READ_WORDS = [(0, 0), (0, 1), (15, 1), (15, 0)]
 READ_PLAN = [checkerboard_cycle(write, row, column) for row, column in READ_WORDS for write in (True, False)]
 IDD_PLAN = [cycle for cycle in READ_PLAN if not cycle.write]
 
+# The timer testbench reads one word. Over 40 samples at fs, 85 C, the read of
+# row 0 in column 1 had the least mean less three sigma of the four reads of
+# IDD_PLAN (1231 mV, against 1240 to 1269 mV).
+TIMER_PLAN = [checkerboard_cycle(False, 0, 1)]
+
 
 def read_initial():
     return every_cell(inverse=True)
@@ -157,7 +162,7 @@ INCLUDES = {
     "macro_read": (READ_PLAN, read_initial),
     "macro_idd": (IDD_PLAN, idd_initial),
     "macro_march": (march_plan(), march_initial),
-    "timer": (IDD_PLAN, timer_initial),
+    "timer": (TIMER_PLAN, timer_initial),
 }
 
 

@@ -396,34 +396,34 @@ def test_march_garbled_field_fails(tmp_path, capsys):
 # Timer figures: the pair of bit 0 alone
 # ----------------------------------------------------------------------------
 
-def timer_tables(worst_read):
-    """Four reads of bit 0 with the smallest differential and latest se in
-    worst_read; the other bits carry values that the timer file leaves out."""
-    differential = grid(0.5, READS)
-    wl_to_se = grid(0.3e-9, READS)
-    for read in range(READS):
-        differential[read][0] = 0.8 - 0.1 * read if read != worst_read else 0.23
-        wl_to_se[read][0] = 0.30e-9 + 10e-12 * read if read != worst_read else 0.41e-9
-    for read in range(READS):
-        differential[read][3] = 0.05
-        wl_to_se[read][3] = 0.9e-9
-    return dict(plan=macro_stimulus.IDD_PLAN, differential=differential, wl_to_se=wl_to_se)
+def timer_tables(other=(0.05, 0.9e-9)):
+    """The testbench's one read, of bit 0 with 230 mV at a se 410 ps after
+    the wordline; the other bits carry the differential and se of other,
+    which the timer file leaves out."""
+    reads = len(macro_stimulus.TIMER_PLAN)
+    differential = grid(other[0], reads)
+    wl_to_se = grid(other[1], reads)
+    differential[0][0] = 0.23
+    wl_to_se[0][0] = 0.41e-9
+    return dict(plan=macro_stimulus.TIMER_PLAN, differential=differential, wl_to_se=wl_to_se,
+                clk_to_wl=[0.6e-9] * reads, access=grid(1.0e-9, reads))
 
 
-@pytest.mark.parametrize("worst_read", [0, 3])
-def test_timer_reads_bit_zero_alone(tmp_path, capsys, worst_read):
-    time, columns = macro_synthetic.read_wave(**timer_tables(worst_read))
+@pytest.mark.parametrize("other", [(0.05, 0.9e-9), (1.5, 0.1e-9)])
+def test_timer_reads_bit_zero_alone(tmp_path, capsys, other):
+    time, columns = macro_synthetic.read_wave(**timer_tables(other))
     macro_synthetic.write_wrdata(tmp_path / "timer.dat", time, columns, macro_readout.TIMER_SIGNALS)
     status, figures = run("timer", tmp_path, capsys)
     assert status == 0
-    assert figures["bits_ok"] == 4
+    assert figures["bits_ok"] == 1
     assert figures["dv_se_mv"] == pytest.approx(230, abs=0.1)
     assert figures["wl_to_se_ps"] == pytest.approx(410, abs=0.2)
 
 
 def test_timer_swapped_bitlines_give_a_negative_differential(tmp_path, capsys):
-    time, columns = macro_synthetic.read_wave(**timer_tables(1))
-    columns["bl0"], columns["blb0"] = columns["blb0"], columns["bl0"]
+    time, columns = macro_synthetic.read_wave(**timer_tables())
+    column = macro_stimulus.physical_column(0, macro_stimulus.TIMER_PLAN[0].column)
+    columns[f"bl{column}"], columns[f"blb{column}"] = columns[f"blb{column}"], columns[f"bl{column}"]
     macro_synthetic.write_wrdata(tmp_path / "timer.dat", time, columns, macro_readout.TIMER_SIGNALS)
     status, figures = run("timer", tmp_path, capsys)
     assert status == 0
@@ -431,7 +431,7 @@ def test_timer_swapped_bitlines_give_a_negative_differential(tmp_path, capsys):
 
 
 def test_timer_truncated_fails(tmp_path, capsys):
-    time, columns = macro_synthetic.read_wave(**timer_tables(1))
+    time, columns = macro_synthetic.read_wave(**timer_tables())
     macro_synthetic.write_wrdata(tmp_path / "timer.dat", time, columns, macro_readout.TIMER_SIGNALS,
                                  rows=len(time) * 3 // 4)
     status, figures = run("timer", tmp_path, capsys)
@@ -440,7 +440,7 @@ def test_timer_truncated_fails(tmp_path, capsys):
 
 
 def test_timer_missing_column_fails(tmp_path, capsys):
-    time, columns = macro_synthetic.read_wave(**timer_tables(1))
+    time, columns = macro_synthetic.read_wave(**timer_tables())
     names = [name for name in macro_readout.TIMER_SIGNALS if name != "blb1"]
     macro_synthetic.write_wrdata(tmp_path / "timer.dat", time, columns, names)
     status, figures = run("timer", tmp_path, capsys)

@@ -233,29 +233,32 @@ def test_replica_charge_table(tmp_path):
 # Transistor timer table
 # ----------------------------------------------------------------------------
 
-READS = 4
+# Four reads test the choice of the worst; the testbench itself reads one.
+PLAN = macro_stimulus.IDD_PLAN
+READS = len(PLAN)
 CLK_TO_WL = 0.45e-9
 RWL_LAG = 15e-12
 RBL_SLOPE = 10e9
 PRECHARGE = 0.3e-9
 
 
-def timer_wave(worst_read):
-    """Four reads of bit 0 with unequal differentials, sense enables and trips,
-    the least differential in worst_read."""
-    differential = macro_synthetic.grid(0.5, READS)
-    wl_to_se = macro_synthetic.grid(0.4e-9, READS)
+def timer_wave(worst_read, plan=PLAN):
+    """Reads of bit 0 with unequal differentials, sense enables and trips, the
+    least differential in worst_read."""
+    reads = len(plan)
+    differential = macro_synthetic.grid(0.5, reads)
+    wl_to_se = macro_synthetic.grid(0.4e-9, reads)
     trips = []
-    for read in range(READS):
+    for read in range(reads):
         differential[read][0] = 0.23 if read == worst_read else 0.8 - 0.1 * read
         wl_to_se[read][0] = 0.41e-9 if read == worst_read else 0.30e-9 + 10e-12 * read
         trips.append(60e-12 + 5e-12 * read)
-    time, columns = macro_synthetic.read_wave(plan=timer.PLAN, clk_to_wl=[CLK_TO_WL] * READS,
+    time, columns = macro_synthetic.read_wave(plan=plan, clk_to_wl=[CLK_TO_WL] * reads,
                                               wl_to_se=wl_to_se, differential=differential)
 
     # the timer plan reads in every cycle
     rbl, rwl = macro_synthetic.Trace(VDD), macro_synthetic.Trace(0.0)
-    for read in range(READS):
+    for read in range(reads):
         t_wl = macro_synthetic.clock_rise(read) + CLK_TO_WL
         t_trip = t_wl + trips[read]
         rbl.hold(t_trip - (VDD - TRIP) / RBL_SLOPE, VDD)
@@ -271,12 +274,12 @@ def timer_wave(worst_read):
     columns = {name: np.interp(grid, time, values) for name, values in columns.items()}
     columns["rbl"], columns["rwl"] = rbl.sample(grid), rwl.sample(grid)
     expected = [dict(differential=differential[read][0], sense=wl_to_se[read][0], trip=trips[read])
-                for read in range(READS)]
+                for read in range(reads)]
     return grid, columns, expected
 
 
-def write_timer(path, worst_read=1, names=timer.COLUMNS, rows=None, swap=None):
-    time, columns, expected = timer_wave(worst_read)
+def write_timer(path, worst_read=1, names=timer.COLUMNS, rows=None, swap=None, plan=PLAN):
+    time, columns, expected = timer_wave(worst_read, plan)
     if swap:
         first, second = swap
         columns[first], columns[second] = columns[second], columns[first]
@@ -288,7 +291,7 @@ def write_timer(path, worst_read=1, names=timer.COLUMNS, rows=None, swap=None):
 def test_timer_table(tmp_path, worst_read):
     path = tmp_path / "timer_read.dat"
     expected = write_timer(path, worst_read)
-    reads = timer.read_timer(path, VDD, TRIP)
+    reads = timer.read_timer(path, VDD, TRIP, PLAN)
     assert len(reads) == READS
     for read, known in zip(reads, expected):
         assert read.differential == pytest.approx(known["differential"], abs=1e-6)
@@ -299,7 +302,7 @@ def test_timer_table(tmp_path, worst_read):
         assert read.wordline(0.0) == pytest.approx(VDD / 2, abs=1e-6)
         assert read.replica_wordline(RWL_LAG) == pytest.approx(VDD / 2, abs=1e-6)
         assert read.replica_wordline(1e-9) == pytest.approx(VDD, abs=1e-6)
-    plan = [cycle for cycle in timer.PLAN if not cycle.write]
+    plan = [cycle for cycle in PLAN if not cycle.write]
     assert [(read.row, read.column, read.bit) for read in reads] == \
         [(cycle.row, cycle.column, cycle.bits[0]) for cycle in plan]
     worst = timer.worst_read(reads)
@@ -311,7 +314,7 @@ def test_timer_table(tmp_path, worst_read):
 def test_timer_table_in_another_column_order(tmp_path):
     path = tmp_path / "timer_read.dat"
     expected = write_timer(path, 2, names=list(reversed(timer.COLUMNS)))
-    reads = timer.read_timer(path, VDD, TRIP)
+    reads = timer.read_timer(path, VDD, TRIP, PLAN)
     assert timer.worst_read(reads) is reads[2]
     assert reads[2].buffer == pytest.approx(expected[2]["sense"] - expected[2]["trip"], abs=0.1e-12)
 
@@ -322,28 +325,38 @@ def test_truncated_timer_table_fails(tmp_path, kept):
     time, _, _ = timer_wave(1)
     write_timer(path, rows=int(kept * len(time)))
     with pytest.raises(spice.SimulationError, match="ends at"):
-        timer.read_timer(path, VDD, TRIP)
+        timer.read_timer(path, VDD, TRIP, PLAN)
 
 
 def test_timer_table_with_rbl_and_se_swapped_fails(tmp_path):
     path = tmp_path / "timer_read.dat"
     write_timer(path, swap=("rbl", "se0"))
     with pytest.raises(spice.SimulationError):
-        timer.read_timer(path, VDD, TRIP)
+        timer.read_timer(path, VDD, TRIP, PLAN)
 
 
 def test_timer_table_without_rbl_fails(tmp_path):
     path = tmp_path / "timer_read.dat"
     write_timer(path, names=[name for name in timer.COLUMNS if name != "rbl"])
     with pytest.raises(spice.SimulationError, match="missing columns rbl"):
-        timer.read_timer(path, VDD, TRIP)
+        timer.read_timer(path, VDD, TRIP, PLAN)
 
 
 def test_trip_level_that_rbl_never_reaches_fails(tmp_path):
     path = tmp_path / "timer_read.dat"
     write_timer(path)
     with pytest.raises(spice.SimulationError, match="does not fall through"):
-        timer.read_timer(path, VDD, -0.1)
+        timer.read_timer(path, VDD, -0.1, PLAN)
+
+
+def test_timer_table_of_the_testbench_plan(tmp_path):
+    path = tmp_path / "timer_read.dat"
+    expected = write_timer(path, 0, plan=timer.PLAN)
+    reads = timer.read_timer(path, VDD, TRIP)
+    assert len(reads) == 1
+    assert reads[0].differential == pytest.approx(0.23, abs=1e-6)
+    assert reads[0].trip == pytest.approx(expected[0]["trip"], abs=0.1e-12)
+    assert (reads[0].row, reads[0].column, reads[0].bit) == (0, 1, 1)
 
 
 def test_timer_columns_hold_the_readouts():

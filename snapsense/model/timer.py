@@ -15,7 +15,7 @@ from snapsense.model import bitline, misdetect, spice
 from snapsense.waveform import WaveformError, crossings, first_crossing, load
 
 STIMULUS = spice.ROOT / "build" / "stimulus" / "timer_stimulus.inc"
-PLAN = macro_stimulus.IDD_PLAN
+PLAN = macro_stimulus.TIMER_PLAN
 COLUMNS = macro_readout.TIMER_SIGNALS + ["rbl", "rwl"]
 
 REPLICA_COLUMN = "replica_column"

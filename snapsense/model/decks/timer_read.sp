@@ -22,8 +22,8 @@ xdut vdd 0 vfbb vrbb clk a0 a1 a2 a3 a4 we din0 dout0
 + rst_n cal win vpre vref_hi vref_lo sel_fbb sel_zbb sel_rbb
 + timer_slice
 
-* the set-reset latch starts at one, so the first read of a zero moves dout
-.ic v(xdut.xcore0.xsa_q)={vdd} v(xdut.xcore0.xsa_q_b)=0
+* the set-reset latch starts at zero, so the read of a one moves dout
+.ic v(xdut.xcore0.xsa_q)=0 v(xdut.xcore0.xsa_q_b)={vdd}
 
 * ----------------------------------------------------------------------------
 * Loads and forced calibration references
