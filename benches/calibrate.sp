@@ -12,14 +12,16 @@
 * The first calibration starts from reset. The second starts from the bias
 * that the first latched: rst_n is held low with cal low until the p-well has
 * settled at zero bias, and only then does cal rise, so no p-well step reaches
-* the released monitor.
+* the released monitor. Only a die that latched forward bias is calibrated a
+* second time, since the recalibration rows judge a move away from FBB.
 .param t_window   = 2u
 .param t_cal1     = 20n
 .param t_recal    = {t_cal1 + t_window + 400n}
 .param t_reset2   = 300n
 .param t_cal2     = {t_recal + t_reset2 + 50n}
 .param t_settle   = 300n
-.param t_stop     = {t_cal2 + t_window + 5n + t_settle + 10n}
+.param recalibrate = {bin_bias > 0.1 ? 1 : 0}
+.param t_stop     = {recalibrate > 0.5 ? t_cal2 + t_window + 5n + t_settle + 10n : t_recal}
 .param ripple_pp  = 0.1
 
 * Phase 0 puts a rising supply edge at each win rise, phase 1 a falling one.
@@ -31,6 +33,7 @@
 .csparam window_c  = {t_window}
 .csparam settle_c  = {t_settle}
 .csparam t_end     = {t_stop}
+.csparam recal_c   = {recalibrate}
 
 .include $ROOT/benches/snapsense_bench.inc
 
@@ -99,18 +102,22 @@ foreach phase 0 1
   let t_read1_end = t_read1 + 20n
   let t_read2_end = t_read2 + 20n
   meas tran pwell_first avg v(xdut.pw) from=$&t_read1 to=$&t_read1_end
-  meas tran pwell_second avg v(xdut.pw) from=$&t_read2 to=$&t_read2_end
   echo "pwell_first_phase$phase = $&pwell_first"
-  echo "pwell_second_phase$phase = $&pwell_second"
   if $phase = 0
     let worst = pwell_first
-    let worst_recal = pwell_second
   end
   if abs(pwell_first - bias_target) > abs(worst - bias_target)
     let worst = pwell_first
   end
-  if abs(pwell_second - bias_target) > abs(worst_recal - bias_target)
-    let worst_recal = pwell_second
+  if recal_c > 0.5
+    meas tran pwell_second avg v(xdut.pw) from=$&t_read2 to=$&t_read2_end
+    echo "pwell_second_phase$phase = $&pwell_second"
+    if $phase = 0
+      let worst_recal = pwell_second
+    end
+    if abs(pwell_second - bias_target) > abs(worst_recal - bias_target)
+      let worst_recal = pwell_second
+    end
   end
 
   * monitor discharge over the first window
@@ -130,7 +137,9 @@ foreach phase 0 1
   echo "rail_charge_rbb_fc_phase$phase = $&q_rbb_fc"
 end
 echo "pwell_v = $&worst"
-echo "pwell_recal_v = $&worst_recal"
+if recal_c > 0.5
+  echo "pwell_recal_v = $&worst_recal"
+end
 .endc
 
 .end
