@@ -416,7 +416,8 @@ the run above or, for the wordline edge, of the row_decoder testbench.
 
 The march of every address, the checkerboard and its inverse (512 bits at
 tt), runs outside CI as ``make macro-march``, and doc/macro_march.md holds
-its table.
+its table. Its run of commit 4fcd3b7 read back 512 of 512 bits, with the
+extracted read_core and every other block as a schematic.
 
 6 Slice results
 ===============

@@ -127,8 +127,8 @@ offsets, the model's mid-swing, sense-node and misdetection rows), all met.
 read_core alone, in signoff/read_core.toml, passes DRC, LVS and
 core_resolve. The two open rows stay in signoff/pending after the attempts
 recorded in the design notes (doc/design_notes.rst, sections 10.3 and
-10.4). The march of every address of the macro, 512 bits at tt, is in
-doc/macro_march.md.
+10.4). The march of every address of the macro read back 512 of 512 bits
+at tt (extracted read_core, commit 4fcd3b7, doc/macro_march.md).
 
 ## 4 Layout
 
