@@ -26,8 +26,13 @@ CAL_RISE = 10e-9
 WIN_RISE = 14e-9
 CAL_FALL = 18e-9
 WIN_FALL = 24e-9
-T_BIAS_CHECK = 140e-9
-T_FIRST_CYCLE = 150e-9
+
+# The macro's p-well reaches its bin's bias 50 ns into the run at ss, the
+# slowest corner. Its deep n-well, behind the poly tie, still stands up to
+# 35 mV above its final level at 80 ns, which only deepens the pull-ups'
+# reverse bias. The first cycle starts on a ripple period, like every cycle.
+T_BIAS_CHECK = 70e-9
+T_FIRST_CYCLE = 80e-9
 
 # A sense-amplifier testbench holds the whole circuit idle through its forced
 # calibration, reads the selection once cal has fallen, and starts its own

@@ -55,9 +55,9 @@ def test_cycle_counts():
     assert len(march) == 128
     assert len(reads_of(march)) == 64
     assert sum(len(cycle.bits) for cycle in reads_of(march)) == 512
-    assert stimulus.stop_time(macro_stimulus.READ_PLAN) == pytest.approx(310e-9)
-    assert stimulus.stop_time(macro_stimulus.IDD_PLAN) == pytest.approx(230e-9)
-    assert stimulus.stop_time(march) == pytest.approx(2710e-9)
+    assert stimulus.stop_time(macro_stimulus.READ_PLAN) == pytest.approx(240e-9)
+    assert stimulus.stop_time(macro_stimulus.IDD_PLAN) == pytest.approx(160e-9)
+    assert stimulus.stop_time(march) == pytest.approx(2640e-9)
 
 
 def test_read_plan_order():
