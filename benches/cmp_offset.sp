@@ -73,7 +73,8 @@ xload_lo cmp_lo 0 0 vdd_load vdd_load cmp_lo_b sky130_fd_sc_hd__inv_1
 save v(mon) v(cmp_hi) v(cmp_lo)
 let half = vdc/2
 
-* Fifteen halvings of 200 mV leave a 6 uV step.
+* Eleven halvings of 200 mV leave a 98 uV step, under a thirtieth of the
+* 3.4 mV sigma limit.
 foreach index 0 1
   if $index = 0
     set side = hi
@@ -84,7 +85,7 @@ foreach index 0 1
   end
   let low = -0.1
   let high = 0.1
-  repeat 15
+  repeat 11
     let middle = (low + high)/2
     let level = reference + middle
     alterparam mon_level = $&level
