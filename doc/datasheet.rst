@@ -233,9 +233,12 @@ Rows that name other temperatures or supplies run there as well (read at
 ===============
 
 Every figure in this section and the next comes from one CI run of commit
-cfbb35e (.ci/run in a clean clone with an empty HOME, 2071 s on 8 cores),
-which ended SIGNOFF PASS for signoff/read_core.toml and SIGNOFF OPEN for
-signoff/snapsense.toml, open on the two rows listed in signoff/pending. The
+3708fe3 (.ci/run in a clean clone with an empty HOME, 1530 s on 8 cores,
+147 minutes of CPU), which ended SIGNOFF PASS for signoff/read_core.toml
+and SIGNOFF OPEN for signoff/snapsense.toml, open on the two rows listed
+in signoff/pending. The comparator offset search was then cut from fifteen
+halvings to eleven (commit cec313a), which gave the same comparator sigmas
+to the digits printed here in ``signoff sim`` with the same seeds. The
 macro's figures are extracted, meaning read_core from its Magic extraction
 (capacitance only) inside the schematics of every other block, which
 signoff's own table labels "on the schematic". Every read is timed by the
@@ -310,7 +313,7 @@ reads.
      - 1347 mV
      - 4.9 ps
      - 261 mV
-     - 13.3 mV
+     - 13.4 mV
      - 83 mV
 
 The macro's project rows are listed below with the figure at tt and the
@@ -343,12 +346,12 @@ worst figure with its corner.
    * - macro_dv_se_3sigma
      - 100 mV min
      - fs only
-     - 1236 mV (fs, 40 samples)
+     - 1241 mV (fs, 40 samples)
      - met
    * - macro_pwell_ripple
      - 10 mV max
      - 12.0 mV
-     - 13.3 mV (fs)
+     - 13.4 mV (fs)
      - open
    * - macro_nwell_forward
      - 300 mV max
@@ -357,24 +360,26 @@ worst figure with its corner.
      - met
    * - macro_supply_current
      - 200 uA max
-     - 203.1 uA
+     - 202.7 uA
      - tt only
      - open
    * - model_timer
      - 15% max
-     - 0.23%
-     - 1.25% (ff)
+     - 0.58%
+     - 1.89% (ss)
      - met
 
-timer_mismatch reads one column pair of the macro's read path (decoder,
+timer_mismatch holds one column pair of the macro's read path (decoder,
 both columns, replica column, timer, one read_core and its write drivers,
-the other seven cores' se and clock inputs as loads) 40 times with mismatch
-at fs, 85 C. The differential at se has a mean of 1318.6 mV and a sigma of
-27.5 mV (95% upper bound 33.9 mV), so the mean less three sigma is 1236 mV,
-or 1217 mV with the bound. Wordline to se has a mean of 317.5 ps and a
-sigma of 7.8 ps.
+the other seven cores' se and clock inputs as loads) and reads one word,
+row 0 of the odd column, in each of 40 samples with mismatch at fs, 85 C.
+That read had the least mean less three sigma of the four reads of the
+earlier four-read bench. The differential at se has a mean of 1346.7 mV and
+a sigma of 35.4 mV (95% upper bound 43.6 mV), so the mean less three sigma
+is 1241 mV, or 1216 mV with the bound. Wordline to se has a mean of
+311.9 ps and a sigma of 10.1 ps.
 
-The macro draws 203.1 uA from vdd reading at 50 MHz at tt, 1.8 V, 27 C
+The macro draws 202.7 uA from vdd reading at 50 MHz at tt, 1.8 V, 27 C
 without ripple (macro_idd, four reads of alternating words), and about
 35 nA while idle. A scratch run with each block on its own ammeter put about
 130 uA in the eight cores and most of the rest in the timer, clock buffer
@@ -406,13 +411,13 @@ the run above or, for the wordline edge, of the row_decoder testbench.
      - 1.625 ns (ss)
    * - Differential at se, mean less 3 sigma
      - 150 mV
-     - 1236 mV (fs)
+     - 1241 mV (fs)
    * - Supply current reading, tt
      - 200 uA
-     - 203.1 uA
+     - 202.7 uA
    * - P-well ripple during reads
      - 10 mV
-     - 13.3 mV (fs)
+     - 13.4 mV (fs)
 
 The march of every address, the checkerboard and its inverse (512 bits at
 tt), runs outside CI as ``make macro-march``, and doc/macro_march.md holds
@@ -629,14 +634,14 @@ with the corner's bin on the p-well. The design notes (section 8) describe
 its decks. Its headline figures, from the CI run of section 5, are:
 
 * the model's bitline differential lies within 0.52% of the drawn core's
-  at sense enable at every corner (worst ff) and within 0.57% 0.3 ns after
+  at sense enable at every corner (worst ff) and within 0.58% 0.3 ns after
   the wordline, and its time to 100 mV at the sense amplifier's inputs
   within 2.97% (worst sf),
 * the shortest sense delay that keeps the read failure probability under
   1e-9 is 59.0 ps after the wordline's 50% point (ss, FBB) at the corners'
   own bins, against the slice's 0.6 ns and the macro's 220 to 435 ps,
-* the timer's differential at the macro's sense enable lies within 1.25%
-  of the transistors' (worst ff),
+* the timer's differential at the macro's sense enable lies within 1.89%
+  of the transistors' (worst ss),
 * the corner misdetection probability of the 16-finger replica is 4.57%
   at 27 C.
 
@@ -695,12 +700,12 @@ wordline.
      - 1844.0 mV
      - 0.46%
    * - fs (FBB)
-     - 1520.1 mV
-     - 1524.5 mV
-     - 0.28%
-     - 1335.9 mV
+     - 1521.0 mV
+     - 1524.4 mV
+     - 0.23%
+     - 1336.6 mV
      - 1329.0 mV
-     - 0.52%
+     - 0.58%
 
 Near full swing these figures say little about the slope. The model
 therefore also follows each bitline through the mux's measured current to
@@ -734,7 +739,7 @@ the wordline's 50% point. Doubling C_BL moves that time by 44% at tt.
    * - fs
      - 70.9 ps
      - 71.8 ps
-     - 1.25%
+     - 1.26%
 
 7.2 Read failure probability
 ----------------------------
@@ -742,7 +747,9 @@ the wordline's 50% point. Doubling C_BL moves that time by 44% at tt.
 A read fails with P = Q(dV / sqrt(sigma_os^2 + sigma_n^2)), with dV the
 model's differential at the sense amplifier's inputs under each bias.
 sigma_os comes from 30 separate instances of the drawn core with mismatch
-at the corner. sigma_n is an estimate from .noise of the sense amplifier's
+at the corner, searched with a 50 ps maximum step. Against the 10 ps step of
+earlier runs that moved sigma_os by -4.6% (ff) to +1.5% (tt), inside the
+standard error of a 30-sample sigma (about 13%). sigma_n is an estimate from .noise of the sense amplifier's
 input stage, weighted by its sensing window, because ngspice has no
 periodic noise analysis. The figure gives log10 P against the sense delay
 for each corner and bias.
@@ -762,35 +769,35 @@ The figures at each corner are as follows.
      - ZBB
      - RBB
    * - tt
-     - 11.23 mV
+     - 11.40 mV
      - 0.71 mV
-     - 43.6 ps
-     - 46.8 ps
-     - 49.0 ps
+     - 43.9 ps
+     - 47.2 ps
+     - 49.3 ps
    * - ss
-     - 10.12 mV
+     - 10.15 mV
      - 0.55 mV
      - 59.0 ps
-     - 62.9 ps
-     - 65.9 ps
+     - 63.0 ps
+     - 66.0 ps
    * - ff
-     - 12.07 mV
+     - 11.51 mV
      - 0.88 mV
-     - 32.1 ps
-     - 34.7 ps
-     - 36.4 ps
+     - 31.2 ps
+     - 33.7 ps
+     - 35.5 ps
    * - sf
-     - 11.41 mV
+     - 11.45 mV
      - 0.79 mV
      - 31.9 ps
-     - 34.8 ps
+     - 34.9 ps
      - 36.7 ps
    * - fs
-     - 10.74 mV
+     - 10.50 mV
      - 0.70 mV
-     - 58.3 ps
-     - 62.2 ps
-     - 64.9 ps
+     - 57.8 ps
+     - 61.6 ps
+     - 64.3 ps
 
 The delays are counted from the wordline's 50% point and give P < 1e-9 per
 read. They are a bound on the bitline and the sense node alone. They leave
@@ -825,36 +832,38 @@ transistors.
    * - tt
      - 4
      - 874 mV
-     - 277.2 / 270.4 ps
-     - 1633.4 / 1629.6 mV
-     - 0.23%
+     - 277.5 / 270.5 ps
+     - 1633.6 / 1643.2 mV
+     - 0.58%
    * - ss
      - 4
      - 770 mV
      - 400.4 / 394.2 ps
-     - 1520.3 / 1538.4 mV
-     - 1.18%
+     - 1520.3 / 1549.6 mV
+     - 1.89%
    * - ff
      - 4
      - 959 mV
-     - 220.5 / 215.7 ps
-     - 1741.6 / 1720.1 mV
-     - 1.25%
+     - 220.6 / 215.7 ps
+     - 1741.8 / 1736.4 mV
+     - 0.31%
    * - sf
      - 4
      - 807 mV
-     - 251.3 / 246.5 ps
-     - 1842.9 / 1845.4 mV
-     - 0.14%
+     - 251.2 / 246.5 ps
+     - 1842.9 / 1865.0 mV
+     - 1.18%
    * - fs
      - 4
      - 937 mV
-     - 316.7 / 311.2 ps
-     - 1354.3 / 1342.7 mV
-     - 0.87%
+     - 316.7 / 311.1 ps
+     - 1355.3 / 1350.5 mV
+     - 0.36%
 
 The model's rbl reaches the trip level 5 to 7 ps later than the
-transistors', which moves t_se by 2.5% at most.
+transistors', which moves t_se by 2.6% at most. The timer slice reads one
+word, row 0 of the odd column, so the transistors' differential is that
+read's.
 
 7.4 Corner misdetection
 -----------------------
@@ -922,7 +931,7 @@ selector are not drawn, so no area is given for them.
 =============
 
 Reading at 50 MHz at tt, 1.8 V, 27 C without ripple, the macro draws
-203.1 uA from vdd (macro_idd) and the slice 17.1 uA (idd_read), both with
+202.7 uA from vdd (macro_idd) and the slice 17.1 uA (idd_read), both with
 the extracted core, in the CI run of section 5. The bias rails carry only
 junction and switch leakage once the p-well has settled. The largest steady currents are 101.6 nA out of
 vfbb with FBB at sf, 85 C, and 14.6 nA into vrbb with RBB at sf, 85 C. A
@@ -949,10 +958,10 @@ reset test shows every output at 0 or 1 from unknown flops (logic_reset).
 Two of the macro's project rows stand open in signoff/pending, each after
 the attempts recorded in the design notes (sections 10.3 and 10.4):
 
-* macro_pwell_ripple, 13.3 mV at fs against 10 mV. The eight bitlines of a
+* macro_pwell_ripple, 13.4 mV at fs against 10 mV. The eight bitlines of a
   word couple about 120 fC into the p-well as they fall, and the switch and
   the bias rail's 10 ohm return it over about 1 ns.
-* macro_supply_current, 203.1 uA at tt against 200 uA. The eight drawn
+* macro_supply_current, 202.7 uA at tt against 200 uA. The eight drawn
   cores take about 130 uA of it.
 
 The 16 x 16 array and a pitch-matched read_core are not drawn

@@ -828,8 +828,8 @@ disagree, so the sense node's C(V) there is not trusted, and it is floored
 at 1% of its value at vdd, a level that no read reaches.
 
 The datasheet (section 7.1) gives the figures at every corner from the CI
-run of commit cfbb35e. The error is at most 0.52% at sense enable (ff),
-0.57% 0.3 ns after the wordline (tt) and 2.97% at the sense nodes' 100 mV
+run of commit 3708fe3. The error is at most 0.52% at sense enable (ff),
+0.58% 0.3 ns after the wordline (fs) and 2.97% at the sense nodes' 100 mV
 (sf). Doubling C_BL in the tt tables moves the 100 mV time by 44% and the
 differential at sense enable by 1.6%. The coupling is 1.79 to 2.01 fF of a
 27.0 to 34.6 fF bitline.
@@ -839,7 +839,9 @@ differential at sense enable by 1.6%. The coupling is 1.79 to 2.01 fF of a
 
 sigma_os comes from 30 separate read_core instances in one deck with
 mismatch on, searched in parallel by eight halvings of +-60 mV, each
-decision read 4 ns after sense enable. sigma_n is an estimate from .noise,
+decision read 4 ns after sense enable. The search steps at 50 ps at most.
+A 10 ps step took three times the CPU time and gave offsets within one
+halving (0.47 mV) of it at tt. sigma_n is an estimate from .noise,
 because ngspice has no periodic noise analysis and its devices are silent in
 a transient. The integrating phase of the StrongARM has no DC operating
 point, so the estimate takes the cell's own tail and input pair with the
@@ -850,11 +852,11 @@ time from se's 50% point until the balanced outputs of the whole sense
 amplifier leave vdd by a tenth. The failure probability of a read is
 P = Q(dV / sqrt(sigma_os^2 + sigma_n^2)), and P < 1e-9 needs 6.0 sigma.
 
-dV is the model's differential at the sense nodes. sigma_os is 10.1 to
-12.1 mV over the corners and sigma_n 0.55 to 0.88 mV (datasheet, section
+dV is the model's differential at the sense nodes. sigma_os is 10.2 to
+11.5 mV over the corners and sigma_n 0.55 to 0.88 mV (datasheet, section
 7.2). The shortest sense delay for P < 1e-9 is 59.0 ps at ss with FBB at
 the corners' own bins, a bound on the bitline and sense node alone. The
-30-instance offset at tt (11.23 mV) agrees with sa_offset_sigma's 40
+30-instance offset at tt (11.40 mV) agrees with sa_offset_sigma's 40
 samples (10.80 mV).
 
 8.3 Corner misdetection
@@ -888,7 +890,7 @@ blur of about a third of a sigma. snapsense's monitor must read the die to
 a quarter of a sigma, which gives 0.207 x 0.25 = 5.2%, so the row's limit
 is 5% at the 16 fingers of the design.
 
-The typical run in CI (commit cfbb35e) gives 4.57% at 16 fingers, 3.44%
+The typical run in CI (commit 3708fe3) gives 4.57% at 16 fingers, 3.44%
 at 256 and 3.34% for a very large replica. Its parameters are 0.159,
 0.520 and 1.633 nA/um of replica current at -3, 0 and +3 sigma, a slope of
 92.5 mV a decade, a die spread of 15.6 mV of threshold a sigma, a finger
@@ -1162,19 +1164,112 @@ in the eight cores, 49.5 uA in the timer, 15.3 uA in the clock buffer,
 10.2 uA in the decoder, 3.9 uA in the address buffers and 3.2 uA in the
 replica column, with 35 nA while idle. The cores are drawn and fixed in this
 step, and se alone must charge about 250 fF of their inputs every read,
-about 22 uA. The row stays open at 203 uA in signoff/pending.
+about 22 uA. The row stays open in signoff/pending, at 202.7 uA in the CI
+run of commit 3708fe3.
 
 10.5 Results
 ------------
 
-The CI run of commit cfbb35e (.ci/run in a clean clone with an empty HOME,
-2071 s on 8 cores) gave the figures of the datasheet's section 5, all with
+The CI run of commit 3708fe3 (.ci/run in a clean clone with an empty HOME,
+1530 s on 8 cores) gave the figures of the datasheet's section 5, all with
 the extracted read_core. Every corner read back 32 of 32 bits with the
 replica's own sense enable, from 0.808 ns (ff) to 1.625 ns (ss) of access
-from clk, with 1347 mV (fs) to 1866 mV (sf) at se. timer_mismatch gave a
-mean of 1318.6 mV and a sigma of 27.5 mV at fs over 40 samples (95% upper
-bound of the sigma 33.9 mV). The p-well ripple ran from 10.0 mV (sf) to
-13.3 mV (fs), and the supply current was 203.1 uA at tt. Every figure of the
-slice's rows matched, to the digits printed in the datasheet of the CI run
-of commit b634201, the run before the macro and before ngspice's HSPICE
-compatibility mode.
+from clk, with 1347 mV (fs) to 1866 mV (sf) at se. timer_mismatch, one read
+a sample, gave a mean of 1346.7 mV and a sigma of 35.4 mV at fs over 40
+samples (95% upper bound of the sigma 43.6 mV). The p-well ripple ran from
+10.0 mV (sf) to 13.4 mV (fs), and the supply current was 202.7 uA at tt.
+Against the CI run of commit 4fcd3b7, the last before the measures of
+section 11, every figure of the slice's and the macro's rows agreed within
+0.05% except these: the macro's p-well ripple at fs (13.35 to 13.38 mV), its
+supply current (203.08 to 202.68 uA, whose window now starts 70 ns
+earlier), the systematic offset at ff (0.958 to 0.983 mV), the slice's
+p-well ripple (up to 0.012 mV), the macro's n-well forward bias at ss
+(83.01 to 83.14 mV), the model's errors at fs and sf (up to 0.06 points)
+and the timer rows, which now judge one read.
+
+11 CI time
+==========
+
+The CI run of commit 4fcd3b7 took 271 minutes of CPU (user plus sys of
+.ci/run), which a machine of two cores cannot finish inside CI's 120
+minutes. The budget is 150 minutes. Each measure below was first tried on one
+deck of that run, in ngspice with its log and figures compared, and then in
+a whole run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Measure
+     - Trial
+     - Effect on the figures
+   * - KLU for every simulation, with Sparse set again in the model's
+       .noise deck, which KLU breaks
+     - calibrate at tt, 1.62 V: 211 s to 158 s of CPU. The model's offset
+       deck: 306 s to 251 s.
+     - calibrate and the offsets the same to six digits. In the whole run
+       every row within 0.05%, but for the systematic offset at ff (0.958
+       to 0.983 mV).
+   * - The model's offset search at a 50 ps maximum step instead of 10 ps
+     - 251 s to 92 s at tt
+     - every instance within one halving (0.47 mV) at tt. sigma_os moved
+       by -4.6% (ff) to +1.5% (tt) over the corners.
+   * - timer_mismatch and the model's timer deck read one word, row 0 of
+       the odd column, instead of four
+     - about 31 s a sample in the whole run instead of 87 s (fs)
+     - The read had the least mean less three sigma of the four (1231 mV
+       against 1240 to 1269 mV over the 40 samples of commit 4fcd3b7).
+       The row now gives 1240.6 mV.
+   * - The calibrate bench calibrates a second time only where forward bias
+       was latched (ss, fs), where the recalibration rows judge it
+     - 6 of its 10 runs end after the first calibration
+     - none. pwell_v the same to six digits.
+   * - The first cycle of every testbench at 80 ns instead of 150 ns, the
+       bias check at 70 ns
+     - A scratch run of the macro's first 150 ns at fs, ss and sf with the
+       p-well saved: the p-well stands at its bias by 50 ns (ss, FBB, the
+       last), and the deep n-well is within 35 mV of its final level by
+       80 ns.
+     - read 19 to 12 minutes. The macro's ripple at fs 13.35 to 13.38 mV.
+   * - The comparator offset search in eleven halvings (98 uV) instead of
+       fifteen
+     - about 9 to 7 minutes for 40 samples
+     - sigma 2.572 to 2.564 mV at vref_hi and 3.187 to 3.190 mV at vref_lo
+
+The whole run of commit 3708fe3, without the last measure, took 147 minutes
+of CPU and 1530 s on 8 cores. The table gives its longest jobs, as the run
+times of their simulations added up (one thread a simulation).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Job
+     - Runs
+     - CPU
+   * - macro_read
+     - 5
+     - 28 min
+   * - model, with its rerun at tt for the replica fault
+     - 6
+     - 27 min
+   * - timer_mismatch
+     - 40
+     - 20 min
+   * - calibrate
+     - 10
+     - 19 min
+   * - march
+     - 5
+     - 15 min
+   * - read
+     - 10
+     - 12 min
+   * - cmp_offset
+     - 40
+     - 9 min
+
+macro_read did not shorten with the earlier first cycle (241 to 482 s a
+corner, against 253 to 435 s with the first cycle at 150 ns), so its time
+lies in the eight cycles with ripple. The sense amplifier's offset search in the model takes 308 s at
+sf against about 90 s at the other corners, which is not explained.
+

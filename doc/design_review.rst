@@ -332,7 +332,8 @@ wordline, which changed the plan's decoder. No limit was eased.
        time and signoff's time limit for a run.
      - macro_read runs 8 cycles, each read right after its write. The march
        is ``make macro-march``, outside CI, with its own time limit.
-     - CI took 2071 s on 8 cores (commit cfbb35e); doc/macro_march.md.
+     - CI took 1530 s on 8 cores and 147 minutes of CPU (commit 3708fe3);
+       doc/macro_march.md, 512 of 512 bits at tt (commit 4fcd3b7).
    * - R29
      - high
      - Every read and write dips the p-well by up to 35 mV at the far cells
@@ -467,3 +468,85 @@ test or run.
      - The model's deck templates stood among the runnable benches.
      - They live in snapsense/model/decks.
      - model at every corner.
+
+4 Drawn array, inputs, writes and CI time
+=========================================
+
+The plan's section on the drawn array, the input latches, the writes and
+the CI budget was read against the landed macro, its netlists and the PDK's
+rule decks and Liberty tables. The numbers below are those of that review.
+Its F1 to F5 are findings on the drawing and differ from the repairs F1 to
+F8 of section 3. Only S1 is acted on in this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - high
+     - A cell of sram6t's sizes does not fit 3.5 um by 2.0 um. With the
+       pull-downs split a row needs about 2.3 um, so a bitline is about 48
+       to 52 um (about 10 fF of wire against the 6.4 fF estimated).
+     - Not built. The array is to be drawn at about 3.7 um by 2.3 to 2.4 um
+       and its loads taken from extraction.
+     - signoff/pending (macro_layout).
+   * - F2
+     - high
+     - Every n-well on another net must stay 4.5 um from the deep n-well,
+       which the floorplan leaves out (about 5.9 um a side).
+     - Not built. The keep-out is planned on every side of the array.
+     - signoff/pending (macro_layout).
+   * - F3
+     - high
+     - The stacked MIM as netlisted makes met4 both pw and vss, which cannot
+       be drawn or matched in LVS.
+     - Not built. The stack is to be drawn met3 = vss, capm and met4 = pw,
+       capm2 and met5 = vss.
+     - signoff/pending (macro_layout).
+   * - F4
+     - medium
+     - read_core two column pitches wide cannot hold its input pair in one
+       row.
+     - Not built. A later redraw in two rows (ABBA over BAAB).
+     - signoff/pending (macro_layout).
+   * - F5
+     - medium
+     - The p-well strips leave out the PDK's temperature and bias factors
+       of the isolated p-well (1.216 at 85 C), where the ripple is worst.
+     - Not built. The strips are to be derived from the drawn geometry with
+       those factors.
+     - signoff/pending (macro_layout, and macro_pwell_ripple, which is
+       open).
+   * - S1
+     - high
+     - CI took 271 CPU minutes (user plus sys of .ci/run, commit 4fcd3b7),
+       past the 150 minutes that a machine of two cores can finish within
+       CI's 120-minute limit.
+     - KLU for every transient (Sparse for the model's .noise deck), the
+       model's offset search at a 50 ps step, one read in timer_mismatch,
+       a second calibration only where forward bias was latched, and the
+       first cycle of every testbench at 80 ns instead of 150 ns (design
+       notes, section 11).
+     - user plus sys of .ci/run, 147 minutes for commit 3708fe3 (design
+       notes, section 11).
+   * - S2
+     - medium
+     - The macro captures none of its inputs, so its setup and hold cover
+       the whole cycle, and a kit latch would give 1.6 to 1.8 ns of setup
+       at ss, -40 C.
+     - Not built. Latches open only while clk and wl_en are low, with a
+       setup target of 2.0 ns and a hold of 0.3 ns.
+     - signoff/pending (macro_input_latches).
+   * - S3
+     - medium
+     - In a write the wordline opens the cell before the write driver acts,
+       and at clk's fall the precharge turns on before the driver lets go.
+     - Not built. In writes wl_en is to wait for a copy of the driver
+       pulling a dummy bitline, and the driver's enable to end before the
+       precharge turns on.
+     - signoff/pending (macro_write_lead).

@@ -88,8 +88,8 @@ slice's ports.
 The table lists the specification's rows, measured on the slice, and the
 macro's rows, with the figure at tt and the worst figure with its corner,
 as in the datasheet (sections 5 and 6). All figures come from one CI run of
-commit cfbb35e (.ci/run in a clean clone with an empty HOME, 2071 s on 8
-cores), which ended SIGNOFF PASS for signoff/read_core.toml and SIGNOFF
+commit 3708fe3 (.ci/run in a clean clone with an empty HOME, 1530 s on 8
+cores, 147 minutes of CPU), which ended SIGNOFF PASS for signoff/read_core.toml and SIGNOFF
 OPEN for signoff/snapsense.toml, open on the two macro rows listed in
 signoff/pending. Extracted means read_core from its Magic extraction
 (capacitance only) inside the schematic of every other block, schematic a
@@ -116,10 +116,10 @@ the extracted core.
 | macro_function (project) | 32 bits min | 32 | 32 at every corner | extracted, macro |
 | macro_read_access (project) | 4.0 ns max | 1.049 ns | 1.625 ns (ss) | extracted, macro |
 | macro_dv_se (project) | 100 mV min | 1651 mV | 1347 mV (fs) | extracted, macro |
-| macro_dv_se_3sigma (project) | 100 mV min | fs only | 1236 mV (fs, 40 samples) | extracted, timer slice |
-| macro_pwell_ripple (project) | 10 mV max | 12.0 mV | 13.3 mV (fs), open | extracted, macro |
-| macro_supply_current (project) | 200 uA max | 203.1 uA, open | tt only | extracted, macro |
-| model_timer (project) | 15% max | 0.23% | 1.25% (ff) | model |
+| macro_dv_se_3sigma (project) | 100 mV min | fs only | 1241 mV (fs, 40 samples) | extracted, timer slice |
+| macro_pwell_ripple (project) | 10 mV max | 12.0 mV | 13.4 mV (fs), open | extracted, macro |
+| macro_supply_current (project) | 200 uA max | 202.7 uA, open | tt only | extracted, macro |
+| model_timer (project) | 15% max | 0.58% | 1.89% (ss) | model |
 
 The datasheet gives the project's other rows (p-well ripple of the slice,
 calibration at sf and fs, replica currents, bitcell margins, comparator
@@ -156,7 +156,7 @@ signoff/pending.
 The two commands are:
 
     make sim     # the slice at typical: march at tt, prints bits_ok (about 3 minutes)
-    make test    # Python tests, then signoff run on every configuration in signoff/ (about 35 minutes on 8 cores)
+    make test    # Python tests, then signoff run on every configuration in signoff/ (about 26 minutes on 8 cores, 147 minutes of CPU)
 
 `make test` leaves each configuration's table in
 build/signoff/NAME/spec/table.md and every figure in values.csv beside it.
