@@ -237,8 +237,8 @@ Every figure in this section and the next comes from one CI run of commit
 147 minutes of CPU), which ended SIGNOFF PASS for signoff/read_core.toml
 and SIGNOFF OPEN for signoff/snapsense.toml, open on the two rows listed
 in signoff/pending. The comparator offset search was then cut from fifteen
-halvings to eleven (commit cec313a), which gave the same comparator sigmas
-to the digits printed here in ``signoff sim`` with the same seeds. The
+halvings to eleven (commit cec313a). The comparator rows come from the CI run
+of commit 42d4893, whose every other figure equals that of 3708fe3. The
 macro's figures are extracted, meaning read_core from its Magic extraction
 (capacitance only) inside the schematics of every other block, which
 signoff's own table labels "on the schematic". Every read is timed by the
@@ -609,7 +609,7 @@ bound.
      - schematic
    * - comparator_offset_hi_sigma (project)
      - 3.4 mV max
-     - 2.57 mV (40 samples, bound 3.17 mV)
+     - 2.56 mV (40 samples, bound 3.16 mV)
      - tt only
      - schematic
    * - comparator_offset_lo_sigma (project)
@@ -982,7 +982,7 @@ stated here instead:
   than a write's swing, and every bit of macro_read reads back. No limit
   applies.
 * The model's comparator offset at vref_hi (4.25 mV sigma from 40 pairs)
-  differs from the cmp_offset testbench (2.57 mV from 40 samples) by about
+  differs from the cmp_offset testbench (2.56 mV from 40 samples) by about
   three standard errors, which is not explained.
 * The noise figures are .noise estimates, as ngspice has no periodic noise
   analysis and its devices are silent in a transient.

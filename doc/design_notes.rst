@@ -525,14 +525,15 @@ injection counts. The monitor node is the leak_monitor instance with its
 MIM capacitor, replica and 2 fF of wire, held at the searched level through
 its own precharge switch and 50 ohm. Each reference comes through 50 ohm,
 win rises with a 100 ps edge through 50 ohm, and each output drives 4 fF of
-wire and an inv_1. The offset is found by fifteen halvings of 200 mV at
-each reference and is taken against v(mon), so the drop of the replica
+wire and an inv_1. The offset is found by eleven halvings of 200 mV (a
+98 uV step) at each reference and is taken against v(mon), so the drop of the replica
 current across the switch is not counted.
 
 The replica rows leave 17 mV on each side of the references, and five sigma
 of offset must fit in it, which gives 3.4 mV. Forty samples at tt, 1.8 V,
-27 C (``signoff sim signoff/snapsense.toml cmp_offset --samples 40``) on the
-schematic gave:
+27 C on the schematic (the CI run of commit 42d4893) and the nominal devices
+(``signoff sim signoff/snapsense.toml cmp_offset --corner tt --samples 0``
+at the same commit) gave:
 
 .. list-table::
    :header-rows: 1
@@ -544,14 +545,14 @@ schematic gave:
      - Range of samples
    * - comparator_offset_hi_sigma
      - vref_hi, 1.096 V
-     - 0.105 mV
-     - 2.57 mV
-     - -5.44 to 3.95 mV
+     - 0.101 mV
+     - 2.56 mV
+     - -5.41 to 3.92 mV
    * - comparator_offset_lo_sigma
      - vref_lo, 0.871 V
-     - -0.076 mV
+     - -0.041 mV
      - 3.19 mV
-     - -8.83 to 6.63 mV
+     - -8.85 to 6.63 mV
 
 Both rows are met, the one at vref_lo by 0.21 mV. Its lower common mode
 gives the input pair less overdrive. Forty samples estimate a sigma to about
@@ -900,7 +901,7 @@ offsets of 4.25 and 3.01 mV sigma at vref_hi and vref_lo, and a node of
 191 and 554 mV, against 56, 193 and 559 mV in the calibrate testbench.
 
 The comparator offset at vref_hi from the model's 40 pairs (4.25 mV)
-differs from cmp_offset's 40 samples (2.57 mV) by about three standard
+differs from cmp_offset's 40 samples (2.56 mV) by about three standard
 errors of a 40-sample sigma. The model's pairs read the decision 5 ns after
 the strobe and take their own seeds, and the cause is not known. The
 floor for a very large replica (3.34%) comes from the references: they sit
@@ -1237,8 +1238,10 @@ a whole run.
      - sigma 2.572 to 2.564 mV at vref_hi and 3.187 to 3.190 mV at vref_lo
 
 The whole run of commit 3708fe3, without the last measure, took 147 minutes
-of CPU and 1530 s on 8 cores. The table gives its longest jobs, as the run
-times of their simulations added up (one thread a simulation).
+of CPU and 1530 s on 8 cores, and that of commit 42d4893, with every
+measure, 134 minutes (user 7878 s, sys 175 s) and 1451 s. The table gives
+the longest jobs of the latter, as the run times of their simulations added
+up (one thread a simulation).
 
 .. list-table::
    :header-rows: 1
@@ -1246,30 +1249,32 @@ times of their simulations added up (one thread a simulation).
    * - Job
      - Runs
      - CPU
-   * - macro_read
-     - 5
-     - 28 min
    * - model, with its rerun at tt for the replica fault
      - 6
-     - 27 min
-   * - timer_mismatch
-     - 40
-     - 20 min
+     - 28 min
+   * - macro_read
+     - 5
+     - 25 min
    * - calibrate
      - 10
      - 19 min
-   * - march
-     - 5
-     - 15 min
+   * - timer_mismatch
+     - 40
+     - 17 min
    * - read
      - 10
-     - 12 min
-   * - cmp_offset
-     - 40
-     - 9 min
+     - 17 min
+   * - march
+     - 5
+     - 13 min
+   * - sa_offset
+     - 45
+     - 6 min
 
 macro_read did not shorten with the earlier first cycle (241 to 482 s a
 corner, against 253 to 435 s with the first cycle at 150 ns), so its time
-lies in the eight cycles with ripple. The sense amplifier's offset search in the model takes 308 s at
-sf against about 90 s at the other corners, which is not explained.
+lies in the eight cycles with ripple. In the run of commit 3708fe3 the
+model's offset search took 321 s at sf against 95 to 101 s at the other
+corners. Its first three transients at sf took 32 to 37 s each in a scratch
+run, so no single search step holds the time, and the cause is not known.
 

@@ -532,7 +532,7 @@ F8 of section 3. Only S1 is acted on in this release.
        a second calibration only where forward bias was latched, and the
        first cycle of every testbench at 80 ns instead of 150 ns (design
        notes, section 11).
-     - user plus sys of .ci/run, 147 minutes for commit 3708fe3 (design
+     - user plus sys of .ci/run, 134 minutes for commit 42d4893 (design
        notes, section 11).
    * - S2
      - medium

@@ -156,7 +156,7 @@ signoff/pending.
 The two commands are:
 
     make sim     # the slice at typical: march at tt, prints bits_ok (about 3 minutes)
-    make test    # Python tests, then signoff run on every configuration in signoff/ (about 26 minutes on 8 cores, 147 minutes of CPU)
+    make test    # Python tests, then signoff run on every configuration in signoff/ (about 25 minutes on 8 cores, 134 minutes of CPU)
 
 `make test` leaves each configuration's table in
 build/signoff/NAME/spec/table.md and every figure in values.csv beside it.
