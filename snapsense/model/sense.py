@@ -64,8 +64,8 @@ def offset_deck(load, headroom, instances=INSTANCES, halvings=HALVINGS):
         lines.append(f"let low_{k} = {-SEARCH_SPAN}")
         lines.append(f"let high_{k} = {SEARCH_SPAN}")
     lines += ["", "* dout is read 4 ns after sense enable, as in the offset testbench",
-              "* A 50 ps maximum step moved an instance by one halving (0.47 mV) at",
-              "* most and took a third of the CPU time of 10 ps.",
+              "* At tt a 50 ps maximum step moved an instance by one halving",
+              "* (0.47 mV) at most and took a third of the CPU time of 10 ps.",
               f"repeat {halvings}"]
     for k in range(instances):
         lines.append(f"  let middle_{k} = (low_{k} + high_{k})/2")
