@@ -405,8 +405,7 @@ def timer_tables(other=(0.05, 0.9e-9)):
     wl_to_se = grid(other[1], reads)
     differential[0][0] = 0.23
     wl_to_se[0][0] = 0.41e-9
-    return dict(plan=macro_stimulus.TIMER_PLAN, differential=differential, wl_to_se=wl_to_se,
-                clk_to_wl=[0.6e-9] * reads, access=grid(1.0e-9, reads))
+    return dict(plan=macro_stimulus.TIMER_PLAN, differential=differential, wl_to_se=wl_to_se)
 
 
 @pytest.mark.parametrize("other", [(0.05, 0.9e-9), (1.5, 0.1e-9)])
