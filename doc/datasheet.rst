@@ -757,7 +757,8 @@ for each corner and bias.
 .. image:: model_read_failure.png
    :alt: read failure probability against sense delay
 
-The figures at each corner are as follows.
+The figures at each corner are as follows, each sigma_os with its 95% upper
+bound from 30 samples.
 
 .. list-table::
    :header-rows: 1
@@ -769,31 +770,31 @@ The figures at each corner are as follows.
      - ZBB
      - RBB
    * - tt
-     - 11.40 mV
+     - 11.40 mV (bound 14.59 mV)
      - 0.71 mV
      - 43.9 ps
      - 47.2 ps
      - 49.3 ps
    * - ss
-     - 10.15 mV
+     - 10.15 mV (bound 12.99 mV)
      - 0.55 mV
      - 59.0 ps
      - 63.0 ps
      - 66.0 ps
    * - ff
-     - 11.51 mV
+     - 11.51 mV (bound 14.73 mV)
      - 0.88 mV
      - 31.2 ps
      - 33.7 ps
      - 35.5 ps
    * - sf
-     - 11.45 mV
+     - 11.45 mV (bound 14.65 mV)
      - 0.79 mV
      - 31.9 ps
      - 34.9 ps
      - 36.7 ps
    * - fs
-     - 10.50 mV
+     - 10.50 mV (bound 13.44 mV)
      - 0.70 mV
      - 57.8 ps
      - 61.6 ps

@@ -854,7 +854,8 @@ amplifier leave vdd by a tenth. The failure probability of a read is
 P = Q(dV / sqrt(sigma_os^2 + sigma_n^2)), and P < 1e-9 needs 6.0 sigma.
 
 dV is the model's differential at the sense nodes. sigma_os is 10.2 to
-11.5 mV over the corners and sigma_n 0.55 to 0.88 mV (datasheet, section
+11.5 mV over the corners (95% upper bounds 13.0 to 14.7 mV from 30 samples)
+and sigma_n 0.55 to 0.88 mV (datasheet, section
 7.2). The shortest sense delay for P < 1e-9 is 59.0 ps at ss with FBB at
 the corners' own bins, a bound on the bitline and sense node alone. The
 30-instance offset at tt (11.40 mV) agrees with sa_offset_sigma's 40
