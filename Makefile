@@ -6,7 +6,9 @@
 PYTHON3 ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/snapsense.toml
-JOBS    ?= $(shell nproc)
+# A simulation of the macro holds about 2.7 GB, so memory bounds the runs in
+# parallel as well as the cores do
+JOBS    ?= $(shell $(PYTHON3) -c 'import os; memory = os.sysconf("SC_PHYS_PAGES") * os.sysconf("SC_PAGE_SIZE"); print(max(1, min(os.cpu_count(), memory // (4 << 30))))')
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: build sim test stimulus crossings schematic macro-march plots clean
@@ -27,7 +29,7 @@ sim: build
 test: build
 	$(PYTHON3) -m pip install --quiet numpy scipy pytest
 	$(PYTHON3) -m pytest -q tests
-	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run -j $(JOBS) $$config || status=1; done; exit $$status
 
 # PWL stimulus of the read, march and idle testbenches, and of the macro's
 # read, idd, march and timer testbenches

@@ -7,6 +7,7 @@
 .include $ROOT/cells/replica_column.spice
 .include $ROOT/cells/row_decoder.spice
 .include $ROOT/cells/se_timer.spice
+.include $ROOT/cells/write_timer.spice
 .include $ROOT/cells/bias_switch.spice
 .include $ROOT/cells/bias_selector.spice
 .include $ROOT/cells/snapsense_macro.spice
@@ -30,17 +31,6 @@ xdut vdd 0 vfbb vrbb clk a0 a1 a2 a3 a4 we
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
 + rst_n cal win vpre vref_hi vref_lo sel_fbb sel_zbb sel_rbb
 + snapsense_macro
-
-* Every sense amplifier's set-reset latch starts at one, so the first read of
-* a zero moves each dout. The nets are those of the extracted read_core.
-.ic v(xdut.xcore0.xsa_q)={vdd} v(xdut.xcore0.xsa_q_b)=0
-.ic v(xdut.xcore1.xsa_q)={vdd} v(xdut.xcore1.xsa_q_b)=0
-.ic v(xdut.xcore2.xsa_q)={vdd} v(xdut.xcore2.xsa_q_b)=0
-.ic v(xdut.xcore3.xsa_q)={vdd} v(xdut.xcore3.xsa_q_b)=0
-.ic v(xdut.xcore4.xsa_q)={vdd} v(xdut.xcore4.xsa_q_b)=0
-.ic v(xdut.xcore5.xsa_q)={vdd} v(xdut.xcore5.xsa_q_b)=0
-.ic v(xdut.xcore6.xsa_q)={vdd} v(xdut.xcore6.xsa_q_b)=0
-.ic v(xdut.xcore7.xsa_q)={vdd} v(xdut.xcore7.xsa_q_b)=0
 
 * ----------------------------------------------------------------------------
 * Next-stage loads, on their own supply

@@ -7,6 +7,7 @@
 .include $ROOT/cells/replica_column.spice
 .include $ROOT/cells/row_decoder.spice
 .include $ROOT/cells/se_timer.spice
+.include $ROOT/cells/write_timer.spice
 .include $ROOT/cells/bias_switch.spice
 .include $ROOT/cells/bias_selector.spice
 
@@ -31,22 +32,30 @@ xcol1    bl1 blb1
 + wlo0 wlo1 wlo2 wlo3 wlo4 wlo5 wlo6 wlo7 wlo8 wlo9 wlo10 wlo11 wlo12 wlo13 wlo14 wlo15
 + vdd vss pw_col1 nw column16
 xreplica rbl rwl clk_int vdd vss pw_replica nw replica_column
-xrow     a0_int a1 a2 a3 a4 wl_en
+xrow     a0_l a1_l a2_l a3_l a4_l wl_en
 + wle0 wle1 wle2 wle3 wle4 wle5 wle6 wle7 wle8 wle9 wle10 wle11 wle12 wle13 wle14 wle15
 + wlo0 wlo1 wlo2 wlo3 wlo4 wlo5 wlo6 wlo7 wlo8 wlo9 wlo10 wlo11 wlo12 wlo13 wlo14 wlo15
 + vdd vss row_decoder
-xtimer   clk_int we_int rbl rwl wl_en se vdd vss se_timer
-xwrite0  bl0 blb0 din0 we_int a0_b   clk_write vdd vss  write_driver
-xwrite1  bl1 blb1 din0 we_int a0_int clk_write vdd vss  write_driver
+xtimer   clk_int we_int dbl_b rbl rwl wl_en se vdd vss se_timer
+xwtimer  clk clk_int we_int wen_b dbl_b vdd vss write_timer
+xwrite0  bl0 blb0 din0_l wen_b a0_int vdd vss  write_driver
+xwrite1  bl1 blb1 din0_l wen_b a0_b   vdd vss  write_driver
 xcore0   bl0 blb0 bl1 blb1 clk_int se0 a0_int dout0 vdd vss  read_core
 xclkp1   clk_b  clk     vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=3.0  ad=0.87 as=0.87 pd=6.58  ps=6.58
 xclkn1   clk_b  clk     vss  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=1.5  ad=0.44 as=0.44 pd=3.58  ps=3.58
 xclkp2   clk_int clk_b  vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=10.0 ad=2.90 as=2.90 pd=20.58 ps=20.58
 xclkn2   clk_int clk_b  vss  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=5.0  ad=1.45 as=1.45 pd=10.58 ps=10.58
-xwclk    clk_int we_int vss vss vdd vdd clk_write sky130_fd_sc_hd__and2_2
-xa0buf   a0     vss vss vdd vdd a0_int   sky130_fd_sc_hd__buf_2
-xa0inv   a0     vss vss vdd vdd a0_b     sky130_fd_sc_hd__inv_2
-xwebuf   we     vss vss vdd vdd we_int   sky130_fd_sc_hd__buf_2
+xa0buf   a0_l   vss vss vdd vdd a0_int   sky130_fd_sc_hd__buf_4
+xa0inv   a0_l   vss vss vdd vdd a0_b     sky130_fd_sc_hd__inv_4
+xwebuf   we_l   vss vss vdd vdd we_int   sky130_fd_sc_hd__buf_2
+xlatch_en clk  wl_en latch_en latch_en_b vdd vss  input_latch_enable
+xla0     a0    latch_en latch_en_b a0_l   vdd vss  input_latch
+xla1     a1    latch_en latch_en_b a1_l   vdd vss  input_latch
+xla2     a2    latch_en latch_en_b a2_l   vdd vss  input_latch
+xla3     a3    latch_en latch_en_b a3_l   vdd vss  input_latch
+xla4     a4    latch_en latch_en_b a4_l   vdd vss  input_latch
+xlwe     we    latch_en latch_en_b we_l   vdd vss  input_latch
+xldin0   din0  latch_en latch_en_b din0_l vdd vss  input_latch
 
 * the wordlines of rows 0 and 15 carry the pass gates of their other seven
 * columns
@@ -89,10 +98,18 @@ cwle15  wle15   vss  12f    ; wire estimate, 60 um across 16 columns and the rep
 cwlo15  wlo15   vss  12f
 cwl_en   wl_en   vss  12f    ; wire estimate, 60 um from the timer to the decoder
 cclk     clk_int vss  16f    ; wire estimate, 80 um along the cores
-cwclk    clk_write vss 12f   ; wire estimate, 60 um along the write drivers
+cwen     wen_b   vss  12f    ; wire estimate, 60 um along the write drivers
+cwenl    wen_b   vss  70f    ; estimate, the gates of the other seven pairs' drivers
 ca0      a0_int  vss  12f    ; wire estimate, 60 um along the cores
 ca0b     a0_b    vss  12f
 cwe      we_int  vss  12f
+cla0     a0_l    vss  12f    ; wire estimate, 60 um from the latch to the decoder and the a0 buffers
+cla1     a1_l    vss  12f    ; wire estimate, 60 um from the latch to the decoder
+cla2     a2_l    vss  12f
+cla3     a3_l    vss  12f
+cla4     a4_l    vss  12f
+clen     latch_en   vss 17f  ; wire estimate and the other seven latches' gates
+clenb    latch_en_b vss 17f
 
 * the clock inputs of the other seven cores
 xclkl1   clk_int vdd vss clk_load

@@ -13,27 +13,27 @@
 * word alone and no column is half-selected.
 
 * address inverters
-xinv0  a0     vss    vss    vdd    vdd    a0_b   sky130_fd_sc_hd__inv_1
-xinv1  a1     vss    vss    vdd    vdd    a1_b   sky130_fd_sc_hd__inv_1
-xinv2  a2     vss    vss    vdd    vdd    a2_b   sky130_fd_sc_hd__inv_1
-xinv3  a3     vss    vss    vdd    vdd    a3_b   sky130_fd_sc_hd__inv_1
-xinv4  a4     vss    vss    vdd    vdd    a4_b   sky130_fd_sc_hd__inv_1
+xinv0  a0     vss    vss    vdd    vdd    a0_b   sky130_fd_sc_hd__inv_2
+xinv1  a1     vss    vss    vdd    vdd    a1_b   sky130_fd_sc_hd__inv_2
+xinv2  a2     vss    vss    vdd    vdd    a2_b   sky130_fd_sc_hd__inv_2
+xinv3  a3     vss    vss    vdd    vdd    a3_b   sky130_fd_sc_hd__inv_2
+xinv4  a4     vss    vss    vdd    vdd    a4_b   sky130_fd_sc_hd__inv_2
 
 * low predecoder, a2 a1 a0
-xlow0  a2     a1     a0     vss    vss    vdd    vdd    low0   sky130_fd_sc_hd__nor3_1
-xlow1  a2     a1     a0_b   vss    vss    vdd    vdd    low1   sky130_fd_sc_hd__nor3_1
-xlow2  a2     a1_b   a0     vss    vss    vdd    vdd    low2   sky130_fd_sc_hd__nor3_1
-xlow3  a2     a1_b   a0_b   vss    vss    vdd    vdd    low3   sky130_fd_sc_hd__nor3_1
-xlow4  a2_b   a1     a0     vss    vss    vdd    vdd    low4   sky130_fd_sc_hd__nor3_1
-xlow5  a2_b   a1     a0_b   vss    vss    vdd    vdd    low5   sky130_fd_sc_hd__nor3_1
-xlow6  a2_b   a1_b   a0     vss    vss    vdd    vdd    low6   sky130_fd_sc_hd__nor3_1
-xlow7  a2_b   a1_b   a0_b   vss    vss    vdd    vdd    low7   sky130_fd_sc_hd__nor3_1
+xlow0  a2     a1     a0     vss    vss    vdd    vdd    low0   sky130_fd_sc_hd__nor3_2
+xlow1  a2     a1     a0_b   vss    vss    vdd    vdd    low1   sky130_fd_sc_hd__nor3_2
+xlow2  a2     a1_b   a0     vss    vss    vdd    vdd    low2   sky130_fd_sc_hd__nor3_2
+xlow3  a2     a1_b   a0_b   vss    vss    vdd    vdd    low3   sky130_fd_sc_hd__nor3_2
+xlow4  a2_b   a1     a0     vss    vss    vdd    vdd    low4   sky130_fd_sc_hd__nor3_2
+xlow5  a2_b   a1     a0_b   vss    vss    vdd    vdd    low5   sky130_fd_sc_hd__nor3_2
+xlow6  a2_b   a1_b   a0     vss    vss    vdd    vdd    low6   sky130_fd_sc_hd__nor3_2
+xlow7  a2_b   a1_b   a0_b   vss    vss    vdd    vdd    low7   sky130_fd_sc_hd__nor3_2
 
 * high predecoder, a4 a3
-xhigh0 a4     a3     vss    vss    vdd    vdd    high0  sky130_fd_sc_hd__nor2_1
-xhigh1 a4     a3_b   vss    vss    vdd    vdd    high1  sky130_fd_sc_hd__nor2_1
-xhigh2 a4_b   a3     vss    vss    vdd    vdd    high2  sky130_fd_sc_hd__nor2_1
-xhigh3 a4_b   a3_b   vss    vss    vdd    vdd    high3  sky130_fd_sc_hd__nor2_1
+xhigh0 a4     a3     vss    vss    vdd    vdd    high0  sky130_fd_sc_hd__nor2_2
+xhigh1 a4     a3_b   vss    vss    vdd    vdd    high1  sky130_fd_sc_hd__nor2_2
+xhigh2 a4_b   a3     vss    vss    vdd    vdd    high2  sky130_fd_sc_hd__nor2_2
+xhigh3 a4_b   a3_b   vss    vss    vdd    vdd    high3  sky130_fd_sc_hd__nor2_2
 
 * predecode and wl_en wire estimates
 clow0   low0   vss    6.4f   ; wire estimate, 32 um along the 16 rows at 0.2 fF/um

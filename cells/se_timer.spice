@@ -3,18 +3,23 @@
 * Replica-bitline sense-enable timer
 * ----------------------------------------------------------------------------
 
-.subckt se_timer clk we rbl rwl wl_en se vdd vss
+.subckt se_timer clk we dbl_b rbl rwl wl_en se vdd vss
 
 * ----------------------------------------------------------------------------
 * Wordline enable
 * ----------------------------------------------------------------------------
 
 * wl_en follows clk until the replica trips, and is taken ahead of the sense
-* enable buffer so the wordlines start to fall as se rises.
+* enable buffer so the wordlines start to fall as se rises. In a write it
+* also waits for the dummy bitline of write_timer (dbl_b high).
 xenp1  wl_en_b  clk      vdd   vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=2.0  ad=0.58 as=0.58 pd=4.58 ps=4.58 ; wl_en falls within 0.2 ns of det_b at ss, -40 C
 xenp2  wl_en_b  det_b    vdd   vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=2.0  ad=0.58 as=0.58 pd=4.58 ps=4.58
-xenn1  wl_en_b  clk      en_s  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=3.0  ad=0.87 as=0.87 pd=6.58 ps=6.58 ; clk on the output side, the fast input
-xenn2  en_s     det_b    vss   vss  sky130_fd_pr__nfet_01v8  l=0.15 w=3.0  ad=0.87 as=0.87 pd=6.58 ps=6.58
+xenp3  wl_en_b  we_b     en_w  vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=2.0  ad=0.58 as=0.58 pd=4.58 ps=4.58 ; holds wl_en low in a write until the dummy bitline falls
+xenp4  en_w     dbl_b    vdd   vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=2.0  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xenn1  wl_en_b  clk      en_s  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=6.0  ad=1.74 as=1.74 pd=12.58 ps=12.58 ; clk on the output side, the fast input. Twice the width of a two-high stack, for the third device
+xenn2  en_s     det_b    en_t  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=6.0  ad=1.74 as=1.74 pd=12.58 ps=12.58
+xenn3  en_t     we_b     vss   vss  sky130_fd_pr__nfet_01v8  l=0.15 w=6.0  ad=1.74 as=1.74 pd=12.58 ps=12.58 ; reads
+xenn4  en_t     dbl_b    vss   vss  sky130_fd_pr__nfet_01v8  l=0.15 w=2.0  ad=0.58 as=0.58 pd=4.58 ps=4.58 ; writes, whose wordline waits anyway
 xendp  wl_en    wl_en_b  vdd   vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=10.0 ad=2.90 as=2.90 pd=20.58 ps=20.58 ; 33 final gates and 92 um of wire, about 70 fF
 xendn  wl_en    wl_en_b  vss   vss  sky130_fd_pr__nfet_01v8  l=0.15 w=5.0  ad=1.45 as=1.45 pd=10.58 ps=10.58
 

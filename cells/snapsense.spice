@@ -23,8 +23,9 @@ xcol1 bl1 blb1
 * ----------------------------------------------------------------------------
 
 xcsel_inv  csel   vss vss vdd vdd csel_b  sky130_fd_sc_hd__inv_1
-xwrite0    bl0 blb0 din we csel_b clk vdd vss  write_driver
-xwrite1    bl1 blb1 din we csel   clk vdd vss  write_driver
+xwen       clk    we  vss vss vdd vdd wen_b   sky130_fd_sc_hd__nand2_1
+xwrite0    bl0 blb0 din wen_b csel   vdd vss  write_driver
+xwrite1    bl1 blb1 din wen_b csel_b vdd vss  write_driver
 xcore      bl0 blb0 bl1 blb1 clk se csel dout vdd vss  read_core
 
 * ----------------------------------------------------------------------------

@@ -68,39 +68,40 @@ xreplica rbl rwl clk_int vdd vss pw_replica nw replica_column
 * Row decoder and sense-enable timer
 * ----------------------------------------------------------------------------
 
-xrow     a0_int a1 a2 a3 a4 wl_en
+xrow     a0_l a1_l a2_l a3_l a4_l wl_en
 + wle0 wle1 wle2 wle3 wle4 wle5 wle6 wle7 wle8 wle9 wle10 wle11 wle12 wle13 wle14 wle15
 + wlo0 wlo1 wlo2 wlo3 wlo4 wlo5 wlo6 wlo7 wlo8 wlo9 wlo10 wlo11 wlo12 wlo13 wlo14 wlo15
 + vdd vss row_decoder
-xtimer   clk_int we_int rbl rwl wl_en se vdd vss se_timer
+xtimer   clk_int we_int dbl_b rbl rwl wl_en se vdd vss se_timer
+xwtimer  clk clk_int we_int wen_b dbl_b vdd vss write_timer
 
 * ----------------------------------------------------------------------------
 * Periphery of each column pair
 * ----------------------------------------------------------------------------
 
-xwrite0   bl0 blb0 din0 we_int a0_b   clk_write vdd vss  write_driver
-xwrite1   bl1 blb1 din0 we_int a0_int clk_write vdd vss  write_driver
+xwrite0   bl0 blb0 din0_l wen_b a0_int vdd vss  write_driver
+xwrite1   bl1 blb1 din0_l wen_b a0_b   vdd vss  write_driver
 xcore0    bl0 blb0 bl1 blb1 clk_int se0 a0_int dout0 vdd vss  read_core
-xwrite2   bl2 blb2 din1 we_int a0_b   clk_write vdd vss  write_driver
-xwrite3   bl3 blb3 din1 we_int a0_int clk_write vdd vss  write_driver
+xwrite2   bl2 blb2 din1_l wen_b a0_int vdd vss  write_driver
+xwrite3   bl3 blb3 din1_l wen_b a0_b   vdd vss  write_driver
 xcore1    bl2 blb2 bl3 blb3 clk_int se1 a0_int dout1 vdd vss  read_core
-xwrite4   bl4 blb4 din2 we_int a0_b   clk_write vdd vss  write_driver
-xwrite5   bl5 blb5 din2 we_int a0_int clk_write vdd vss  write_driver
+xwrite4   bl4 blb4 din2_l wen_b a0_int vdd vss  write_driver
+xwrite5   bl5 blb5 din2_l wen_b a0_b   vdd vss  write_driver
 xcore2    bl4 blb4 bl5 blb5 clk_int se2 a0_int dout2 vdd vss  read_core
-xwrite6   bl6 blb6 din3 we_int a0_b   clk_write vdd vss  write_driver
-xwrite7   bl7 blb7 din3 we_int a0_int clk_write vdd vss  write_driver
+xwrite6   bl6 blb6 din3_l wen_b a0_int vdd vss  write_driver
+xwrite7   bl7 blb7 din3_l wen_b a0_b   vdd vss  write_driver
 xcore3    bl6 blb6 bl7 blb7 clk_int se3 a0_int dout3 vdd vss  read_core
-xwrite8   bl8 blb8 din4 we_int a0_b   clk_write vdd vss  write_driver
-xwrite9   bl9 blb9 din4 we_int a0_int clk_write vdd vss  write_driver
+xwrite8   bl8 blb8 din4_l wen_b a0_int vdd vss  write_driver
+xwrite9   bl9 blb9 din4_l wen_b a0_b   vdd vss  write_driver
 xcore4    bl8 blb8 bl9 blb9 clk_int se4 a0_int dout4 vdd vss  read_core
-xwrite10  bl10 blb10 din5 we_int a0_b   clk_write vdd vss  write_driver
-xwrite11  bl11 blb11 din5 we_int a0_int clk_write vdd vss  write_driver
+xwrite10  bl10 blb10 din5_l wen_b a0_int vdd vss  write_driver
+xwrite11  bl11 blb11 din5_l wen_b a0_b   vdd vss  write_driver
 xcore5    bl10 blb10 bl11 blb11 clk_int se5 a0_int dout5 vdd vss  read_core
-xwrite12  bl12 blb12 din6 we_int a0_b   clk_write vdd vss  write_driver
-xwrite13  bl13 blb13 din6 we_int a0_int clk_write vdd vss  write_driver
+xwrite12  bl12 blb12 din6_l wen_b a0_int vdd vss  write_driver
+xwrite13  bl13 blb13 din6_l wen_b a0_b   vdd vss  write_driver
 xcore6    bl12 blb12 bl13 blb13 clk_int se6 a0_int dout6 vdd vss  read_core
-xwrite14  bl14 blb14 din7 we_int a0_b   clk_write vdd vss  write_driver
-xwrite15  bl15 blb15 din7 we_int a0_int clk_write vdd vss  write_driver
+xwrite14  bl14 blb14 din7_l wen_b a0_int vdd vss  write_driver
+xwrite15  bl15 blb15 din7_l wen_b a0_b   vdd vss  write_driver
 xcore7    bl14 blb14 bl15 blb15 clk_int se7 a0_int dout7 vdd vss  read_core
 
 * ----------------------------------------------------------------------------
@@ -109,16 +110,37 @@ xcore7    bl14 blb14 bl15 blb15 clk_int se7 a0_int dout7 vdd vss  read_core
 
 * clock buffer
 * Every block takes the buffered clock, the timer too, so the cores' own
-* precharge buffers release the bitlines ahead of the wordline. The write
-* drivers take a copy gated by we, so reads do not switch their enables.
+* precharge buffers release the bitlines ahead of the wordline. write_timer
+* alone also takes the pin, so the write drivers let go before the cores'
+* precharge turns on.
 xclkp1   clk_b  clk     vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=3.0  ad=0.87 as=0.87 pd=6.58  ps=6.58
 xclkn1   clk_b  clk     vss  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=1.5  ad=0.44 as=0.44 pd=3.58  ps=3.58
 xclkp2   clk_int clk_b  vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=10.0 ad=2.90 as=2.90 pd=20.58 ps=20.58 ; eight cores, the replica and the timer, about 100 fF
 xclkn2   clk_int clk_b  vss  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=5.0  ad=1.45 as=1.45 pd=10.58 ps=10.58
-xwclk    clk_int we_int vss vss vdd vdd clk_write sky130_fd_sc_hd__and2_2
-xa0buf   a0     vss vss vdd vdd a0_int   sky130_fd_sc_hd__buf_2
-xa0inv   a0     vss vss vdd vdd a0_b     sky130_fd_sc_hd__inv_2
-xwebuf   we     vss vss vdd vdd we_int   sky130_fd_sc_hd__buf_2
+xa0buf   a0_l   vss vss vdd vdd a0_int   sky130_fd_sc_hd__buf_4
+xa0inv   a0_l   vss vss vdd vdd a0_b     sky130_fd_sc_hd__inv_4
+xwebuf   we_l   vss vss vdd vdd we_int   sky130_fd_sc_hd__buf_2
+
+* input latches
+* They are open only while clk and wl_en are both low, so the address, we
+* and din hold from clk's rise until the access has ended, and an address
+* that changes right after clk falls cannot open a second row while a
+* write's wordline is still falling.
+xlatch_en clk  wl_en latch_en latch_en_b vdd vss  input_latch_enable
+xla0     a0    latch_en latch_en_b a0_l   vdd vss  input_latch
+xla1     a1    latch_en latch_en_b a1_l   vdd vss  input_latch
+xla2     a2    latch_en latch_en_b a2_l   vdd vss  input_latch
+xla3     a3    latch_en latch_en_b a3_l   vdd vss  input_latch
+xla4     a4    latch_en latch_en_b a4_l   vdd vss  input_latch
+xlwe     we    latch_en latch_en_b we_l   vdd vss  input_latch
+xldin0   din0  latch_en latch_en_b din0_l vdd vss  input_latch
+xldin1   din1  latch_en latch_en_b din1_l vdd vss  input_latch
+xldin2   din2  latch_en latch_en_b din2_l vdd vss  input_latch
+xldin3   din3  latch_en latch_en_b din3_l vdd vss  input_latch
+xldin4   din4  latch_en latch_en_b din4_l vdd vss  input_latch
+xldin5   din5  latch_en latch_en_b din5_l vdd vss  input_latch
+xldin6   din6  latch_en latch_en_b din6_l vdd vss  input_latch
+xldin7   din7  latch_en latch_en_b din7_l vdd vss  input_latch
 
 * ----------------------------------------------------------------------------
 * Calibration: monitor, comparators, logic and selector
@@ -147,7 +169,10 @@ xjdnw    vss    nw     dnw_junction  area=2900 perim=220  ; 63.5 x 45 um, array,
 * rows (nine strap rows). The resistor is the Elmore equivalent of its eight
 * 4 um segments, each fed from both ends, at the kit's isolated p-well sheet
 * resistance. Straps every four rows left 27 mV of p-well dip at the far
-* cells when eight bitlines fall together (fs, 85 C).
+* cells when eight bitlines fall together (fs, 85 C). The replica column's
+* cells store nothing, so each holds its own p-well tap. Its 2 um segments
+* take a quarter of the Elmore resistance, since its four cells discharge
+* rbl in every read and set the deepest read dip at tt and ss.
 rpw0   pw_strap pw_col0  {0.0179*sw_pw_rs}
 rpw1   pw_strap pw_col1  {0.0179*sw_pw_rs}
 rpw2   pw_strap pw_col2  {0.0179*sw_pw_rs}
@@ -164,7 +189,7 @@ rpw12  pw_strap pw_col12 {0.0179*sw_pw_rs}
 rpw13  pw_strap pw_col13 {0.0179*sw_pw_rs}
 rpw14  pw_strap pw_col14 {0.0179*sw_pw_rs}
 rpw15  pw_strap pw_col15 {0.0179*sw_pw_rs}
-rpwrep  pw_strap pw_replica {0.0179*sw_pw_rs}
+rpwrep  pw_strap pw_replica {0.0045*sw_pw_rs}
 rstrap   pw     pw_strap  1     ; wire estimate, nine 60 um strap rows in met1 and met2 and the run to the selector
 xjstrap  pw_strap nw    pwell_junction  area=540 perim=140  ; 9 x 60 um of p-well under the strap rows
 
@@ -220,18 +245,25 @@ cwle15  wle15   vss  12f    ; wire estimate, 60 um across 16 columns and the rep
 cwlo15  wlo15   vss  12f
 cwl_en   wl_en   vss  12f    ; wire estimate, 60 um from the timer to the decoder
 cclk     clk_int vss  16f    ; wire estimate, 80 um along the cores
-cwclk    clk_write vss 12f   ; wire estimate, 60 um along the write drivers
+cwen     wen_b   vss  12f    ; wire estimate, 60 um along the write drivers
 ca0      a0_int  vss  12f    ; wire estimate, 60 um along the cores
 ca0b     a0_b    vss  12f
 cwe      we_int  vss  12f
-cdin0   din0    vss  2f     ; wire estimate, 10 um to both write drivers
-cdin1   din1    vss  2f     ; wire estimate, 10 um to both write drivers
-cdin2   din2    vss  2f     ; wire estimate, 10 um to both write drivers
-cdin3   din3    vss  2f     ; wire estimate, 10 um to both write drivers
-cdin4   din4    vss  2f     ; wire estimate, 10 um to both write drivers
-cdin5   din5    vss  2f     ; wire estimate, 10 um to both write drivers
-cdin6   din6    vss  2f     ; wire estimate, 10 um to both write drivers
-cdin7   din7    vss  2f     ; wire estimate, 10 um to both write drivers
+cla0     a0_l    vss  12f    ; wire estimate, 60 um from the latch to the decoder and the a0 buffers
+cla1     a1_l    vss  12f    ; wire estimate, 60 um from the latch to the decoder
+cla2     a2_l    vss  12f
+cla3     a3_l    vss  12f
+cla4     a4_l    vss  12f
+clen     latch_en   vss 12f  ; wire estimate, 60 um along the 14 latches
+clenb    latch_en_b vss 12f
+cdin0   din0_l  vss  2f     ; wire estimate, 10 um to both write drivers
+cdin1   din1_l  vss  2f     ; wire estimate, 10 um to both write drivers
+cdin2   din2_l  vss  2f     ; wire estimate, 10 um to both write drivers
+cdin3   din3_l  vss  2f     ; wire estimate, 10 um to both write drivers
+cdin4   din4_l  vss  2f     ; wire estimate, 10 um to both write drivers
+cdin5   din5_l  vss  2f     ; wire estimate, 10 um to both write drivers
+cdin6   din6_l  vss  2f     ; wire estimate, 10 um to both write drivers
+cdin7   din7_l  vss  2f     ; wire estimate, 10 um to both write drivers
 
 * The timer sits beside the replica column at core 7, so se reaches core 7
 * first and core 0 last, 7 um of met1 a core.

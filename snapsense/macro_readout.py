@@ -7,6 +7,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 from snapsense import macro_stimulus, readout, stimulus
 from snapsense.macro_stimulus import BITS, physical_column
 from snapsense.readout import Read
@@ -29,9 +31,34 @@ def read_signals(bits):
 SENSE = names("se", BITS)
 EXPECT = names("expect", BITS)
 BITLINES = names("bl", 2 * BITS) + names("blb", 2 * BITS)
-READ_SIGNALS = read_signals(BITS)
+PINS = names("a", macro_stimulus.ADDRESS_BITS) + ["we"] + names("din", BITS)
+PREDECODE = names("low", 8) + names("high", 4)
+PWELL = ["pw_near", "pw_far", "pw_replica"]
 TIMER_SIGNALS = read_signals(TIMER_BITS)
 MARCH_SIGNALS = ["clk", "we"] + names("dout", BITS) + EXPECT
+
+# A predecode line has settled once it is within this fraction of a rail.
+SETTLED = 0.1
+
+
+def cell_name(row, column):
+    """q - qb of a cell, as the testbench writes it."""
+    return f"cell{row}_{column}"
+
+
+def written_cells(plan):
+    return sorted({place for cycle in plan if cycle.write for place in cycle.cells()})
+
+
+def full_read_signals(plan):
+    """Every column of macro_read's file: the read figures, the input pins,
+    wl_en and the predecode, the p-well and the written cells."""
+    signals = read_signals(BITS)
+    signals += [name for name in PINS if name not in signals]
+    return signals + ["wl_en"] + PREDECODE + PWELL + [cell_name(*place) for place in written_cells(plan)]
+
+
+READ_SIGNALS = full_read_signals(macro_stimulus.READ_PLAN)
 
 # A clock rise belongs to a planned cycle when it lies this close to the
 # planned time, which leaves room for the input drivers' delay.
@@ -176,6 +203,98 @@ def read_figures(wave, vdd, plan=macro_stimulus.READ_PLAN, bits=BITS):
     }
 
 
+def write_figures(wave, plan, vdd):
+    """Over every write and bit: the undriven bitline's least level from clk
+    until the wordline falls, the driven one's level as the wordline rises,
+    and the time from the cell's last crossing to the wordline's fall, which
+    is negative when the cell crosses late or not at all."""
+    half = vdd / 2
+    time = wave.time
+    edges = cycle_edges(wave, plan, vdd)
+    undriven, driven, margins = [], [], []
+    for index, (cycle, (t_clk, _)) in enumerate(zip(plan, edges)):
+        if not cycle.write:
+            continue
+        where = f"in the write at {t_clk:.4g} s"
+        t_next = edges[index + 1][0] if index + 1 < len(edges) else time[-1]
+        t_open = first_crossing(time, wave["wl"], half, rising=True, after=t_clk, before=t_next)
+        if t_open is None:
+            raise WaveformError(f"no wordline {where}")
+        t_shut = first_crossing(time, wave["wl"], half, rising=False, after=t_open, before=t_next)
+        if t_shut is None:
+            raise WaveformError(f"the wordline does not fall {where}")
+        window = (time >= t_clk) & (time <= t_shut)
+
+        for bit, (row, column) in zip(cycle.bits, cycle.cells()):
+            kept, pulled = (f"bl{column}", f"blb{column}") if bit else (f"blb{column}", f"bl{column}")
+            undriven.append(float(np.min(wave[kept][window])))
+            driven.append(wave.at(pulled, t_open))
+
+            toward = wave[cell_name(row, column)] * (1 if bit else -1)
+            cycle_window = (time >= t_clk) & (time <= t_next)
+            wrong = time[cycle_window & (toward <= 0)]
+            if not len(wrong):
+                t_cross = t_clk
+            else:
+                after = first_crossing(time, toward, 0.0, rising=True, after=float(wrong[-1]) - 1e-15,
+                                       before=t_next)
+                t_cross = t_next if after is None else after
+            margins.append(t_shut - t_cross)
+    if not margins:
+        raise WaveformError("the plan has no write")
+    return {"undriven": min(undriven), "driven": max(driven), "margin": min(margins)}
+
+
+def ripple_figures(wave, plan, vdd, t_end):
+    """Half the p-well's peak-to-peak over the reads and over the writes, each
+    cycle from its clock rise to the next, at the worst of the three strips."""
+    edges = cycle_edges(wave, plan, vdd)
+    starts = [t_clk for t_clk, _ in edges] + [t_end]
+    ripple = {}
+    for kind, write in (("read", False), ("write", True)):
+        window = np.zeros(len(wave.time), dtype=bool)
+        for index, cycle in enumerate(plan):
+            if cycle.write == write:
+                window |= (wave.time >= starts[index]) & (wave.time <= starts[index + 1])
+        if not window.any():
+            raise WaveformError(f"the plan has no {kind}")
+        ripple[kind] = max(float(np.ptp(wave[name][window])) / 2 for name in PWELL)
+    return ripple
+
+
+def setup_figures(wave, plan, vdd):
+    """The least time from the last predecode settle to wl_en's rise, and the
+    inputs' setup and hold as applied at the pins: the latest change after
+    each clock rise and the earliest ahead of it."""
+    half = vdd / 2
+    time = wave.time
+    edges = cycle_edges(wave, plan, vdd)
+    margins, holds, setups = [], [], []
+    for index, (t_clk, t_fall) in enumerate(edges):
+        t_open = edges[index - 1][1] if index else t_clk - stimulus.T_CYCLE / 2
+        t_enable = first_crossing(time, wave["wl_en"], half, rising=True, after=t_clk, before=t_fall)
+        if t_enable is None:
+            raise WaveformError(f"wl_en does not rise in the cycle at {t_clk:.4g} s")
+        settles = [t_open]
+        for name in PREDECODE:
+            for level in (SETTLED * vdd, (1 - SETTLED) * vdd):
+                for rising in (True, False):
+                    settles += list(in_window(crossings(time, wave[name], level, rising), t_open, t_fall))
+        margins.append(t_enable - max(settles))
+
+        for name in PINS:
+            moves = np.sort(np.concatenate([crossings(time, wave[name], half, rising) for rising in (True, False)]))
+            later = moves[moves > t_clk]
+            earlier = moves[moves < t_clk]
+            if len(later):
+                holds.append(float(later[0]) - t_clk)
+            if len(earlier):
+                setups.append(t_clk - float(earlier[-1]))
+    if not holds or not setups:
+        raise WaveformError("no input moves around a clock rise")
+    return {"margin": min(margins), "hold": max(holds), "setup": max(setups)}
+
+
 def march_figures(wave, vdd):
     words = word_reads(wave, macro_stimulus.march_plan(), vdd, timed=False)
     return sum(read.bit == read.expected for word in words for read in word.bits)
@@ -207,6 +326,19 @@ def main(argv=None):
             print(f"dv_se_mv = {figures['dv_se'] * 1e3:.2f}")
             print(f"se_skew_ps = {figures['se_skew'] * 1e12:.1f}")
             print(f"kick_mv = {figures['kick'] * 1e3:.2f}")
+            if arguments.bench == "read":
+                writes = write_figures(wave, plan, arguments.vdd)
+                print(f"write_undriven_min_pct = {100 * writes['undriven'] / arguments.vdd:.2f}")
+                print(f"write_driven_at_wl_mv = {writes['driven'] * 1e3:.1f}")
+                print(f"write_margin_ns = {writes['margin'] * 1e9:.4f}")
+                ripple = ripple_figures(wave, plan, arguments.vdd, t_end)
+                print(f"pwell_ripple_read_mv = {ripple['read'] * 1e3:.2f}")
+                print(f"pwell_ripple_write_mv = {ripple['write'] * 1e3:.2f}")
+                print(f"pwell_ripple_mv = {max(ripple.values()) * 1e3:.2f}")
+                setup = setup_figures(wave, plan, arguments.vdd)
+                print(f"setup_margin_ps = {setup['margin'] * 1e12:.1f}")
+                print(f"input_setup_ps = {setup['setup'] * 1e12:.1f}")
+                print(f"input_hold_ps = {setup['hold'] * 1e12:.1f}")
             if figures["access"] is None:
                 raise WaveformError("no dout moved to its right value, so access_ns has no figure")
         else:

@@ -51,9 +51,45 @@ def address_levels(cycle):
     return {f"a{bit}": (cycle.address >> bit) & 1 for bit in range(ADDRESS_BITS)}
 
 
+def split(address):
+    """(row, column) of a word address."""
+    return address >> 1, address & 1
+
+
 def every_cell(inverse=False):
     return {(row, column): checkerboard(row, column, inverse)
             for row in range(ROWS) for column in range(COLUMNS)}
+
+
+# ----------------------------------------------------------------------------
+# Address-dependent data
+# ----------------------------------------------------------------------------
+
+# Word data is an odd multiple of the address plus an offset, so no two of
+# the 32 words hold the same byte and each written word of READ_PLAN holds
+# four ones.
+DATA_SCALE = 117
+DATA_OFFSET = 46
+
+
+def word_bits(address, inverse=False):
+    value = (DATA_SCALE * address + DATA_OFFSET) & 0xFF
+    if inverse:
+        value ^= 0xFF
+    return tuple((value >> bit) & 1 for bit in range(BITS))
+
+
+def word_cycle(write, address, inverse=False):
+    row, column = split(address)
+    return Cycle(write, row, column, word_bits(address, inverse))
+
+
+def every_word(inverse=False):
+    cells = {}
+    for address in range(2 ** ADDRESS_BITS):
+        cycle = word_cycle(False, address, inverse)
+        cells.update(zip(cycle.cells(), cycle.bits))
+    return cells
 
 
 # ----------------------------------------------------------------------------
@@ -64,12 +100,22 @@ def checkerboard_cycle(write, row, column):
     return Cycle(write, row, column, pattern(row, column))
 
 
-# Rows 0 and 15 in both word columns, each word read right after its write.
-# The cells start at the inverse pattern, so every write flips all eight cells
-# and dout alternates 00, FF, 00, FF.
-READ_WORDS = [(0, 0), (0, 1), (15, 1), (15, 0)]
-READ_PLAN = [checkerboard_cycle(write, row, column) for row, column in READ_WORDS for write in (True, False)]
-IDD_PLAN = [cycle for cycle in READ_PLAN if not cycle.write]
+# Four words in rows 0 and 15, both word columns, are written and then read
+# back. The array starts at the inverse data, so every write flips its eight
+# cells. Three words that are never written follow. Across them each address
+# bit has its own three-bit code holding both levels (a0 100, a1 010, a2 001,
+# a3 110, a4 101), so a stuck address line or two swapped ones read another
+# word's byte, which a write and a read of the same word cannot show.
+WRITTEN_WORDS = (0, 1, 31, 30)
+UNWRITTEN_WORDS = (25, 10, 20)
+READ_PLAN = ([word_cycle(True, address) for address in WRITTEN_WORDS]
+             + [word_cycle(False, address) for address in WRITTEN_WORDS]
+             + [word_cycle(False, address, inverse=True) for address in UNWRITTEN_WORDS])
+
+# The supply current reads four checkerboard words, whose dout alternates
+# 00, FF, 00, FF.
+IDD_WORDS = [(0, 0), (0, 1), (15, 1), (15, 0)]
+IDD_PLAN = [checkerboard_cycle(False, row, column) for row, column in IDD_WORDS]
 
 # The timer testbench reads one word. Over 40 samples at fs, 85 C, the read of
 # row 0 in column 1 had the least mean less three sigma of the four reads of
@@ -78,7 +124,7 @@ TIMER_PLAN = [checkerboard_cycle(False, 0, 1)]
 
 
 def read_initial():
-    return every_cell(inverse=True)
+    return every_word(inverse=True)
 
 
 def idd_initial():
@@ -91,7 +137,7 @@ def timer_initial():
 
 
 def march_pass(inverse):
-    return [Cycle(write, row, column, pattern(row, column, inverse))
+    return [word_cycle(write, 2 * row + column, inverse)
             for write, row, column in stimulus.march_order(ROWS, WORD_COLUMNS)]
 
 
@@ -100,30 +146,59 @@ def march_plan():
 
 
 def march_initial():
-    return every_cell(inverse=True)
+    return every_word(inverse=True)
 
 
 # ----------------------------------------------------------------------------
 # Signals
 # ----------------------------------------------------------------------------
 
-def set_inputs(signal, when, cycle):
-    for name, level in address_levels(cycle).items():
+# Input timing at the pins of macro_read, from clk's 50% rise. Every input
+# moves to its opposite level HOLD after the rise, to the opposite of the next
+# cycle's level half-way through the high phase, and to the next cycle's level
+# SETUP before the next rise. So every input changes at both edges of its
+# window in every cycle, and the address sweeps every predecode line at setup.
+SETUP = 1.5e-9
+HOLD = 0.3e-9
+DISTURB = T_HIGH / 2
+
+
+def input_levels(cycle, inverse=False):
+    levels = address_levels(cycle)
+    levels["we"] = int(cycle.write)
+    for bit, level in enumerate(cycle.bits):
+        levels[f"din{bit}"] = level
+    if inverse:
+        levels = {name: 1 - level for name, level in levels.items()}
+    return levels
+
+
+def set_inputs(signal, when, levels):
+    for name, level in levels.items():
         signal[name].set(when, level)
-    signal["we"].set(when, int(cycle.write))
-
-    # din holds the last write's data through the reads
-    if cycle.write:
-        for bit, level in enumerate(cycle.bits):
-            signal[f"din{bit}"].set(when, level)
 
 
-def signals_for(cycles):
-    """Every input at the macro's pins and the expected bits, as levels."""
+def signals_for(cycles, windows=False):
+    """Every input at the macro's pins and the expected bits, as levels. Inputs
+    change once in each cycle, at INPUT_CHANGE, or at both edges of their
+    setup and hold window."""
     signal = {name: Signal() for name in INPUTS + EXPECTS}
     stimulus.force_calibration(signal)
 
-    set_inputs(signal, T_FIRST_CYCLE - T_CYCLE + INPUT_CHANGE, cycles[0])
+    def held(cycle):
+        # din holds the last write's data through reads when inputs change once
+        levels = input_levels(cycle)
+        if not cycle.write and not windows:
+            levels = {name: level for name, level in levels.items() if not name.startswith("din")}
+        return levels
+
+    first = T_FIRST_CYCLE - T_CYCLE
+    if windows:
+        set_inputs(signal, first + DISTURB, input_levels(cycles[0], inverse=True))
+        set_inputs(signal, T_FIRST_CYCLE - SETUP, held(cycles[0]))
+    else:
+        set_inputs(signal, first + INPUT_CHANGE, held(cycles[0]))
+
     for index, cycle in enumerate(cycles):
         start = T_FIRST_CYCLE + index * T_CYCLE
         signal["clk"].set(start, 1)
@@ -131,9 +206,27 @@ def signals_for(cycles):
             for bit, level in enumerate(cycle.bits):
                 signal[f"expect{bit}"].set(start, level)
         signal["clk"].set(start + T_HIGH, 0)
-        if index + 1 < len(cycles):
-            set_inputs(signal, start + INPUT_CHANGE, cycles[index + 1])
+        following = cycles[index + 1] if index + 1 < len(cycles) else None
+        if windows:
+            set_inputs(signal, start + HOLD, input_levels(cycle, inverse=True))
+            if following:
+                set_inputs(signal, start + DISTURB, input_levels(following, inverse=True))
+                set_inputs(signal, start + T_CYCLE - SETUP, held(following))
+        elif following:
+            set_inputs(signal, start + INPUT_CHANGE, held(following))
     return signal
+
+
+def sense_latches(cycles, bits):
+    """Each sense amplifier's set-reset latch starts opposite to the first
+    bit that it reads, so every first read moves dout."""
+    first = next(cycle for cycle in cycles if not cycle.write)
+    lines = []
+    for bit in range(bits):
+        node = f"xdut.xcore{bit}.xsa"
+        level = 1 - first.bits[bit]
+        lines.append(f".ic v({node}_q)={stimulus.spice_value(level)} v({node}_q_b)={stimulus.spice_value(1 - level)}")
+    return lines
 
 
 def format_driven(name, signal):
@@ -145,9 +238,9 @@ def format_driven(name, signal):
     return lines
 
 
-def write_include(path, cycles, cells, generator):
+def write_include(path, cycles, cells, generator, windows=False, latches=True):
     lines = stimulus.include_header(path, cycles, generator)
-    signal = signals_for(cycles)
+    signal = signals_for(cycles, windows)
     for name in INPUTS:
         lines += format_driven(name, signal[name])
     lines.append("")
@@ -155,14 +248,17 @@ def write_include(path, cycles, cells, generator):
         lines += stimulus.format_pwl(name, signal[name])
     lines.append("")
     lines += stimulus.format_initial(cells)
+    if latches:
+        lines += sense_latches(cycles, BITS)
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+# The timer decks set their one sense latch themselves.
 INCLUDES = {
-    "macro_read": (READ_PLAN, read_initial),
-    "macro_idd": (IDD_PLAN, idd_initial),
-    "macro_march": (march_plan(), march_initial),
-    "timer": (TIMER_PLAN, timer_initial),
+    "macro_read": (READ_PLAN, read_initial, True, True),
+    "macro_idd": (IDD_PLAN, idd_initial, False, True),
+    "macro_march": (march_plan(), march_initial, False, True),
+    "timer": (TIMER_PLAN, timer_initial, False, False),
 }
 
 
@@ -172,9 +268,9 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     directory = Path(arguments.directory)
     directory.mkdir(parents=True, exist_ok=True)
-    for name, (cycles, initial) in INCLUDES.items():
+    for name, (cycles, initial, windows, latches) in INCLUDES.items():
         write_include(directory / f"{name}_stimulus.inc", cycles, initial(),
-                      "python3 -m snapsense.macro_stimulus")
+                      "python3 -m snapsense.macro_stimulus", windows, latches)
 
 
 if __name__ == "__main__":

@@ -23,6 +23,22 @@ SENSE_FALL = 0.2e-9
 KICK_DELAY = 0.1e-9
 KICK_HALF_WIDTH = 0.1e-9
 
+# Writes: the driver pulls its bitline this long after clk, the undriven one
+# dips by UNDRIVEN_DIP while the cell flips, and the cell crosses this long
+# after the wordline rises.
+DRIVE = 0.3e-9
+UNDRIVEN_DIP = 0.15
+CELL_FLIP = 0.2e-9
+
+# wl_en rises this long after clk, and the predecode settles this long after
+# the latches open on a new address
+WL_EN_DELAY = 0.35e-9
+DECODE = 0.9e-9
+
+# p-well dips, a triangle this long after each clock rise
+PWELL_DIP = {False: 0.006, True: 0.009}
+PWELL_DELAY = 0.8e-9
+
 
 def grid(value, reads, bits=BITS):
     return [[value] * bits for _ in range(reads)]
@@ -66,7 +82,8 @@ def clock_fall(index):
 
 
 def read_wave(plan=macro_stimulus.READ_PLAN, access=None, clk_to_wl=None, wl_to_se=None,
-              differential=None, kick=None, dout_start=None, stuck=()):
+              differential=None, kick=None, dout_start=None, stuck=(), undriven_dip=UNDRIVEN_DIP,
+              cell_flip=CELL_FLIP, pwell_dip=None, decode=DECODE):
     """Time and columns of a macro read file.
 
     Per read: clk_to_wl from clk 50% to wordline 50%. Per read and bit:
@@ -86,28 +103,71 @@ def read_wave(plan=macro_stimulus.READ_PLAN, access=None, clk_to_wl=None, wl_to_
     if dout_start is None:
         dout_start = [1 - level for level in first.bits]
 
-    signal = macro_stimulus.signals_for(plan)
-    traces = {name: Trace(0.0).digital(signal[name], DRIVER_DELAY) for name in ["clk", "we", "a0"]}
+    pwell_dip = PWELL_DIP if pwell_dip is None else pwell_dip
+    windows = plan == macro_stimulus.READ_PLAN
+    signal = macro_stimulus.signals_for(plan, windows)
+    traces = {name: Trace(0.0).digital(signal[name], DRIVER_DELAY)
+              for name in ["clk"] + macro_readout.PINS}
     traces.update({name: Trace(0.0).digital(signal[name]) for name in macro_readout.EXPECT})
     traces["wl"] = Trace(0.0)
+    traces["wl_en"] = Trace(0.0)
     for bit in range(BITS):
         traces[f"se{bit}"] = Trace(0.0)
         traces[f"dout{bit}"] = Trace(dout_start[bit] * VDD)
     for name in macro_readout.BITLINES:
         traces[name] = Trace(VDD)
+    for name in macro_readout.PWELL:
+        traces[name] = Trace(0.0)
+    cells = macro_stimulus.read_initial()
+    for place in macro_readout.written_cells(plan):
+        traces[macro_readout.cell_name(*place)] = Trace((2 * cells[place] - 1) * VDD)
+
+    # predecode lines of the latched address, settled decode after the
+    # latches open at the clock's fall
+    for name in macro_readout.PREDECODE:
+        traces[name] = Trace(0.0)
+    selected = None
+    for index, cycle in enumerate(plan):
+        lines = {f"low{cycle.address & 7}", f"high{cycle.address >> 3}"}
+        t_open = clock_fall(index - 1) if index else clock_rise(0) - stimulus.T_CYCLE / 2
+        t_new = max(t_open, clock_rise(index) - macro_stimulus.SETUP) + decode
+        for name in macro_readout.PREDECODE:
+            if (name in lines) != (selected is not None and name in selected):
+                traces[name].move(t_new, VDD if name in lines else 0.0)
+        selected = lines
 
     read = 0
     for index, cycle in enumerate(plan):
         t_clk, t_fall = clock_rise(index), clock_fall(index)
+        t_next = clock_rise(index + 1)
+        dip = t_clk + PWELL_DELAY
+        for name in macro_readout.PWELL:
+            traces[name].hold(dip - KICK_HALF_WIDTH, 0.0)
+            traces[name].hold(dip, -2 * pwell_dip[cycle.write])
+            traces[name].hold(dip + KICK_HALF_WIDTH, 0.0)
+        traces["wl_en"].move(t_clk + WL_EN_DELAY, VDD)
         if cycle.write:
-            traces["wl"].move(t_clk + WRITE_WORDLINE, VDD)
+            t_wl = t_clk + WRITE_WORDLINE
+            traces["wl"].move(t_wl, VDD)
             traces["wl"].move(t_fall + WORDLINE_FALL, 0.0)
+            traces["wl_en"].move(t_fall + WORDLINE_FALL / 2, 0.0)
+            for bit, place in zip(cycle.bits, cycle.cells()):
+                column = place[1]
+                kept, pulled = (f"bl{column}", f"blb{column}") if bit else (f"blb{column}", f"bl{column}")
+                traces[pulled].move(t_clk + DRIVE, 0.0)
+                traces[pulled].move(t_fall + SENSE_FALL, VDD)
+                traces[kept].hold(t_wl, VDD)
+                traces[kept].hold(t_wl + cell_flip, VDD - undriven_dip)
+                traces[kept].hold(t_wl + 2 * cell_flip, VDD)
+                if cell_flip < t_next - t_wl:
+                    traces[macro_readout.cell_name(*place)].move(t_wl + cell_flip, (2 * bit - 1) * VDD)
             continue
 
         t_wl = t_clk + clk_to_wl[read]
         t_se = [t_wl + wl_to_se[read][bit] for bit in range(BITS)]
         traces["wl"].move(t_wl, VDD)
         traces["wl"].move(max(t_se) + RAMP, 0.0)
+        traces["wl_en"].move(max(t_se) + RAMP / 2, 0.0)
         for bit in range(BITS):
             traces[f"se{bit}"].move(t_se[bit], VDD)
             traces[f"se{bit}"].move(t_fall + SENSE_FALL, 0.0)
@@ -171,7 +231,7 @@ def sampled(traces, t_end):
 
 def write_wrdata(path, time, columns, names, rows=None):
     """A wr_singlescale, wr_vecnames file; the digital columns come as v(name)."""
-    header = "time " + " ".join(name if name.startswith(("bl", "wl")) else f"v({name})"
+    header = "time " + " ".join(name if name.startswith(("bl", "wl", "cell", "pw", "low", "high")) else f"v({name})"
                                 for name in names)
     data = np.column_stack([time] + [columns[name] for name in names])
     if rows is not None:

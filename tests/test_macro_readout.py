@@ -8,10 +8,15 @@ import pytest
 
 import macro_synthetic
 from macro_synthetic import VDD, grid
-from snapsense import macro_readout, macro_stimulus
+from snapsense import macro_readout, macro_stimulus, stimulus
 from snapsense.waveform import Waveform, WaveformError
 
-READS = 4
+PLAN = macro_stimulus.READ_PLAN
+READS = sum(1 for cycle in PLAN if not cycle.write)
+BITS_READ = 8 * READS
+
+# cycle index of each read
+READ_CYCLES = [index for index, cycle in enumerate(PLAN) if not cycle.write]
 
 
 def planted(base, worst, read, bit, step):
@@ -24,7 +29,7 @@ def planted(base, worst, read, bit, step):
 
 # Unequal tables, each with its worst away from the first and last read
 ACCESS = planted(0.9e-9, 1.37e-9, 2, 5, 20e-12)
-CLK_TO_WL = [0.52e-9, 0.71e-9, 0.64e-9, 0.58e-9]
+CLK_TO_WL = [0.52e-9, 0.71e-9, 0.66e-9, 0.64e-9, 0.55e-9, 0.61e-9, 0.58e-9]
 WL_TO_SE = planted(0.35e-9, 0.47e-9, 1, 6, 5e-12)
 DIFFERENTIAL = planted(0.6, 0.21, 2, 2, 0.05)
 KICK = planted(0.02, 0.09, 1, 4, 0.005)
@@ -70,7 +75,7 @@ def test_known_figures(tmp_path, capsys):
     write_read(tmp_path, time, columns)
     status, figures = run("read", tmp_path, capsys)
     assert status == 0
-    assert figures["bits_ok"] == 32
+    assert figures["bits_ok"] == BITS_READ
     assert figures["access_ns"] == pytest.approx(1.37, abs=1e-3)
     assert figures["clk_to_wl_ps"] == pytest.approx(710, abs=0.2)
     assert figures["wl_to_se_ps"] == pytest.approx(470, abs=0.2)
@@ -82,7 +87,7 @@ def test_known_figures(tmp_path, capsys):
 
 def test_figures_of_even_tables():
     figures = figures_of()
-    assert figures["bits_ok"] == 32
+    assert figures["bits_ok"] == BITS_READ
     assert figures["access"] == pytest.approx(1.0e-9, abs=1e-13)
     assert figures["clk_to_wl"] == pytest.approx(0.6e-9, abs=1e-13)
     assert figures["wl_to_se"] == pytest.approx(0.4e-9, abs=1e-13)
@@ -115,14 +120,14 @@ def test_skew_with_the_latest_sense_enable_first_and_last(latest):
     wl_to_se[1] = [0.38e-9] * 8
     wl_to_se[1][latest] = 0.45e-9
     wl_to_se[1][7 - latest] = 0.36e-9
-    wl_to_se[3][2] = 0.43e-9
+    wl_to_se[5][2] = 0.43e-9
     figures = figures_of(wl_to_se=wl_to_se)
     assert figures["se_skew"] == pytest.approx(90e-12, abs=1e-13)
     assert figures["wl_to_se"] == pytest.approx(0.45e-9, abs=1e-13)
 
 
 def test_skew_is_taken_within_one_read():
-    wl_to_se = [[0.30e-9] * 8, [0.50e-9] * 8, [0.30e-9] * 8, [0.50e-9] * 8]
+    wl_to_se = [[(0.30e-9, 0.50e-9)[number % 2]] * 8 for number in range(READS)]
     figures = figures_of(wl_to_se=wl_to_se)
     assert figures["se_skew"] == pytest.approx(0, abs=1e-13)
     assert figures["wl_to_se"] == pytest.approx(0.50e-9, abs=1e-13)
@@ -134,11 +139,14 @@ def test_access_counts_from_the_clock_not_the_wordline():
 
 
 def test_access_is_taken_where_dout_settles():
-    # dout3 of the second read crosses near 1 ns, falls back and settles by 1.6 ns
+    # dout3 of the third read crosses near 1 ns, falls back and settles by 1.6 ns
     time, columns = macro_synthetic.read_wave(**known())
-    t_clk = macro_synthetic.clock_rise(3)
+    number = 2
+    t_clk = macro_synthetic.clock_rise(READ_CYCLES[number])
     back = (time > t_clk + 1.0e-9) & (time < t_clk + 1.6e-9)
-    columns["dout3"] = np.where(back, 0.2 * VDD, columns["dout3"])
+    level = PLAN[READ_CYCLES[number]].bits[3]
+    assert level != PLAN[READ_CYCLES[number - 1]].bits[3]
+    columns["dout3"] = np.where(back, (0.8 - 0.6 * level) * VDD, columns["dout3"])
     figures = macro_readout.read_figures(Waveform(time, columns), VDD)
     assert figures["access"] == pytest.approx(1.55e-9, abs=0.06e-9)
 
@@ -156,8 +164,8 @@ def test_swapped_bitlines_give_a_negative_differential(tmp_path, capsys):
 def test_unselected_columns_do_not_count():
     # each bit's neighbour column points the other way during every read
     time, columns = macro_synthetic.read_wave(**known())
-    for number, cycle in enumerate(macro_stimulus.IDD_PLAN):
-        index = 2 * number + 1
+    for index in READ_CYCLES:
+        cycle = PLAN[index]
         window = (time > macro_synthetic.clock_rise(index)) & (time < macro_synthetic.clock_rise(index + 1))
         for bit in range(8):
             selected = 2 * bit + cycle.column
@@ -169,22 +177,38 @@ def test_unselected_columns_do_not_count():
     assert figures["kick"] == pytest.approx(0.09, abs=1e-6)
 
 
+def wrong_after(stuck):
+    """Bits that a dout left stuck in the reads of stuck gets wrong."""
+    reads = [cycle.bits for cycle in PLAN if not cycle.write]
+    wrong = 0
+    for bit in range(8):
+        level = 1 - reads[0][bit]
+        for number, word in enumerate(reads):
+            if (number, bit) not in stuck:
+                level = word[bit]
+            wrong += level != word[bit]
+    return wrong
+
+
 def test_wrong_bits_are_counted(tmp_path, capsys):
-    # bit 3 stays low in the read of FF, and bit 6 high in the last read of FF
-    time, columns = macro_synthetic.read_wave(**known(), stuck={(1, 3), (3, 6)})
+    # bit 3 stays in the second read, and bit 5 in the fourth, where both move
+    stuck = {(1, 3), (3, 5)}
+    assert wrong_after(stuck) >= 2
+    time, columns = macro_synthetic.read_wave(**known(), stuck=stuck)
     write_read(tmp_path, time, columns)
     status, figures = run("read", tmp_path, capsys)
     assert status == 0
-    assert figures["bits_ok"] == 30
+    assert figures["bits_ok"] == BITS_READ - wrong_after(stuck)
     assert figures["access_ns"] == pytest.approx(1.37, abs=1e-3)
     assert figures["dv_se_mv"] == pytest.approx(210, abs=0.1)
 
 
 def test_late_dout_is_a_wrong_bit():
+    # bit 0 moves again in the second read
     access = [row[:] for row in ACCESS]
-    access[0][4] = 11e-9
+    access[0][0] = 11e-9
     figures = figures_of(**known(access=access))
-    assert figures["bits_ok"] == 31
+    assert figures["bits_ok"] == BITS_READ - 1
     assert figures["access"] == pytest.approx(1.37e-9, abs=1e-13)
 
 
@@ -203,8 +227,65 @@ def test_dout_that_never_moves_prints_bits_and_fails(tmp_path, capsys):
     write_read(tmp_path, time, columns)
     status, figures = run("read", tmp_path, capsys)
     assert status == 1
-    assert figures["bits_ok"] == 16
+    assert figures["bits_ok"] == BITS_READ - wrong_after(stuck)
     assert "access_ns" not in figures
+
+
+# ----------------------------------------------------------------------------
+# Writes, p-well and input timing
+# ----------------------------------------------------------------------------
+
+def test_write_ripple_and_input_figures(tmp_path, capsys):
+    time, columns = macro_synthetic.read_wave(**known())
+    write_read(tmp_path, time, columns)
+    status, figures = run("read", tmp_path, capsys)
+    assert status == 0
+    undriven = 100 * (VDD - macro_synthetic.UNDRIVEN_DIP) / VDD
+    assert figures["write_undriven_min_pct"] == pytest.approx(undriven, abs=0.01)
+    assert figures["write_driven_at_wl_mv"] == pytest.approx(0, abs=0.1)
+    margin = (stimulus.T_HIGH + macro_synthetic.WORDLINE_FALL - macro_synthetic.WRITE_WORDLINE
+              - macro_synthetic.CELL_FLIP)
+    assert figures["write_margin_ns"] == pytest.approx(margin * 1e9, abs=1e-3)
+    assert figures["pwell_ripple_read_mv"] == pytest.approx(6, abs=0.01)
+    assert figures["pwell_ripple_write_mv"] == pytest.approx(9, abs=0.01)
+    assert figures["pwell_ripple_mv"] == pytest.approx(9, abs=0.01)
+    assert figures["input_hold_ps"] == pytest.approx(macro_stimulus.HOLD * 1e12, abs=0.2)
+    assert figures["input_setup_ps"] == pytest.approx(macro_stimulus.SETUP * 1e12, abs=0.2)
+    settle = macro_stimulus.SETUP - macro_synthetic.DECODE - 0.4 * macro_synthetic.RAMP
+    assert figures["setup_margin_ps"] == pytest.approx((macro_synthetic.WL_EN_DELAY + settle) * 1e12, abs=0.2)
+
+
+def test_reads_set_the_ripple_where_they_dip_deeper():
+    time, columns = macro_synthetic.read_wave(**known(), pwell_dip={False: 0.011, True: 0.004})
+    ripple = macro_readout.ripple_figures(Waveform(time, columns), PLAN, VDD, stimulus.stop_time(PLAN))
+    assert ripple["read"] == pytest.approx(0.011, abs=1e-6)
+    assert ripple["write"] == pytest.approx(0.004, abs=1e-6)
+
+
+def test_deeper_undriven_dip_lowers_the_write_figure():
+    time, columns = macro_synthetic.read_wave(**known(), undriven_dip=0.5)
+    writes = macro_readout.write_figures(Waveform(time, columns), PLAN, VDD)
+    assert writes["undriven"] == pytest.approx(VDD - 0.5, abs=1e-6)
+
+
+def test_a_cell_that_flips_after_the_wordline_has_a_negative_margin():
+    flip = stimulus.T_HIGH + macro_synthetic.WORDLINE_FALL - macro_synthetic.WRITE_WORDLINE + 0.3e-9
+    time, columns = macro_synthetic.read_wave(**known(), cell_flip=flip)
+    writes = macro_readout.write_figures(Waveform(time, columns), PLAN, VDD)
+    assert writes["margin"] == pytest.approx(-0.3e-9, abs=1e-12)
+
+
+def test_a_cell_that_never_flips_has_a_negative_margin():
+    time, columns = macro_synthetic.read_wave(**known(), cell_flip=30e-9)
+    writes = macro_readout.write_figures(Waveform(time, columns), PLAN, VDD)
+    assert writes["margin"] < -5e-9
+
+
+def test_a_late_predecode_gives_a_negative_setup_margin():
+    time, columns = macro_synthetic.read_wave(**known(), decode=2.0e-9)
+    setup = macro_readout.setup_figures(Waveform(time, columns), PLAN, VDD)
+    late = 2.0e-9 - macro_stimulus.SETUP + 0.4 * macro_synthetic.RAMP
+    assert setup["margin"] == pytest.approx(macro_synthetic.WL_EN_DELAY - late, abs=1e-12)
 
 
 # ----------------------------------------------------------------------------
@@ -241,7 +322,7 @@ def test_inverted_sense_enable_fails():
 
 def test_missing_sense_enable_fails():
     time, columns = macro_synthetic.read_wave(**known())
-    window = (time > macro_synthetic.clock_rise(5)) & (time < macro_synthetic.clock_rise(6))
+    window = (time > macro_synthetic.clock_rise(READ_CYCLES[1])) & (time < macro_synthetic.clock_rise(READ_CYCLES[2]))
     columns["se5"][window] = 0
     fails(time, columns)
 
@@ -251,7 +332,7 @@ def test_sense_enable_in_a_write_is_an_extra_read():
     t_clk = macro_synthetic.clock_rise(2)
     pulse = (time > t_clk + 1e-9) & (time < t_clk + 2e-9)
     columns["se0"] = np.where(pulse, VDD, columns["se0"])
-    with pytest.raises(WaveformError, match="5 reads, the plan has 4"):
+    with pytest.raises(WaveformError, match=f"{READS + 1} reads, the plan has {READS}"):
         macro_readout.read_figures(Waveform(time, columns), VDD)
 
 

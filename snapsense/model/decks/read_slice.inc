@@ -26,8 +26,9 @@ xcol1 bl1 blb1
 + vdd 0 pw vdd column16
 
 xcsel_inv  csel   0 0 vdd vdd csel_b  sky130_fd_sc_hd__inv_1
-xwrite0    bl0 blb0 din we csel_b clk vdd 0  write_driver
-xwrite1    bl1 blb1 din we csel   clk vdd 0  write_driver
+xwen       clk    we  0 0 vdd vdd wen_b   sky130_fd_sc_hd__nand2_1
+xwrite0    bl0 blb0 din wen_b csel   vdd 0  write_driver
+xwrite1    bl1 blb1 din wen_b csel_b vdd 0  write_driver
 xcore      bl0 blb0 bl1 blb1 clk se csel dout vdd 0  read_core
 
 * ----------------------------------------------------------------------------
