@@ -160,16 +160,6 @@ def test_seeded_header_needs_a_seed():
         misdetect.seeded_header(HEADER.replace("seed=7 ", ""), 0)
 
 
-def test_cell_library(tmp_path):
-    library = tmp_path / "sky130A" / misdetect.CELL_LIBRARY
-    library.parent.mkdir(parents=True)
-    library.write_text("* cells\n")
-    header = HEADER.replace("/kit", str(tmp_path))
-    assert misdetect.cell_library(header) == library
-    with pytest.raises(SimulationError):
-        misdetect.cell_library(HEADER.replace("/kit", str(tmp_path / "none")))
-
-
 # ----------------------------------------------------------------------------
 # Regions and bins
 # ----------------------------------------------------------------------------

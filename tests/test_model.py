@@ -635,6 +635,23 @@ def test_param_value_fails(text):
         spice.param_value(text, "a")
 
 
+def test_cell_library(tmp_path):
+    library = tmp_path / "sky130A" / spice.CELL_LIBRARY
+    library.parent.mkdir(parents=True)
+    library.write_text("* cells\n")
+    header = f".include {tmp_path}/sky130A/libs.tech/combined/continuous/models_fet.spice\n"
+    assert spice.cell_library(header) == library
+    with pytest.raises(spice.SimulationError):
+        spice.cell_library(header.replace(str(tmp_path), str(tmp_path / "none")))
+
+
+def test_body_fills_every_field():
+    text = spice.body("timer_read", library="/kit/cells.spice", stimulus="/build/timer.inc")
+    assert ".include /kit/cells.spice" in text and ".include /build/timer.inc" in text
+    with pytest.raises(spice.SimulationError, match="@stimulus@"):
+        spice.body("timer_read", library="/kit/cells.spice")
+
+
 def test_leaking_cells_of_the_read_data():
     assert bench.leaking_cells(bench.deck_file("read_data.inc")) == 15
 

@@ -7,19 +7,16 @@ import re
 import sys
 import time
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
 from snapsense import stimulus
 from snapsense.model import spice
-from snapsense.model.spice import ROOT, SimulationError, spice_number
+from snapsense.model.spice import ROOT, SimulationError, body, cell_library, spice_number
 from snapsense.waveform import WaveformError, load, read_table
 
-BODIES = spice.DECKS
 BENCH_INCLUDE = ROOT / "benches" / "supplies.inc"
 CALIBRATE_DECK = ROOT / "benches" / "calibrate.sp"
-CELL_LIBRARY = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 FBB, ZBB, RBB = 0, 1, 2
 
@@ -377,28 +374,6 @@ def seeded_header(text, index):
     seed = int(re.search(r"\bseed=(\d+)", line).group(1))
     lines[found[0]] = re.sub(r"\bseed=\d+", f"seed={seed * 1000 + index + 1}", line)
     return "\n".join(lines) + "\n"
-
-
-def cell_library(header_text):
-    """The kit's standard-cell netlist, beside the models that the header
-    includes, for the comparators' loads."""
-    for line in header_text.splitlines():
-        match = re.match(r"\s*\.include\s+(\S+)/libs\.tech/", line, re.IGNORECASE)
-        if match:
-            path = Path(match.group(1)) / CELL_LIBRARY
-            if path.exists():
-                return path
-    raise SimulationError(f"no {CELL_LIBRARY} beside the header's models")
-
-
-def body(name, **fields):
-    text = (BODIES / f"{name}.sp").read_text()
-    for key, value in fields.items():
-        text = text.replace(f"@{key}@", str(value))
-    left = re.findall(r"@\w+@", text)
-    if left:
-        raise SimulationError(f"{name}.sp: {', '.join(sorted(set(left)))} not filled")
-    return text
 
 
 def sweep_text(low, high, step):

@@ -15,6 +15,7 @@ from snapsense.waveform import WaveformError, read_table
 
 ROOT = Path(__file__).resolve().parents[2]
 DECKS = Path(__file__).resolve().parent / "decks"
+CELL_LIBRARY = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
                "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -100,6 +101,34 @@ def param_value(text, name, known=None):
         return known[word]
 
     return value(name, frozenset())
+
+
+# ----------------------------------------------------------------------------
+# Deck bodies
+# ----------------------------------------------------------------------------
+
+def cell_library(header_text):
+    """The kit's standard-cell netlist, beside the models that the header
+    includes."""
+    for line in header_text.splitlines():
+        match = re.match(r"\s*\.include\s+(\S+)/libs\.tech/", line, re.IGNORECASE)
+        if match:
+            path = Path(match.group(1)) / CELL_LIBRARY
+            if path.exists():
+                return path
+    raise SimulationError(f"no {CELL_LIBRARY} beside the header's models")
+
+
+def body(name, **fields):
+    """decks/NAME.sp with each @FIELD@ filled in, every one of which must
+    be given."""
+    text = (DECKS / f"{name}.sp").read_text()
+    for key, value in fields.items():
+        text = text.replace(f"@{key}@", str(value))
+    left = re.findall(r"@\w+@", text)
+    if left:
+        raise SimulationError(f"{name}.sp: {', '.join(sorted(set(left)))} not filled")
+    return text
 
 
 # ----------------------------------------------------------------------------

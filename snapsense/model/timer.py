@@ -11,7 +11,7 @@ import numpy as np
 from scipy.integrate import solve_ivp
 
 from snapsense import macro_readout, macro_stimulus, stimulus
-from snapsense.model import bitline, misdetect, spice
+from snapsense.model import bitline, spice
 from snapsense.waveform import WaveformError, crossings, first_crossing, load
 
 STIMULUS = spice.ROOT / "build" / "stimulus" / "timer_stimulus.inc"
@@ -325,8 +325,8 @@ def model_read(read, cell, capacitance, replica_capacitance, trip_level, on_rwl,
 def deck_body(name, corner):
     if not STIMULUS.exists():
         raise spice.SimulationError(f"{STIMULUS}: missing, make stimulus writes it")
-    return misdetect.body(name, library=misdetect.cell_library(corner.header.read_text()),
-                          stimulus=STIMULUS)
+    return spice.body(name, library=spice.cell_library(corner.header.read_text()),
+                      stimulus=STIMULUS)
 
 
 def figures(corner, cell, capacitance, coupling, sense):
