@@ -36,6 +36,10 @@ WINDOW = 2e-6
 NODE = 160e-15
 FINGERS = 16
 
+# dies 0.05 sigma either side of both region edges, and their regions
+EDGE_DIES = [-1.55, -1.45, 1.45, 1.55]
+EDGE_REGIONS = [FBB, ZBB, ZBB, RBB]
+
 
 # ----------------------------------------------------------------------------
 # Synthetic monitor
@@ -45,21 +49,28 @@ def current_at(z, die_slope=0.4, nominal=1e-9):
     return nominal * np.exp(die_slope * z)
 
 
-def discharge_at(z):
-    return FINGERS * current_at(z) * WINDOW / NODE
+def node_at(z, node_slope=0.0):
+    return NODE * (1 + node_slope * np.asarray(z))
 
 
-def synthetic_monitor(offset_sigma=3e-3):
-    """Finger current flat in V and exponential in z, references at the
-    discharges of the region edges."""
+def discharge_at(z, node_slope=0.0, replica_factor=1.0):
+    return replica_factor * FINGERS * current_at(z) * WINDOW / node_at(z, node_slope)
+
+
+def synthetic_monitor(offset_sigma=3e-3, node_slope=0.0, replica_factor=1.0):
+    """Finger current flat in V and exponential in z, node capacitance
+    linear in z, references at the discharges of the region edges for a
+    replica that draws replica_factor times its nominal current."""
     grid = np.linspace(-3, 3, 25)
     levels = np.linspace(VPRE, 0.2, 201)
     log_current = np.log(current_at(grid))[:, None] * np.ones(len(levels))
+    node_grid = np.array([-3.0, 0.0, 3.0])
+    edges = [discharge_at(edge, node_slope, replica_factor) for edge in (-1.5, 1.5)]
     return Monitor(die_grid=grid, levels=levels, log_current=log_current,
-                   node_grid=np.array([-3.0, 3.0]),
-                   capacitance=np.full((2, len(levels)), NODE), finger_sigma=0.3,
-                   offset_hi=(0.0, offset_sigma), offset_lo=(0.0, offset_sigma),
-                   vref_hi=VPRE - discharge_at(-1.5), vref_lo=VPRE - discharge_at(1.5),
+                   node_grid=node_grid,
+                   capacitance=node_at(node_grid, node_slope)[:, None] * np.ones(len(levels)),
+                   finger_sigma=0.3, offset_hi=(0.0, offset_sigma), offset_lo=(0.0, offset_sigma),
+                   vref_hi=VPRE - edges[0], vref_lo=VPRE - edges[1],
                    window=WINDOW, fingers=FINGERS)
 
 
@@ -268,6 +279,24 @@ def test_interpolate_dies(values):
 def test_synthetic_references_bin_the_nominal_corners():
     monitor = synthetic_monitor()
     assert list(nominal_bins(monitor, [-3, -2, 0, 2, 3])) == [FBB, FBB, ZBB, RBB, RBB]
+
+
+def test_node_capacitance_is_taken_at_the_die():
+    monitor = synthetic_monitor(offset_sigma=0.0, node_slope=0.1)
+    assert list(nominal_bins(monitor, EDGE_DIES)) == EDGE_REGIONS
+
+
+def test_finger_spread_raises_the_mean_current():
+    # References set for exp(sigma^2 / 2) times the median current bin the
+    # edge dies correctly only when the many-finger factor multiplies it.
+    sigma = 0.3
+    monitor = synthetic_monitor(offset_sigma=0.0, replica_factor=np.exp(sigma ** 2 / 2))
+    monitor.finger_sigma = sigma
+    count = len(EDGE_DIES)
+    factor = misdetect.finger_factor(None, None, sigma, count)
+    codes = misdetect.bins(monitor, np.array(EDGE_DIES), factor, np.zeros(count), np.zeros(count))
+    assert list(codes) == EDGE_REGIONS
+    assert misdetect.misdetection(monitor, None, dies=20_000) == 0
 
 
 def test_die_far_inside_a_region_is_never_misbinned():
