@@ -646,10 +646,10 @@ def test_cell_library(tmp_path):
 
 
 def test_body_fills_every_field():
-    text = spice.body("timer_read", library="/kit/cells.spice", stimulus="/build/timer.inc")
-    assert ".include /kit/cells.spice" in text and ".include /build/timer.inc" in text
-    with pytest.raises(spice.SimulationError, match="@stimulus@"):
-        spice.body("timer_read", library="/kit/cells.spice")
+    text = spice.body("replica_charge", library="/kit/cells.spice")
+    assert ".include /kit/cells.spice" in text
+    with pytest.raises(spice.SimulationError, match="@library@"):
+        spice.body("replica_charge")
 
 
 def test_leaking_cells_of_the_read_data():

@@ -82,6 +82,38 @@ def test_trip_level_above_the_start_fails():
         timer.replica_discharge(cell, constant(38e-15), open_wordline, VDD, 0.0, VDD + 0.1, 4, 12)
 
 
+def mux_table(conductance):
+    bl, sense = np.meshgrid(LEVELS, LEVELS, indexing="ij")
+    return bitline.MuxCurrent(LEVELS, LEVELS, conductance * (sense - bl))
+
+
+def test_replica_sense_node_behind_an_open_mux_drops_out_of_the_load():
+    current, whole, node = 50e-6, 38e-15, 10e-15
+    cell = table(lambda wl, bl: current * (wl > 0.9))
+    sense = bitline.SenseNode(mux_table(0.0), constant(node))
+    result = timer.replica_discharge(cell, constant(whole), open_wordline, VDD, 0.0, TRIP, 4, 12,
+                                     sense=sense)
+    assert result.trip == pytest.approx((whole - node) * (VDD - TRIP) / (4 * current), rel=1e-6)
+    assert np.all(result.sense == VDD)
+
+
+def test_replica_sense_node_behind_a_closed_mux_keeps_the_whole_load():
+    current, whole, node = 50e-6, 38e-15, 10e-15
+    cell = table(lambda wl, bl: current * (wl > 0.9))
+    sense = bitline.SenseNode(mux_table(1.0), constant(node))
+    result = timer.replica_discharge(cell, constant(whole), open_wordline, VDD, 0.0, TRIP, 4, 12,
+                                     sense=sense)
+    assert result.trip == pytest.approx(whole * (VDD - TRIP) / (4 * current), rel=1e-3)
+
+
+def test_replica_sense_node_that_holds_the_whole_load_fails():
+    cell = table(lambda wl, bl: 50e-6 + 0 * wl)
+    sense = bitline.SenseNode(mux_table(1e-4), constant(38e-15))
+    with pytest.raises(bitline.TableError, match="whole replica bitline load"):
+        timer.replica_discharge(cell, constant(38e-15), open_wordline, VDD, 0.0, TRIP, 4, 12,
+                                sense=sense)
+
+
 def test_rise_holds_its_ends():
     rise = timer.Rise(np.array([-0.1e-9, 0.0, 0.1e-9]), np.array([0.0, VDD / 2, VDD]))
     assert rise(-1e-9) == 0.0
@@ -108,6 +140,18 @@ def test_model_sense_enable_is_trip_plus_the_transistors_buffer():
     assert model.replica.trip == pytest.approx(trip, abs=0.2e-12)
     assert model.sense == pytest.approx(trip + buffer, abs=0.2e-12)
     assert model.differential == pytest.approx(current * (trip + buffer) / c_bl, rel=2e-3)
+
+
+def test_model_replica_starts_at_the_release():
+    current, c_rbl, release = 40e-6, 38e-15, 0.06
+    cell = table(lambda wl, bl: current * (wl > 0.9))
+    read = synthetic_read(0.25e-9)
+    arguments = (cell, constant(30e-15), constant(c_rbl), TRIP, 4, 12, VDD)
+    released = timer.model_read(read, *arguments, release=release)
+    held = timer.model_read(read, *arguments)
+    assert released.replica.level[0] == pytest.approx(VDD + release)
+    assert released.replica.trip - held.replica.trip == pytest.approx(
+        c_rbl * release / (4 * current), rel=1e-3)
 
 
 def test_model_leakage_on_the_read_side_widens_the_differential():
@@ -223,10 +267,50 @@ def test_detector_that_never_trips_fails(tmp_path):
         timer.read_trip(path, VDD)
 
 
-def test_replica_charge_table(tmp_path):
+def replica_ramp(sign=1.0, threshold=0.7):
+    """Columns of replica_charge.dat: 38 fF on rbl, 10 fF of it behind a mux
+    that carries the sense node along above threshold and lets go below.
+    The mux current is given by its size, signed by sign."""
+    columns = synthetic.bitline_ramp(38e-15, 3e-9, 0.0)
+    slope = np.gradient(columns["level"], columns["time"])
+    following = columns["level"] > threshold
+    columns["mux"] = sign * np.abs(10e-15 * slope) * following
+    columns["sense"] = np.where(following, columns["level"] - 1e-3 * np.sign(slope), threshold)
+    return columns
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_replica_charge_table(tmp_path, sign):
     path = tmp_path / "replica_charge.dat"
-    synthetic.write_columns(path, synthetic.bitline_ramp(38e-15, 3e-9, 0.0), ["time", "level", "into"])
-    assert np.mean(timer.read_charge(path, VDD).value) == pytest.approx(38e-15, rel=1e-3)
+    synthetic.write_columns(path, replica_ramp(sign), ["time", "level", "into", "mux", "sense"])
+    load = timer.read_charge(path, VDD)
+    assert np.mean(load.whole.value) == pytest.approx(38e-15, rel=1e-3)
+    assert load.sense(VDD) == pytest.approx(10e-15, rel=1e-3)
+    assert load.sense(1.2) == pytest.approx(10e-15, rel=1e-3)
+    assert load.sense(0.3) == pytest.approx(0.1e-15, rel=1e-3)
+
+
+def test_replica_charge_without_a_sense_node_fails(tmp_path):
+    path = tmp_path / "replica_charge.dat"
+    columns = replica_ramp()
+    columns["mux"] = np.zeros_like(columns["mux"])
+    synthetic.write_columns(path, columns, ["time", "level", "into", "mux", "sense"])
+    with pytest.raises(spice.SimulationError, match="sense node holds"):
+        timer.read_charge(path, VDD)
+
+
+def test_replica_release(tmp_path):
+    path = tmp_path / "replica_release.dat"
+    time = np.linspace(0, 1.5e-9, 301)
+    pre_b = np.interp(time, [0, 0.4e-9, 0.5e-9, 1.5e-9], [0, 0, VDD, VDD])
+    synthetic.write_columns(path, {"time": time, "rbl": VDD + 0.03 * pre_b / VDD,
+                                   "supply": np.full_like(time, VDD - 0.001), "pre_b": pre_b})
+    assert timer.read_release(path, VDD) == pytest.approx(0.031)
+
+    synthetic.write_columns(path, {"time": time, "rbl": np.full_like(time, VDD),
+                                   "supply": np.full_like(time, VDD), "pre_b": np.zeros_like(time)})
+    with pytest.raises(spice.SimulationError, match="does not let go"):
+        timer.read_release(path, VDD)
 
 
 # ----------------------------------------------------------------------------
@@ -357,6 +441,36 @@ def test_timer_table_of_the_testbench_plan(tmp_path):
     assert reads[0].differential == pytest.approx(0.23, abs=1e-6)
     assert reads[0].trip == pytest.approx(expected[0]["trip"], abs=0.1e-12)
     assert (reads[0].row, reads[0].column, reads[0].bit) == (0, 1, 1)
+
+
+def test_timer_table_with_long_steps_fails(tmp_path):
+    path = tmp_path / "timer_read.dat"
+    write_timer(path)
+    assert len(timer.read_timer(path, VDD, TRIP, PLAN, max_step=macro_synthetic.COARSE)) == READS
+    with pytest.raises(spice.SimulationError, match="steps of"):
+        timer.read_timer(path, VDD, TRIP, PLAN, max_step=timer.READ_STEP)
+
+
+def test_read_marks_cover_the_read():
+    lines = timer.read_marks().splitlines()
+    assert lines[0].startswith("vmarks") and lines[-1].startswith("rmarks")
+    values = [float(value) for line in lines[1:-2] for value in line[1:].split()]
+    times = np.array(values[0::2])
+    start = stimulus.T_FIRST_CYCLE
+    assert times[0] == pytest.approx(start) and times[-1] == pytest.approx(start + timer.READ_WINDOW)
+    assert np.max(np.diff(times)) == pytest.approx(timer.READ_STEP, rel=1e-3)
+    assert not any(values[1::2])
+
+
+def test_read_marks_need_a_read():
+    with pytest.raises(spice.SimulationError, match="no read"):
+        timer.read_marks([cycle for cycle in PLAN if cycle.write])
+
+
+def test_timer_deck_takes_its_marks():
+    text = spice.body("timer_read", library="/kit/cells.spice", stimulus="/build/timer.inc",
+                      marks=timer.read_marks())
+    assert "\nvmarks   marks 0 pwl(0 0\n" in text
 
 
 def test_timer_columns_hold_the_readouts():

@@ -23,6 +23,11 @@ REPLICA_CELL = "replica_cell"
 
 TRIP_LIMIT = 5e-9
 TRIP_STEP = 1e-12
+SENSE_FLOOR = 0.01
+
+# Fine steps from each read's clock edge to past its sense enable
+READ_WINDOW = 1.5e-9
+READ_STEP = 2e-12
 
 
 # ----------------------------------------------------------------------------
@@ -179,9 +184,48 @@ def read_trip(path, vdd):
     return float(falls[0])
 
 
+@dataclass
+class ReplicaLoad:
+    """rbl's whole load on a slow ramp, and the part of it that lies behind
+    the mux on the replica's sense node."""
+    whole: bitline.Capacitance
+    sense: bitline.Capacitance
+
+
 def read_charge(path, vdd):
-    time, level, current = spice.read_ramp(path, vdd, ["into"])
-    return bitline.capacitance_from_ramps(time, level, current["into"], span=(0.0, vdd))
+    """rbl's load from its ramp, with the sense node's share from the mux
+    current. The kit model reports the mux's drain current on its own
+    choice of source and drain, so its sign does not say which way it
+    flows. The current into the sense node is taken from its size and from
+    the side that stands higher."""
+    time, level, current = spice.read_ramp(path, vdd, ["into", "mux", "sense"])
+    span = (0.0, vdd)
+    whole = bitline.capacitance_from_ramps(time, level, current["into"], span=span)
+    into_sense = np.abs(current["mux"]) * np.sign(level - current["sense"])
+    sense = bitline.capacitance_from_ramps(time, level, into_sense, span=span)
+
+    # Below the mux's threshold the sense node stops following rbl and its
+    # share falls to the noise of the difference. The share is held at a
+    # hundredth of its value at vdd there to keep it positive, since the
+    # sense node never falls that far before the detector trips.
+    at_top = sense(vdd)
+    if not 0 < at_top < whole(vdd):
+        raise spice.SimulationError(f"{Path(path).name}: the sense node holds "
+                                    f"{1e15 * at_top:.3g} fF of rbl's {1e15 * whole(vdd):.3g} fF")
+    sense.value = np.maximum(sense.value, SENSE_FLOOR * at_top)
+    return ReplicaLoad(whole, sense)
+
+
+def read_release(path, vdd):
+    """rbl above vdd once the precharge has let go of it."""
+    name = Path(path).name
+    try:
+        wave = load(path, ["rbl", "supply", "pre_b"])
+    except WaveformError as error:
+        raise spice.SimulationError(f"{name}: {error}") from error
+    if not wave["pre_b"][0] < vdd / 2 < wave["pre_b"][-1]:
+        raise spice.SimulationError(f"{name}: the precharge does not let go of rbl")
+    return float(wave["rbl"][-1] - wave["supply"][-1])
 
 
 @dataclass
@@ -222,9 +266,10 @@ def rise(time, level, vdd, name):
     return Rise(time[:top + 1].copy(), level[:top + 1].copy())
 
 
-def read_timer(path, vdd, trip_level, plan=PLAN):
+def read_timer(path, vdd, trip_level, plan=PLAN, max_step=None):
     """Every read of the timer slice's run, as macro_readout's timer mode
-    takes it, with rbl's fall through trip_level and both wordline rises."""
+    takes it, with rbl's fall through trip_level and both wordline rises.
+    With max_step given, no step from clk to se may be longer."""
     name = Path(path).name
     try:
         wave = load(path, COLUMNS, stimulus.stop_time(plan))
@@ -243,6 +288,9 @@ def read_timer(path, vdd, trip_level, plan=PLAN):
                                         f"between clk and se {where}")
         window = (wave.time >= word.t_clk) & (wave.time <= bit.t_se)
         time = wave.time[window] - word.t_wl
+        if max_step is not None and np.max(np.diff(time)) > max_step * (1 + 1e-6):
+            raise spice.SimulationError(f"{name}: steps of {1e12 * np.max(np.diff(time)):.3g} ps "
+                                        f"between clk and se {where}")
         rises = {signal: rise(time, wave[signal][window], vdd, f"{name}: {signal} {where}")
                  for signal in ("wl", "rwl")}
         reads.append(TimerRead(row=cycle.row, column=bit.column, bit=bit.expected,
@@ -257,7 +305,8 @@ def worst_read(reads):
 
 
 # ----------------------------------------------------------------------------
-# C_RBL(V) dV/dt = -k I_cell(V_rwl(t), V) - (n - k) I_cell(0, V)
+# C_RBL(V) dV/dt = -k I_cell(V_rwl(t), V) - (n - k) I_cell(0, V) + I_mux(V_s, V)
+# C_S(V_s) dV_s/dt = -I_mux(V_s, V)
 # ----------------------------------------------------------------------------
 
 @dataclass
@@ -265,31 +314,49 @@ class ReplicaDischarge:
     time: np.ndarray
     level: np.ndarray
     trip: float
+    sense: np.ndarray = None
 
 
 def replica_discharge(cell, capacitance, wordline, v_start, t_start, trip_level, read_cells,
-                      idle_cells, limit=TRIP_LIMIT, max_step=TRIP_STEP):
+                      idle_cells, limit=TRIP_LIMIT, max_step=TRIP_STEP, sense=None):
     """rbl from v_start until it falls to trip_level, with read_cells cells
-    on the replica wordline and idle_cells with their gate low."""
+    on the replica wordline and idle_cells with their gate low. With sense
+    given, rbl keeps its load less the sense node's and drives the sense
+    node, from v_start as well, through the mux."""
     if not trip_level < v_start:
         raise bitline.TableError(f"the trip level {trip_level:.3g} V is not below {v_start:.3g} V")
+    if sense is None:
+        own = capacitance
+    else:
+        own = capacitance.less(sense.capacitance)
+        if np.any(own.value <= 0):
+            raise bitline.TableError("the sense node holds the whole replica bitline load")
 
-    def rate(t, level):
-        current = read_cells * cell(wordline(t), level[0]) + idle_cells * cell(0.0, level[0])
-        return [-current / capacitance(level[0])]
+    def cells(t, level):
+        return read_cells * cell(wordline(t), level) + idle_cells * cell(0.0, level)
 
-    def tripped(t, level):
-        return level[0] - trip_level
+    def rate(t, levels):
+        return [-cells(t, levels[0]) / own(levels[0])]
+
+    def rate_with_sense(t, levels):
+        level, sense_level = levels
+        mux = sense.mux(sense_level, level)
+        return [(mux - cells(t, level)) / own(level), -mux / sense.capacitance(sense_level)]
+
+    def tripped(t, levels):
+        return levels[0] - trip_level
 
     tripped.terminal = True
     tripped.direction = -1
-    solution = solve_ivp(rate, (t_start, t_start + limit), [v_start], events=tripped,
-                         rtol=1e-8, atol=1e-9, max_step=max_step)
+    start = [v_start] if sense is None else [v_start, v_start]
+    solution = solve_ivp(rate if sense is None else rate_with_sense, (t_start, t_start + limit),
+                         start, events=tripped, rtol=1e-8, atol=1e-9, max_step=max_step)
     if not solution.success:
         raise bitline.TableError(f"integration failed: {solution.message}")
     if not len(solution.t_events[0]):
         raise bitline.TableError(f"rbl does not reach {trip_level:.3g} V within {1e9 * limit:.3g} ns")
-    return ReplicaDischarge(solution.t, solution.y[0], float(solution.t_events[0][0]))
+    return ReplicaDischarge(solution.t, solution.y[0], float(solution.t_events[0][0]),
+                            None if sense is None else solution.y[1])
 
 
 @dataclass
@@ -304,11 +371,12 @@ class TimerModel:
 
 
 def model_read(read, cell, capacitance, replica_capacitance, trip_level, on_rwl, idle, vdd,
-               assisting=0, leaking=0, coupling=0.0, sense=None):
+               assisting=0, leaking=0, coupling=0.0, sense=None, replica_sense=None, release=0.0):
     """The model's sense enable, t_trip + t_buffer with t_buffer the
-    transistors', and the read bitline's differential there."""
-    replica = replica_discharge(cell, replica_capacitance, read.replica_wordline, vdd, read.start,
-                                trip_level, on_rwl, idle)
+    transistors', and the read bitline's differential there. rbl starts
+    release above vdd, where the precharge leaves it."""
+    replica = replica_discharge(cell, replica_capacitance, read.replica_wordline, vdd + release,
+                                read.start, trip_level, on_rwl, idle, sense=replica_sense)
     t_se = replica.trip + read.buffer
     if not t_se > read.start:
         raise bitline.TableError("the model's sense enable comes before the clock")
@@ -322,37 +390,64 @@ def model_read(read, cell, capacitance, replica_capacitance, trip_level, on_rwl,
 # Simulations and figures
 # ----------------------------------------------------------------------------
 
-def deck_body(name, corner):
+def read_marks(plan=PLAN, window=READ_WINDOW, step=READ_STEP):
+    """A source on a node of its own with a corner every step through each
+    read's window. ngspice takes each corner as a breakpoint, so it takes no
+    longer step there and keeps its own steps elsewhere."""
+    times = []
+    for index, cycle in enumerate(plan):
+        if not cycle.write:
+            start = stimulus.first_cycle_time(plan) + index * stimulus.T_CYCLE
+            times += list(start + step * np.arange(round(window / step) + 1))
+    if not times:
+        raise spice.SimulationError("the plan holds no read")
+    points = [f"{when:.6e} 0" for when in times]
+    lines = ["vmarks   marks 0 pwl(0 0"]
+    lines += ["+ " + " ".join(points[index:index + 8]) for index in range(0, len(points), 8)]
+    lines += ["+ )", "rmarks   marks 0 1meg"]
+    return "\n".join(lines)
+
+
+def deck_body(name, corner, **fields):
     if not STIMULUS.exists():
         raise spice.SimulationError(f"{STIMULUS}: missing, make stimulus writes it")
     return spice.body(name, library=spice.cell_library(corner.header.read_text()),
-                      stimulus=STIMULUS)
+                      stimulus=STIMULUS, **fields)
 
 
 def figures(corner, cell, capacitance, coupling, sense):
-    """Timer figures at the corner's bias, and what the plots need."""
-    body = deck_body("timer_read", corner)
+    """Timer figures at the corner's bias, and what the plots need. The
+    replica's mux is drawn as the read mux, so it shares that mux's table."""
+    body = deck_body("timer_read", corner, marks=read_marks())
     on_rwl, idle = replica_cells(netlist_text(body, corner.netlist))
 
     spice.run(corner, "replica_charge", "model: replica bitline charge and detector trip",
               deck_body("replica_charge", corner))
-    replica_capacitance = read_charge(corner.directory / "replica_charge.dat", corner.vdd)
+    load = read_charge(corner.directory / "replica_charge.dat", corner.vdd)
+    replica_sense = bitline.SenseNode(sense.mux, load.sense)
     trip_level = read_trip(corner.directory / "replica_trip.dat", corner.vdd)
+    spice.run(corner, "replica_release", "model: replica bitline at the precharge's release",
+              deck_body("replica_release", corner))
+    release = read_release(corner.directory / "replica_release.dat", corner.vdd)
 
     spice.run(corner, "timer_read", "model: nominal reads of the timer slice", body)
-    reads = read_timer(corner.directory / "timer_read.dat", corner.vdd, trip_level)
+    reads = read_timer(corner.directory / "timer_read.dat", corner.vdd, trip_level,
+                       max_step=READ_STEP)
     read = worst_read(reads)
     assisting, leaking = leakage(stored_column(STIMULUS.read_text(), read.column), read.row, read.bit)
 
-    model = model_read(read, cell, capacitance, replica_capacitance, trip_level, on_rwl, idle,
-                       corner.vdd, assisting, leaking, coupling, sense)
+    model = model_read(read, cell, capacitance, load.whole, trip_level, on_rwl, idle, corner.vdd,
+                       assisting, leaking, coupling, sense, replica_sense, release)
     values = {
         "timer_replica_cells": on_rwl,
         "timer_idle_cells": idle,
         "timer_trip_mv": 1000 * trip_level,
-        "timer_c_rbl_ff": 1e15 * float(np.mean(replica_capacitance.value)),
+        "timer_c_rbl_ff": 1e15 * float(np.mean(load.whole.value)),
+        "timer_c_sense_ff": 1e15 * load.sense(corner.vdd),
+        "timer_release_mv": 1000 * release,
         "timer_rbl_trip_model_ps": 1e12 * model.replica.trip,
         "timer_rbl_trip_transistors_ps": 1e12 * read.trip,
+        "timer_rbl_trip_error_pct": abs(bitline.error_pct(model.replica.trip, read.trip)),
         "timer_buffer_ps": 1e12 * read.buffer,
         "timer_t_se_model_ps": 1e12 * model.sense,
         "timer_t_se_transistors_ps": 1e12 * read.sense,

@@ -5,8 +5,9 @@
 
 * The read's state ahead of the replica wordline: clock high, so the precharge
 * is off, and we high, so rwl stays low. rbl is ramped down and back up as bl0
-* is in bitline_charge.sp, with the timer's detector on it. A DC sweep of rbl
-* then gives the detector's output against its input.
+* is in bitline_charge.sp, with the timer's detector on it. The mux current
+* gives the sense node's share of that load. A DC sweep of rbl then gives the
+* detector's output against its input.
 .param bias   = {bin_bias}
 .param t_ramp = 20n
 .csparam vdc      = {vdd}
@@ -47,11 +48,14 @@ xsel7    se vdd 0 se_load
 .control
 set wr_singlescale
 set wr_vecnames
+save all @m.xreplica.xmux.msky130_fd_pr__pfet_01v8[id]
 let t_stop = 2*t_ramp_c + 3e-9
 tran 20p $&t_stop
 let into = -i(vrbl)
 let level = v(rbl)
-wrdata replica_charge.dat level into
+let mux = @m.xreplica.xmux.msky130_fd_pr__pfet_01v8[id]
+let sense = v(xreplica.sense)
+wrdata replica_charge.dat level into mux sense
 
 let step = vdc/360
 dc vrbl 0 $&vdc $&step

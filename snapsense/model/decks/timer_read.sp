@@ -7,6 +7,8 @@
 * and replica wordline saved. The default truncation tolerance leaves 70 ps
 * steps through a read and put se 28 ps late at fs against a 20 ps step.
 * trtol=1 lands within 1 ps of the 20 ps step in the run time of the default.
+* rbl falls from vdd to the detector's trip in about 40 ps at tt, so the
+* marks below hold every step from each clock edge to past se at 2 ps.
 .option trtol=1
 .param ripple_pp    = 0
 .param ripple_delay = 0
@@ -17,6 +19,7 @@
 .include $ROOT/benches/supplies.inc
 
 vin      vdd_in        0             {vdd}
+@marks@
 
 xdut vdd 0 vfbb vrbb clk a0 a1 a2 a3 a4 we din0 dout0
 + rst_n cal win vpre vref_hi vref_lo sel_fbb sel_zbb sel_rbb
