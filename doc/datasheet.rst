@@ -812,59 +812,72 @@ at se at least 1.34 V.
 -----------------
 
 The replica bitline obeys C_RBL(V) dV/dt = -k I_cell(V_rwl(t), V) -
-(16 - k) I_cell(0, V), from the same cell table as the read bitline, with
-C_RBL(V) from a charge ramp of the replica column and k counted from the
-netlist. The model's sense enable is the time at which rbl reaches the
-detector's trip level (a DC sweep of the detector) plus the detector and
-buffer delay, both from a nominal run of the timer slice at the corner. The
-model's differential is the read bitline's at that instant. The table gives
-t_se from the wordline's 50% point and the differential, model against
-transistors.
+(16 - k) I_cell(0, V) + I_mux(V_s, V), from the same cell table as the read
+bitline, with k counted from the netlist. Its sense node lies behind the
+always-on mux and obeys C_S(V_s) dV_s/dt = -I_mux(V_s, V), with the read
+mux's table, since both muxes are drawn alike. A charge ramp of the replica
+column gives the whole load, and the mux current on that ramp gives the
+sense node's share, 10.4 to 10.5 fF of 27 to 31 fF at vdd. rbl keeps the
+whole load less that share. Both nodes start where the precharge leaves
+rbl as the clock rises with rwl low (replica_release.sp), and rwl is the
+measured rise of a nominal run of the timer slice. That run takes steps of
+2 ps at most from the clock edge to 1.5 ns after it.
+
+The row model_timer holds the time from the wordline's 50% point to rbl's
+fall through the detector's trip level (a DC sweep of the detector), model
+against transistors. The model's sense enable adds the transistors'
+detector and buffer delay to that time, so its differential there is
+printed and gates nothing. The table comes from signoff sim runs of the
+model at each corner on commit 8bbe124.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - k
      - Trip level
-     - t_se, model / transistors
-     - Differential, model / transistors
+     - Release
+     - rbl to trip, model / transistors
      - Error
+     - Differential at t_se, model / transistors
    * - tt
-     - 4
      - 874 mV
-     - 277.5 / 270.5 ps
-     - 1633.6 / 1643.2 mV
-     - 0.58%
+     - 57 mV
+     - 39.4 / 40.6 ps
+     - 2.81%
+     - 1624.0 / 1645.7 mV
    * - ss
-     - 4
      - 770 mV
-     - 400.4 / 394.2 ps
-     - 1520.3 / 1549.6 mV
-     - 1.89%
+     - 41 mV
+     - 54.0 / 55.4 ps
+     - 2.55%
+     - 1518.9 / 1549.7 mV
    * - ff
-     - 4
      - 959 mV
-     - 220.6 / 215.7 ps
-     - 1741.8 / 1736.4 mV
-     - 0.31%
+     - 71 mV
+     - 30.3 / 31.4 ps
+     - 3.66%
+     - 1727.7 / 1743.7 mV
    * - sf
-     - 4
      - 807 mV
-     - 251.2 / 246.5 ps
-     - 1842.9 / 1865.0 mV
-     - 1.18%
+     - 57 mV
+     - 30.4 / 31.6 ps
+     - 3.68%
+     - 1841.0 / 1871.9 mV
    * - fs
-     - 4
      - 937 mV
-     - 316.7 / 311.1 ps
-     - 1355.3 / 1350.5 mV
-     - 0.36%
+     - 54 mV
+     - 48.7 / 50.2 ps
+     - 2.99%
+     - 1338.9 / 1349.0 mV
 
-The model's rbl reaches the trip level 5 to 7 ps later than the
-transistors', which moves t_se by 2.6% at most. The timer slice reads one
-word, row 0 of the odd column, so the transistors' differential is that
-read's.
+On the slow ramp the sense node follows rbl, but through a read it stays
+behind the mux (1.67 V against rbl's 1.01 V at tt). A model that loaded rbl
+with the whole ramp's load came 9.5 to 16% late on the same runs, the sense
+node alone put it 5.0 to 7.8% early, and the release brings it to 2.5 to
+3.7% early. The transistors' rbl rises a further 26 to 32 mV through the
+pass gates of the four read cells as rwl rises, which the model leaves
+out. The timer slice reads one word, row 0 of the odd column, so the
+transistors' differential is that read's.
 
 7.4 Corner misdetection
 -----------------------
