@@ -15,7 +15,7 @@
 .control
 save v(clk) v(we) v(a0) v(a1) v(a2) v(a3) v(a4) v(din0) v(din1) v(din2) v(din3) v(din4) v(din5) v(din6)
 + v(din7) v(sel_fbb) v(sel_zbb) v(sel_rbb) v(vdd) v(xdut.nw) v(xdut.wle0) v(xdut.wlo0)
-+ v(xdut.wle15) v(xdut.wlo15) v(xdut.wlo12) v(xdut.wle5) v(xdut.wle10) v(xdut.wl_en)
++ v(xdut.wle15) v(xdut.wlo15) v(xdut.wlo12) v(xdut.wle5) v(xdut.wle10) v(xdut.wl_en) v(xdut.wen_b) v(xdut.xcore0.xpm_pre_b)
 + v(xdut.xrow.low0) v(xdut.xrow.low1) v(xdut.xrow.low2) v(xdut.xrow.low3) v(xdut.xrow.low4)
 + v(xdut.xrow.low5) v(xdut.xrow.low6) v(xdut.xrow.low7) v(xdut.xrow.high0) v(xdut.xrow.high1)
 + v(xdut.xrow.high2) v(xdut.xrow.high3) v(xdut.se0) v(xdut.se1) v(xdut.se2) v(xdut.se3) v(xdut.se4)
@@ -68,6 +68,8 @@ echo "nwell_forward_mv = $&nwell_forward_mv"
 * nodes under the readout's names
 let wl = v(xdut.wle0) + v(xdut.wlo0) + v(xdut.wle15) + v(xdut.wlo15) + v(xdut.wlo12) + v(xdut.wle5) + v(xdut.wle10)
 let wl_en = v(xdut.wl_en)
+let wen_b = v(xdut.wen_b)
+let pre_b = v(xdut.xcore0.xpm_pre_b)
 let low0 = v(xdut.xrow.low0)
 let low1 = v(xdut.xrow.low1)
 let low2 = v(xdut.xrow.low2)
@@ -156,7 +158,7 @@ let cell15_13 = v(xdut.xcol13.xr15.q) - v(xdut.xcol13.xr15.qb)
 let cell15_14 = v(xdut.xcol14.xr15.q) - v(xdut.xcol14.xr15.qb)
 let cell15_15 = v(xdut.xcol15.xr15.q) - v(xdut.xcol15.xr15.qb)
 wrdata macro_read.dat v(clk) v(we) v(a0) v(a1) v(a2) v(a3) v(a4) v(din0) v(din1) v(din2) v(din3)
-+ v(din4) v(din5) v(din6) v(din7) wl wl_en low0 low1 low2 low3 low4 low5 low6 low7 high0 high1
++ v(din4) v(din5) v(din6) v(din7) wl wl_en wen_b pre_b low0 low1 low2 low3 low4 low5 low6 low7 high0 high1
 + high2 high3 se0 se1 se2 se3 se4 se5 se6 se7 v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5)
 + v(dout6) v(dout7) v(expect0) v(expect1) v(expect2) v(expect3) v(expect4) v(expect5) v(expect6)
 + v(expect7) bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2

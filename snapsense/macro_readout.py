@@ -55,7 +55,8 @@ def full_read_signals(plan):
     wl_en and the predecode, the p-well and the written cells."""
     signals = read_signals(BITS)
     signals += [name for name in PINS if name not in signals]
-    return signals + ["wl_en"] + PREDECODE + PWELL + [cell_name(*place) for place in written_cells(plan)]
+    return (signals + ["wl_en", "wen_b", "pre_b"] + PREDECODE + PWELL
+            + [cell_name(*place) for place in written_cells(plan)])
 
 
 READ_SIGNALS = full_read_signals(macro_stimulus.READ_PLAN)
@@ -71,6 +72,7 @@ class WordRead:
     t_fall: float
     column: int
     t_wl: float = None
+    t_wl_fall: float = None
     bits: list = field(default_factory=list)
 
 
@@ -155,6 +157,9 @@ def word_reads(wave, plan, vdd, timed=True, bits=BITS):
             word.t_wl = first_crossing(time, wave["wl"], half, rising=True, after=t_clk, before=t_fall)
             if word.t_wl is None:
                 raise WaveformError(f"no wordline in the read at {t_clk:.4g} s")
+            word.t_wl_fall = first_crossing(time, wave["wl"], half, rising=False, after=word.t_wl, before=t_fall)
+            if word.t_wl_fall is None:
+                raise WaveformError(f"the wordline does not fall in the read at {t_clk:.4g} s")
 
         for bit in range(bits):
             expected = level(wave, f"expect{bit}", t_fall, vdd)
@@ -200,6 +205,7 @@ def read_figures(wave, vdd, plan=macro_stimulus.READ_PLAN, bits=BITS):
         "se_skew": max(max(read.t_se for read in word.bits) - min(read.t_se for read in word.bits)
                        for word in words),
         "kick": max(read.kick for read in bits),
+        "wl_open": max(word.t_wl_fall - min(read.t_se for read in word.bits) for word in words),
     }
 
 
@@ -207,16 +213,29 @@ def write_figures(wave, plan, vdd):
     """Over every write and bit: the undriven bitline's least level from clk
     until the wordline falls, the driven one's level as the wordline rises,
     and the time from the cell's last crossing to the wordline's fall, which
-    is negative when the cell crosses late or not at all."""
+    is negative when the cell crosses late or not at all. Over every write:
+    the time from the precharge's release to the drivers' enable, and from
+    the drivers' release to the precharge's return."""
     half = vdd / 2
     time = wave.time
     edges = cycle_edges(wave, plan, vdd)
-    undriven, driven, margins = [], [], []
-    for index, (cycle, (t_clk, _)) in enumerate(zip(plan, edges)):
+    undriven, driven, margins, starts, ends = [], [], [], [], []
+    for index, (cycle, (t_clk, t_fall)) in enumerate(zip(plan, edges)):
         if not cycle.write:
             continue
         where = f"in the write at {t_clk:.4g} s"
         t_next = edges[index + 1][0] if index + 1 < len(edges) else time[-1]
+        moments = {
+            "released": first_crossing(time, wave["pre_b"], half, rising=True, after=t_clk - 1e-9, before=t_fall),
+            "enabled": first_crossing(time, wave["wen_b"], half, rising=False, after=t_clk - 1e-9, before=t_fall),
+            "disabled": first_crossing(time, wave["wen_b"], half, rising=True, after=t_fall - 1e-9, before=t_next),
+            "returned": first_crossing(time, wave["pre_b"], half, rising=False, after=t_fall - 1e-9, before=t_next),
+        }
+        missing = [name for name, moment in moments.items() if moment is None]
+        if missing:
+            raise WaveformError(f"no edge of the precharge or the write enable ({', '.join(missing)}) {where}")
+        starts.append(moments["enabled"] - moments["released"])
+        ends.append(moments["returned"] - moments["disabled"])
         t_open = first_crossing(time, wave["wl"], half, rising=True, after=t_clk, before=t_next)
         if t_open is None:
             raise WaveformError(f"no wordline {where}")
@@ -242,7 +261,8 @@ def write_figures(wave, plan, vdd):
             margins.append(t_shut - t_cross)
     if not margins:
         raise WaveformError("the plan has no write")
-    return {"undriven": min(undriven), "driven": max(driven), "margin": min(margins)}
+    return {"undriven": min(undriven), "driven": max(driven), "margin": min(margins),
+            "start": min(starts), "end": min(ends)}
 
 
 def ripple_figures(wave, plan, vdd, t_end):
@@ -326,11 +346,14 @@ def main(argv=None):
             print(f"dv_se_mv = {figures['dv_se'] * 1e3:.2f}")
             print(f"se_skew_ps = {figures['se_skew'] * 1e12:.1f}")
             print(f"kick_mv = {figures['kick'] * 1e3:.2f}")
+            print(f"wl_fall_after_se_ps = {figures['wl_open'] * 1e12:.1f}")
             if arguments.bench == "read":
                 writes = write_figures(wave, plan, arguments.vdd)
                 print(f"write_undriven_min_pct = {100 * writes['undriven'] / arguments.vdd:.2f}")
                 print(f"write_driven_at_wl_mv = {writes['driven'] * 1e3:.1f}")
                 print(f"write_margin_ns = {writes['margin'] * 1e9:.4f}")
+                print(f"write_enable_after_release_ps = {writes['start'] * 1e12:.1f}")
+                print(f"write_release_before_precharge_ps = {writes['end'] * 1e12:.1f}")
                 ripple = ripple_figures(wave, plan, arguments.vdd, t_end)
                 print(f"pwell_ripple_read_mv = {ripple['read'] * 1e3:.2f}")
                 print(f"pwell_ripple_write_mv = {ripple['write'] * 1e3:.2f}")

@@ -35,6 +35,12 @@ CELL_FLIP = 0.2e-9
 WL_EN_DELAY = 0.35e-9
 DECODE = 0.9e-9
 
+# The cores' precharge releases and returns this long after clk's edges, and
+# a write's drivers are enabled and released these times after them
+PRECHARGE_DELAY = 0.15e-9
+ENABLE_DELAY = 0.25e-9
+RELEASE_DELAY = 0.05e-9
+
 # p-well dips, a triangle this long after each clock rise
 PWELL_DIP = {False: 0.006, True: 0.009}
 PWELL_DELAY = 0.8e-9
@@ -111,6 +117,8 @@ def read_wave(plan=macro_stimulus.READ_PLAN, access=None, clk_to_wl=None, wl_to_
     traces.update({name: Trace(0.0).digital(signal[name]) for name in macro_readout.EXPECT})
     traces["wl"] = Trace(0.0)
     traces["wl_en"] = Trace(0.0)
+    traces["pre_b"] = Trace(0.0)
+    traces["wen_b"] = Trace(VDD)
     for bit in range(BITS):
         traces[f"se{bit}"] = Trace(0.0)
         traces[f"dout{bit}"] = Trace(dout_start[bit] * VDD)
@@ -146,7 +154,11 @@ def read_wave(plan=macro_stimulus.READ_PLAN, access=None, clk_to_wl=None, wl_to_
             traces[name].hold(dip, -2 * pwell_dip[cycle.write])
             traces[name].hold(dip + KICK_HALF_WIDTH, 0.0)
         traces["wl_en"].move(t_clk + WL_EN_DELAY, VDD)
+        traces["pre_b"].move(t_clk + PRECHARGE_DELAY, VDD)
+        traces["pre_b"].move(t_fall + PRECHARGE_DELAY, 0.0)
         if cycle.write:
+            traces["wen_b"].move(t_clk + ENABLE_DELAY, 0.0)
+            traces["wen_b"].move(t_fall + RELEASE_DELAY, VDD)
             t_wl = t_clk + WRITE_WORDLINE
             traces["wl"].move(t_wl, VDD)
             traces["wl"].move(t_fall + WORDLINE_FALL, 0.0)
@@ -231,7 +243,7 @@ def sampled(traces, t_end):
 
 def write_wrdata(path, time, columns, names, rows=None):
     """A wr_singlescale, wr_vecnames file; the digital columns come as v(name)."""
-    header = "time " + " ".join(name if name.startswith(("bl", "wl", "cell", "pw", "low", "high")) else f"v({name})"
+    header = "time " + " ".join(name if name.startswith(("bl", "wl", "wen", "pre", "cell", "pw", "low", "high")) else f"v({name})"
                                 for name in names)
     data = np.column_stack([time] + [columns[name] for name in names])
     if rows is not None:

@@ -83,6 +83,8 @@ def test_known_figures(tmp_path, capsys):
     assert figures["se_skew_ps"] == pytest.approx(max(skew_of(WL_TO_SE, number) for number in range(READS))
                                                   * 1e12, abs=0.2)
     assert figures["kick_mv"] == pytest.approx(90, abs=0.1)
+    lag = max(max(row) - min(row) for row in WL_TO_SE) + macro_synthetic.RAMP
+    assert figures["wl_fall_after_se_ps"] == pytest.approx(lag * 1e12, abs=0.2)
 
 
 def test_figures_of_even_tables():
@@ -246,6 +248,10 @@ def test_write_ripple_and_input_figures(tmp_path, capsys):
     margin = (stimulus.T_HIGH + macro_synthetic.WORDLINE_FALL - macro_synthetic.WRITE_WORDLINE
               - macro_synthetic.CELL_FLIP)
     assert figures["write_margin_ns"] == pytest.approx(margin * 1e9, abs=1e-3)
+    lead = macro_synthetic.ENABLE_DELAY - macro_synthetic.PRECHARGE_DELAY
+    assert figures["write_enable_after_release_ps"] == pytest.approx(lead * 1e12, abs=0.2)
+    lead = macro_synthetic.PRECHARGE_DELAY - macro_synthetic.RELEASE_DELAY
+    assert figures["write_release_before_precharge_ps"] == pytest.approx(lead * 1e12, abs=0.2)
     assert figures["pwell_ripple_read_mv"] == pytest.approx(6, abs=0.01)
     assert figures["pwell_ripple_write_mv"] == pytest.approx(9, abs=0.01)
     assert figures["pwell_ripple_mv"] == pytest.approx(9, abs=0.01)
@@ -279,6 +285,16 @@ def test_a_cell_that_never_flips_has_a_negative_margin():
     time, columns = macro_synthetic.read_wave(**known(), cell_flip=30e-9)
     writes = macro_readout.write_figures(Waveform(time, columns), PLAN, VDD)
     assert writes["margin"] < -5e-9
+
+
+def test_a_driver_that_overlaps_the_precharge_gives_negative_leads():
+    time, columns = macro_synthetic.read_wave(**known())
+    early = np.interp(time + 0.2e-9, time, columns["wen_b"])
+    late = np.interp(time - 0.2e-9, time, columns["wen_b"])
+    columns["wen_b"] = np.minimum(early, late)
+    writes = macro_readout.write_figures(Waveform(time, columns), PLAN, VDD)
+    assert writes["start"] == pytest.approx(-0.1e-9, abs=2e-12)
+    assert writes["end"] == pytest.approx(-0.1e-9, abs=2e-12)
 
 
 def test_a_late_predecode_gives_a_negative_setup_margin():
