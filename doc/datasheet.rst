@@ -112,19 +112,26 @@ The macro has the following ports.
      - the latched bias, for test
 
 A cycle lasts 20 ns, clk high for the first 10 ns. While clk is low every
-bitline is precharged. clk's rise releases the precharge and, through the
-timer's wl_en, raises the addressed wordline and the replica wordline
-together. When the replica bitline has fallen to the detector's threshold,
-the wordline falls and se rises in all eight sense amplifiers, which resolve
-and latch dout. A write holds the replica wordline low, so se stays low and
-the wordline follows clk, while the write drivers of the addressed word pull
-one bitline of each column low. a0..a4, we and din must settle 5 ns before
-clk rises and hold 5 ns after it falls, which is what every testbench
-applies. The decoder takes up to 1.34 ns to settle at ss, -40 C, and a
-write's wordline falls up to 1.1 ns after clk, so shorter times are not
-characterised. The testbenches drive every input through a kit inverter on
-its own supply (inv_4 for clk, inv_2 for the others) from a 100 ps edge
-through 50 ohm, and load each dout with an inv_1 and 5 fF.
+bitline is precharged. clk's rise closes the input latches, releases the
+precharge and, through the timer's wl_en, raises the addressed wordline and
+the replica wordline together. When the replica bitline has fallen to the
+detector's threshold, se rises in all eight sense amplifiers, which resolve
+and latch dout, and the wordline falls a few hundred ps later. A write holds
+the replica wordline low, so se stays low. Its drivers pull one bitline of
+each addressed column low and hold the other at vdd, and the wordline rises
+only once a dummy bitline pulled by a copy of a driver has fallen, and falls
+after clk does.
+
+a0..a4, we and din pass through latches that are open only while clk and
+wl_en are both low. They must be stable from the setup time before clk's
+rise until the hold time after it, both at the pins' 50% points, and may
+change at any other time. The setup is 1.6 ns and the hold 0.3 ns at every
+corner, as applied at the pins in the macro_read testbench, in which every
+input moves to its opposite level at the hold after each rise and to the
+next cycle's level at the setup before the next rise (section 5). The
+testbenches drive every input through a kit inverter on its own supply
+(inv_4 for clk, inv_2 for the others) from a 100 ps edge through 50 ohm, and
+load each dout with an inv_1 and 5 fF.
 
 The timing of the read cycle, at the worst corner of the CI run named in
 section 5, is summarised below.
@@ -136,8 +143,8 @@ section 5, is summarised below.
      - Value
    * - Cycle, clk high
      - 20 ns, 10 ns
-   * - Address, we and din setup before clk rises, hold after it falls
-     - 5 ns, 5 ns (as tested)
+   * - Address, we and din setup before clk rises, hold after it rises
+     - 1.6 ns, 0.3 ns
    * - clk 50% to wordline 50%
      - 556 ps (ss)
    * - Wordline 50% to se 50%

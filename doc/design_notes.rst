@@ -981,15 +981,19 @@ The table gives the estimates.
        gates
    * - se
      - 7 um of met1 a core, 6 ohm and 1.4 fF a segment, core 7 first
-   * - clk_int, clk_write, a0, we
-     - 16, 12, 12 and 12 fF
+   * - clk_int, wen_b, a0_int, a0_b, we_int
+     - 16, 12, 12, 12 and 12 fF
+   * - latched address a0_l to a4_l, latch enables
+     - 12 fF each, 60 um from the latches to the decoder or along the 14
+       latches
    * - p-well strap
      - 1 ohm and 110 fF, nine strap rows of met1 and met2 and the run to
        the selector
    * - p-well of a column
      - the kit's isolated p-well sheet resistance (3816 ohm/sq nominal)
        times 0.0179, the Elmore equivalent of eight 4 um segments of a
-       3.5 um strip, each fed from both ends
+       3.5 um strip, each fed from both ends. The replica column, tapped in
+       every cell, takes a quarter of that (0.0045)
    * - deep n-well
      - 2900 um2 and 220 um to the substrate, tied to vdd through 10.7 kOhm
        of res_high_po
@@ -1001,10 +1005,33 @@ of the addressed row (wle for a0 = 0, wlo for a0 = 1) and the replica
 wordline through equal drivers, and four replica cells discharge rbl. The
 detector inverter trips near half supply, its second stage drops wl_en and
 the buffer raises se into the eight cores. se stays high until clk falls and
-the precharge restores rbl. A write keeps rwl low, so se stays low and the
-wordline follows clk. The write drivers take a copy of clk_int gated by we,
-so reads do not switch their enables.
+the precharge restores rbl. At these cell currents every bitline is near
+full swing when se rises, so the timer acts as a sequencer that fires after
+the swing rather than one that saves it. The wordline's 50% fall comes 230
+to 420 ps after se (wl_fall_after_se_ps), so the sense amplifier's kick on
+the high bitline (kick_mv, up to about 350 mV at ff) reaches a cell whose
+wordline is still open. The kick lasts about 0.1 ns, the open cell holds its
+one against it, and the bitcell's read margin covers the disturbance.
 
+The address, we and din pass through the latches of input_latch, which are
+open only while clk and wl_en are both low. They close about 0.1 ns after
+clk's rise at the pin and open again once the access has ended (wl_en low,
+clk low), so an address that changes right after clk falls cannot reach the
+decoder while a write's wordline is still falling. The row decoder takes a0
+and a1 to a4 from the latches and predecodes them in x2 kit NOR gates. a0
+also drives the read cores' column select and the write drivers through a
+buf_4 and an inv_4.
+
+A write keeps rwl low, so se stays low. The write drivers are enabled by
+wen_b from write_timer, which falls two gates after a copy of the cores'
+precharge buffer releases and rises two gates after the clk pin falls,
+while the cores' precharge returns four gates after it. A copy of one driver
+pulls a dummy bitline loaded like a column, and wl_en waits for its
+detector in a write (the third input of the wl_en gate, through we_b), so
+the driven bitline is near 0 V before the wordline opens the cell at every
+corner. Each driver holds the other bitline of its column at vdd through a
+PMOS while it pulls, so the cell's old zero does not discharge it while the
+cell flips.
 10.2 Failures and fixes
 -----------------------
 
@@ -1071,8 +1098,40 @@ extracted read_core and the schematics of the other blocks.
        after clk (row_decoder testbench).
      - The decoder has no clock, so an address that changes soon after clk
        falls can open a second row while wl_en is still high.
-     - The address and we change 5 ns after clk falls and settle 5 ns ahead
-       of its rise in every testbench, and the datasheet requires that.
+     - The inputs pass through latches open only while clk and wl_en are
+       both low (input_latch). macro_read moves every input 0.3 ns after
+       each clk rise and again 1.5 ns ahead of the next.
+   * - With the latches in and the inputs at that setup, the predecode
+       settled 624 ps after wl_en rose at ss, -40 C and 298 ps after it at
+       fs, -40 C (setup_margin_ps), though every bit was read right.
+     - The lines of a0 came last. a0 reached the decoder through the buf_2
+       that also drives the eight cores' column select and, with the new
+       drivers, 16 NOR inputs, and the x1 NOR3 predecode rose through three
+       PMOS into about 28 fF.
+     - The decoder takes a0 from its latch like a1 to a4, the a0 buffers
+       are a buf_4 and an inv_4, and the predecode gates are x2. The
+       margin became +503 ps at ss, -40 C and +216 ps at fs, -40 C.
+   * - In a write the undriven bitline fell to 82.5% of vdd at tt
+       (write_undriven_min_pct), with the driver ahead of the wordline.
+     - The cell's old zero discharged it by 0.31 V in the 60 ps from the
+       wordline's rise to the cell's flip.
+     - Each driver holds the other bitline at vdd through a 1.0 um PMOS
+       while it pulls. The least level rose to 88.0% at tt and 86.2 to
+       87.5% at the other corners.
+   * - clk to wordline rose from 556 ps to 691 ps at ss, -40 C.
+     - The wl_en gate gained a third NMOS in its stack (we_b or the dummy
+       bitline's detector), and the latch enable and write_timer load the
+       clk pin.
+     - The three stacked NMOS widened from 4.0 to 6.0 um, which gave
+       588 ps.
+   * - Runs of the macro were killed by the kernel for lack of memory, with
+       seven macro_read runs and two calibrations of the macro at once on
+       a machine of 23 GB.
+     - Every simulation of the macro holds about 2.7 GB (2.77 GB maximum
+       resident in a 2 ns scratch run of the deck). Where ngspice spends it
+       was not traced.
+     - ``make test`` gives signoff one job for each 4 GB of memory, at most
+       one a core (five on that machine).
 
 10.3 P-well ripple
 ------------------
@@ -1114,6 +1173,12 @@ Each figure is half the peak-to-peak at the worst column.
      - as 3 with switches twice as wide and about 19 pF of stacked MIM
        (68 um a side, the whole macro's footprint)
      - 10.8 mV fs
+   * - 5
+     - as 3, with the write drivers ahead of the wordline and holding the
+       undriven bitline, so a write swings eight bitlines instead of
+       sixteen, and the replica column tapped in every cell
+     - 9.16 mV fs, 8.07 mV ss, 7.68 mV tt (whole macro_read runs, reads
+       and writes apart)
 
 Between them, 4.8 pF of single MIM with the slice's switches gave 19.8 mV at
 fs, and 9 pF with strap rows every four rows 27.0 mV, so the strips' own
@@ -1125,10 +1190,14 @@ doubles the three switches' wells (536 um2 each in bias_switch) and covers
 the whole macro with MIM, and still misses the row. In the full macro_read
 testbench attempt 3 gave 11.3 to 15.5 mV over the corners with one wordline
 a row, and the divided wordline, which halves the falling bitlines, brought
-fs to 13.4 mV. The dip lasts about 1 ns and, by a hand estimate of the body
-effect, moves the cells' threshold by about 5 mV. Every bit of macro_read is
-read back at every corner with it, but the row stays open in
-signoff/pending.
+fs to 13.4 mV. The deepest dip then fell in the writes at every corner,
+where the wordline opened the cell before the driver acted, so the cell
+first discharged the bitline of its old data and both bitlines of each
+written column fell. In reads the replica's own strip set the worst dip at
+tt and ss, because its four cells discharge rbl in every read. Attempt 5
+removes both causes (section 10.2). macro_read now prints the ripple of the
+reads and of the writes apart, and the row holds the worse. The reads set
+it at every corner, up to 9.58 mV at fs, -40 C.
 
 10.4 Supply current
 -------------------
@@ -1160,6 +1229,9 @@ The table gives macro_idd at tt for each step, from ``signoff sim``.
    * - 5
      - smaller address and clock buffers
      - 203.1 uA
+   * - 6
+     - input latches, x2 predecode, write_timer and the wider wl_en gate
+     - 218.5 uA
 
 A scratch run of attempt 3 with each block on its own ammeter gave 130.6 uA
 in the eight cores, 49.5 uA in the timer, 15.3 uA in the clock buffer,

@@ -265,6 +265,27 @@ def write_figures(wave, plan, vdd):
             "start": min(starts), "end": min(ends)}
 
 
+def open_cell_figures(wave, plan, vdd):
+    """The least q - qb, towards the stored bit, of every read cell whose
+    nodes the file holds, from clk's rise to the next: the read's own
+    disturbance and the sense amplifier's kick while the wordline is open."""
+    edges = cycle_edges(wave, plan, vdd)
+    saved = set(written_cells(plan))
+    least = []
+    for index, (cycle, (t_clk, _)) in enumerate(zip(plan, edges)):
+        if cycle.write:
+            continue
+        t_next = edges[index + 1][0] if index + 1 < len(edges) else wave.time[-1]
+        window = (wave.time >= t_clk) & (wave.time <= t_next)
+        for bit, place in zip(cycle.bits, cycle.cells()):
+            if place in saved:
+                toward = wave[cell_name(*place)][window] * (1 if bit else -1)
+                least.append(float(np.min(toward)))
+    if not least:
+        raise WaveformError("no read of a cell whose nodes the file holds")
+    return min(least)
+
+
 def ripple_figures(wave, plan, vdd, t_end):
     """Half the p-well's peak-to-peak over the reads and over the writes, each
     cycle from its clock rise to the next, at the worst of the three strips."""
@@ -354,6 +375,7 @@ def main(argv=None):
                 print(f"write_margin_ns = {writes['margin'] * 1e9:.4f}")
                 print(f"write_enable_after_release_ps = {writes['start'] * 1e12:.1f}")
                 print(f"write_release_before_precharge_ps = {writes['end'] * 1e12:.1f}")
+                print(f"open_cell_min_mv = {open_cell_figures(wave, plan, arguments.vdd) * 1e3:.1f}")
                 ripple = ripple_figures(wave, plan, arguments.vdd, t_end)
                 print(f"pwell_ripple_read_mv = {ripple['read'] * 1e3:.2f}")
                 print(f"pwell_ripple_write_mv = {ripple['write'] * 1e3:.2f}")

@@ -252,6 +252,7 @@ def test_write_ripple_and_input_figures(tmp_path, capsys):
     assert figures["write_enable_after_release_ps"] == pytest.approx(lead * 1e12, abs=0.2)
     lead = macro_synthetic.PRECHARGE_DELAY - macro_synthetic.RELEASE_DELAY
     assert figures["write_release_before_precharge_ps"] == pytest.approx(lead * 1e12, abs=0.2)
+    assert figures["open_cell_min_mv"] == pytest.approx(VDD * 1e3, abs=0.1)
     assert figures["pwell_ripple_read_mv"] == pytest.approx(6, abs=0.01)
     assert figures["pwell_ripple_write_mv"] == pytest.approx(9, abs=0.01)
     assert figures["pwell_ripple_mv"] == pytest.approx(9, abs=0.01)
@@ -295,6 +296,18 @@ def test_a_driver_that_overlaps_the_precharge_gives_negative_leads():
     writes = macro_readout.write_figures(Waveform(time, columns), PLAN, VDD)
     assert writes["start"] == pytest.approx(-0.1e-9, abs=2e-12)
     assert writes["end"] == pytest.approx(-0.1e-9, abs=2e-12)
+
+
+def test_a_read_that_upsets_its_cell_shows_in_the_open_cell_figure():
+    time, columns = macro_synthetic.read_wave(**known())
+    index = READ_CYCLES[0]
+    row, column = PLAN[index].cells()[3]
+    name = macro_readout.cell_name(row, column)
+    t_clk = macro_synthetic.clock_rise(index)
+    dip = (time > t_clk + 1e-9) & (time < t_clk + 1.2e-9)
+    columns[name] = np.where(dip, 0.4 * columns[name], columns[name])
+    least = macro_readout.open_cell_figures(Waveform(time, columns), PLAN, VDD)
+    assert least == pytest.approx(0.4 * VDD, abs=1e-6)
 
 
 def test_a_late_predecode_gives_a_negative_setup_margin():

@@ -69,13 +69,15 @@ The macro, snapsense_macro in cells/snapsense_macro.spice, has these ports.
 | vpre, vref_hi, vref_lo | in | monitor precharge 1.2 V and the bin references 1.096 V and 0.871 V |
 | sel_fbb, sel_zbb, sel_rbb | out | the latched bias, for test |
 
-A cycle lasts 20 ns, clk high for the first 10 ns. clk's rise releases the
-precharge and raises the addressed wordline and the replica wordline; when
-the replica bitline trips its detector, the wordline falls and sense enable
-rises in all eight sense amplifiers. a0..a4, we and din must settle 5 ns
-before clk rises and hold 5 ns after it falls, as every testbench applies
-them. At the worst corner of the run below, clk to wordline is 556 ps,
-wordline to sense enable 435 ps and clk to dout 1.625 ns (all ss). A
+A cycle lasts 20 ns, clk high for the first 10 ns. clk's rise closes the
+input latches, releases the precharge and raises the addressed wordline and
+the replica wordline. When the replica bitline trips its detector, sense
+enable rises in all eight sense amplifiers and the wordline falls. In a
+write the wordline waits until a copy of the write driver has pulled a
+dummy bitline low. a0..a4, we and din are latched, and must be stable from
+1.6 ns before clk's rise until 0.3 ns after it. At the worst corner of the
+run below, clk to wordline is @CLKWL@, wordline to sense enable @WLSE@ and clk
+to dout @ACCESS@. A
 calibration at 27 C raises cal, raises win after the 2 us window and drops
 cal 5 ns later while win is still high, and cal's falling edge latches the
 bias. Before a second calibration, hold rst_n low with cal low until the
