@@ -9,7 +9,7 @@ CONFIG  := signoff/snapsense.toml
 JOBS    ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: build sim test stimulus crossings schematic macro-march plots clean
+.PHONY: build sim test stimulus crossings schematic macro-march macro-calibrate plots clean
 .DEFAULT_GOAL := build
 
 include syn/Makefile.inc
@@ -59,6 +59,10 @@ schematic: build
 # Every address of the macro at typical
 macro-march: build
 	$(call offline_run,offline/macro_march.toml,macro_march)
+
+# Calibration of the macro from reset, and recalibration from FBB
+macro-calibrate: build
+	$(call offline_run,offline/macro_calibrate.toml,macro_calibrate)
 
 # The datasheet's curves, from the model's runs in the last make test, or
 # from a run of the model at every corner where there is none

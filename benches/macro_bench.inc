@@ -1,6 +1,6 @@
 * ----------------------------------------------------------------------------
 * macro_bench.inc
-* Supplies, rails, references and loads around snapsense_macro
+* Supplies, rails and loads around snapsense_macro
 * ----------------------------------------------------------------------------
 
 .include $ROOT/cells/column16.spice
@@ -66,12 +66,3 @@ cdout4   dout4   0 5f
 cdout5   dout5   0 5f
 cdout6   dout6   0 5f
 cdout7   dout7   0 5f
-
-* ----------------------------------------------------------------------------
-* Forced calibration references
-* ----------------------------------------------------------------------------
-
-vref_hi  vref_hi_drive 0 {force_hi}
-rref_hi  vref_hi_drive vref_hi 50
-vref_lo  vref_lo_drive 0 {force_lo}
-rref_lo  vref_lo_drive vref_lo 50

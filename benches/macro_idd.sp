@@ -10,6 +10,12 @@
 .include $ROOT/build/stimulus/macro_idd_stimulus.inc
 .include $ROOT/benches/macro_bench.inc
 
+* forced calibration references
+vref_hi  vref_hi_drive 0 {force_hi}
+rref_hi  vref_hi_drive vref_hi 50
+vref_lo  vref_lo_drive 0 {force_lo}
+rref_lo  vref_lo_drive vref_lo 50
+
 .control
 save v(sel_fbb) v(sel_zbb) v(sel_rbb) i(vsupply)
 tran 200p $&t_end

@@ -10,6 +10,12 @@
 .include $ROOT/build/stimulus/macro_march_stimulus.inc
 .include $ROOT/benches/macro_bench.inc
 
+* forced calibration references
+vref_hi  vref_hi_drive 0 {force_hi}
+rref_hi  vref_hi_drive vref_hi 50
+vref_lo  vref_lo_drive 0 {force_lo}
+rref_lo  vref_lo_drive vref_lo 50
+
 .control
 save v(clk) v(we) v(sel_fbb) v(sel_zbb) v(sel_rbb)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)

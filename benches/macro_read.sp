@@ -12,6 +12,12 @@
 .include $ROOT/build/stimulus/macro_read_stimulus.inc
 .include $ROOT/benches/macro_bench.inc
 
+* forced calibration references
+vref_hi  vref_hi_drive 0 {force_hi}
+rref_hi  vref_hi_drive vref_hi 50
+vref_lo  vref_lo_drive 0 {force_lo}
+rref_lo  vref_lo_drive vref_lo 50
+
 .control
 save v(clk) v(we) v(a0) v(sel_fbb) v(sel_zbb) v(sel_rbb) v(vdd)
 + v(xdut.wle0) v(xdut.wlo0) v(xdut.wle15) v(xdut.wlo15) v(xdut.se0) v(xdut.se1) v(xdut.se2) v(xdut.se3)
