@@ -1,8 +1,8 @@
-* snapsense macro_idd: supply current of the macro reading at 50 MHz without ripple
+* snapsense macro_idd: supply current of the macro reading at 50 MHz and idle, without ripple
 
 * ----------------------------------------------------------------------------
 * macro_idd.sp
-* Average supply current of the macro while reading
+* Supply current of the macro, reading and idle
 * ----------------------------------------------------------------------------
 
 .param ripple_pp    = 0
@@ -18,7 +18,10 @@ rref_lo  vref_lo_drive vref_lo 50
 
 .control
 save v(sel_fbb) v(sel_zbb) v(sel_rbb) i(vsupply)
-tran 200p $&t_end
+
+* idle window after the last cycle
+let t_idle_end = t_end + 200n
+tran 200p $&t_idle_end
 
 * bias check
 meas tran sel_fbb_level find v(sel_fbb) at=$&t_bias_check
@@ -36,6 +39,22 @@ end
 meas tran idd_avg avg i(vsupply) from=$&t_first to=$&t_end
 let idd_ua = -1e6 * idd_avg
 echo "idd_ua = $&idd_ua"
+
+* idle current, clk low and inputs still, over the last 40 ns
+* The supply current decays over about 100 ns after the last read, as the
+* wells return to rest, so the window starts 160 ns after it. Each half is
+* printed as well, and a drift between them means that it starts too soon.
+let t_idle_from = t_end + 160n
+let t_idle_mid = t_end + 180n
+meas tran idle_avg avg i(vsupply) from=$&t_idle_from to=$&t_idle_end
+meas tran idle_early avg i(vsupply) from=$&t_idle_from to=$&t_idle_mid
+meas tran idle_late avg i(vsupply) from=$&t_idle_mid to=$&t_idle_end
+let idle_na = -1e9 * idle_avg
+let idle_early_na = -1e9 * idle_early
+let idle_late_na = -1e9 * idle_late
+echo "idle_na = $&idle_na"
+echo "idle_early_na = $&idle_early_na"
+echo "idle_late_na = $&idle_late_na"
 .endc
 
 .end
