@@ -11,7 +11,7 @@ CONFIG  := signoff/snapsense.toml
 JOBS    ?= $(shell $(PYTHON3) -c 'import os; memory = os.sysconf("SC_PHYS_PAGES") * os.sysconf("SC_PAGE_SIZE"); print(max(1, min(os.cpu_count(), memory // (4 << 30))))')
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: build sim test stimulus crossings schematic macro-march plots clean
+.PHONY: build sim test stimulus crossings schematic macro-march macro-calibrate plots clean
 .DEFAULT_GOAL := build
 
 include syn/Makefile.inc
@@ -61,6 +61,10 @@ schematic: build
 # Every address of the macro at typical
 macro-march: build
 	$(call offline_run,offline/macro_march.toml,macro_march)
+
+# Calibration of the macro from reset, and recalibration from FBB
+macro-calibrate: build
+	$(call offline_run,offline/macro_calibrate.toml,macro_calibrate)
 
 # The datasheet's curves, from the model's runs in the last make test, or
 # from a run of the model at every corner where there is none

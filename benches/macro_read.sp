@@ -12,6 +12,12 @@
 .include $ROOT/build/stimulus/macro_read_stimulus.inc
 .include $ROOT/benches/macro_bench.inc
 
+* forced calibration references
+vref_hi  vref_hi_drive 0 {force_hi}
+rref_hi  vref_hi_drive vref_hi 50
+vref_lo  vref_lo_drive 0 {force_lo}
+rref_lo  vref_lo_drive vref_lo 50
+
 .control
 save v(clk) v(we) v(a0) v(a1) v(a2) v(a3) v(a4) v(din0) v(din1) v(din2) v(din3) v(din4) v(din5) v(din6)
 + v(din7) v(sel_fbb) v(sel_zbb) v(sel_rbb) v(vdd) v(xdut.nw) v(xdut.wle0) v(xdut.wlo0)
