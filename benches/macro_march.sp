@@ -22,7 +22,7 @@ save v(clk) v(we) v(sel_fbb) v(sel_zbb) v(sel_rbb)
 + v(expect0) v(expect1) v(expect2) v(expect3) v(expect4) v(expect5) v(expect6) v(expect7)
 set wr_singlescale
 set wr_vecnames
-tran 200p $&t_end
+tran 200p $&t_end 0 1n
 
 * bias check
 meas tran sel_fbb_level find v(sel_fbb) at=$&t_bias_check

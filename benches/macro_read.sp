@@ -51,7 +51,9 @@ save v(clk) v(we) v(a0) v(a1) v(a2) v(a3) v(a4) v(din0) v(din1) v(din2) v(din3) 
 + v(xdut.xcol15.xr15.qb)
 set wr_singlescale
 set wr_vecnames
-tran 200p $&t_end
+* Steps of at most 1 ns away from the edges. A run at tt took 353 s of CPU
+* instead of 396 s, every printed figure the same to 2.4 ps and 0.5 mV.
+tran 200p $&t_end 0 1n
 
 * bias check
 meas tran sel_fbb_level find v(sel_fbb) at=$&t_bias_check

@@ -194,9 +194,10 @@ rstrap   pw     pw_strap  1     ; wire estimate, nine 60 um strap rows in met1 a
 xjstrap  pw_strap nw    pwell_junction  area=540 perim=140  ; 9 x 60 um of p-well under the strap rows
 
 * Stacked MIM over the array holds the strap rows while the bitlines fall.
-* The eight bitlines of a read couple about 120 fC into the p-well through
-* the pass gate drains, which the switch and the bias rail's own 10 ohm
-* cannot return within the fall.
+* A read or a write swings eight bitlines, which couple about 120 fC into
+* the p-well through their 16 pass-gate drains each (about 8 fF a bitline
+* over 1.7 V), more than the switch and the bias rail's own 10 ohm can
+* return within the fall.
 xcpw0    pw_strap vss  sky130_fd_pr__cap_mim_m3_1  w=24 l=24  ; 4 x 24 x 24 um on met3 over the array
 xcpw1    pw_strap vss  sky130_fd_pr__cap_mim_m3_1  w=24 l=24
 xcpw2    pw_strap vss  sky130_fd_pr__cap_mim_m3_1  w=24 l=24

@@ -1074,12 +1074,13 @@ extracted read_core and the schematics of the other blocks.
        write (half peak-to-peak 29.3 mV at tt and 38.4 mV at fs, 85 C, scratch
        runs).
      - The eight bitlines of a word, and the eight of the half-selected
-       word on the same wordline, fall together by about 1.7 V and couple
-       about 120 fC into the p-well through the pass gates' drains. The
-       switch (about 30 ohm) and the bias rail's own 10 ohm return it only
-       over about 1 ns, and the strips behind the strap rows add their
-       own resistance.
-     - Section 10.3. The macro_pwell_ripple row stays open.
+       word on the same wordline, fall together by about 1.7 V. Each
+       couples about 14 fC into the p-well through its 16 pass-gate drains
+       (about 120 fC for eight, 240 fC for sixteen). The switch (about
+       30 ohm) and the bias rail's own 10 ohm return it only over about
+       1 ns, and the strips behind the strap rows add their own
+       resistance.
+     - Section 10.3, five attempts. The fifth meets the row.
    * - The macro drew 220 uA reading at 50 MHz (macro_idd, tt), against the
        200 uA of the macro's budget.
      - The eight drawn cores take 146 uA (18 uA each, about the slice's

@@ -338,15 +338,16 @@ wordline, which changed the plan's decoder. No limit was eased.
      - high
      - Every read and write dips the p-well by up to 35 mV at the far cells
        (fs, 85 C), because the word's eight bitlines, and those of the
-       half-selected word, fall together and couple about 120 fC through
-       the pass gates' drains, which the switch and the 10 ohm rail return
-       only over about 1 ns.
+       half-selected word, fall together and couple about 14 fC each
+       through the pass gates' drains (240 fC for sixteen), which the
+       switch and the 10 ohm rail return only over about 1 ns.
      - Strap rows every two rows, stacked MIM of about 9 pF over the array
        on the p-well strap, and the divided wordline of R35. Three more
-       attempts are recorded in the design notes (section 10.3), and the
-       row stays open.
-     - macro_read at every corner (project row macro_pwell_ripple, open in
-       signoff/pending).
+       attempts are recorded in the design notes (section 10.3). The fifth,
+       with the write lead of section 5 (R3) and the replica column tapped
+       in every cell, meets the row.
+     - macro_read at every corner (project row macro_pwell_ripple, the
+       worse of reads and writes).
    * - R30
      - medium
      - With wl_en taken from the clk pin, the wordline rose 20 ps ahead of
@@ -476,7 +477,8 @@ The plan's section on the drawn array, the input latches, the writes and
 the CI budget was read against the landed macro, its netlists and the PDK's
 rule decks and Liberty tables. The numbers below are those of that review.
 Its F1 to F5 are findings on the drawing and differ from the repairs F1 to
-F8 of section 3. Only S1 is acted on in this release.
+F8 of section 3. F1 to F5 wait for the drawn array. S1 to S3 are acted on,
+and section 5 gives the later review of S2 and S3 as built.
 
 .. list-table::
    :header-rows: 1
@@ -539,14 +541,119 @@ F8 of section 3. Only S1 is acted on in this release.
      - The macro captures none of its inputs, so its setup and hold cover
        the whole cycle, and a kit latch would give 1.6 to 1.8 ns of setup
        at ss, -40 C.
-     - Not built. Latches open only while clk and wl_en are low, with a
-       setup target of 2.0 ns and a hold of 0.3 ns.
-     - signoff/pending (macro_input_latches).
+     - Built (section 5, R1). Own transmission-gate latches open only
+       while clk and wl_en are low, 1.6 ns of setup and 0.3 ns of hold.
+     - macro_function, macro_input_setup, macro_input_hold,
+       macro_setup_margin, input_latch_d_to_q and input_latch_hold.
    * - S3
      - medium
      - In a write the wordline opens the cell before the write driver acts,
        and at clk's fall the precharge turns on before the driver lets go.
-     - Not built. In writes wl_en is to wait for a copy of the driver
-       pulling a dummy bitline, and the driver's enable to end before the
-       precharge turns on.
-     - signoff/pending (macro_write_lead).
+     - Built (section 5, R3). In writes wl_en waits for a copy of the
+       driver pulling a dummy bitline, and the drivers' enable starts after
+       the precharge releases and ends before it returns.
+     - macro_write_undriven, macro_write_margin, macro_write_enable_order
+       and macro_write_release_order.
+
+5 Review of the landed macro
+============================
+
+The landed macro, its waveforms and its tests were then read as an SoC
+would drive them. The table gives each finding, its fix and the rows or
+tests that now cover it. Figures named CI come from the CI run given in the
+datasheet's section 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - The macro captured none of its inputs, so the datasheet's 5 ns setup
+       before clk's rise and 5 ns hold after its fall covered the whole
+       cycle.
+     - Own transmission-gate latches (input_latch) open only while clk and
+       wl_en are both low. The decoder takes every address bit from its
+       latch, with x2 predecode gates (design notes, section 10.2).
+     - macro_read moves every input at 0.3 ns after each clk rise and at
+       1.6 ns before the next at every corner, and at both temperature
+       ends at fs and ss: macro_function, macro_function_fs_cold, macro_function_ss_hot,
+       macro_input_setup, macro_input_hold, macro_setup_margin.
+       input_latch_d_to_q and input_latch_hold judge the latch alone.
+   * - R2
+     - The function row wrote only 0x00 and 0xFF and read each word right
+       after its own write, so a decoder that ignored a1 to a4, or two
+       swapped data lanes, still gave 32 of 32.
+     - macro_read writes four words of address-dependent data (0x2E, 0xA3,
+       0x59, 0xE4), reads them back, and then reads three words that were
+       never written, whose addresses give every address bit its own code.
+       The macro march writes address-dependent data too.
+     - tests/test_macro_stimulus.py: the plan's read-back changes under
+       each stuck address line (both levels), each swap of two address
+       lines, each swap of two data lanes and a decoder that ignores the
+       row. macro_function at every corner.
+   * - R3
+     - In every write the wordline reached the cell about 0.3 ns before the
+       driver acted, so the cell discharged the bitline of its old data,
+       and the deepest p-well dip fell in these writes.
+     - write_timer: the drivers' enable follows a copy of the cores'
+       precharge buffer, a copy of one driver pulls a dummy bitline, and
+       wl_en waits for it in a write. Each driver holds its undriven
+       bitline at vdd (design notes, section 10.2).
+     - macro_write_undriven (80% of vdd min), macro_write_margin,
+       macro_write_enable_order, macro_write_release_order and
+       macro_pwell_ripple, which now holds the worse of reads and writes.
+   * - R4
+     - The model's timer row copied the detector and buffer delay from the
+       transistors, 84 to 87% of the time to sense enable, so it could not
+       fail, and the model was 11 to 17% late on rbl.
+     - The model's rbl load splits the line from its sense node behind the
+       mux and starts from rbl's level after the precharge releases
+       (datasheet, section 7.3). The row judges rbl's trip time from the
+       wordline's 50% point, with 2 ps steps through the read.
+     - model_timer (15% max) on timer_rbl_trip_error_pct at every corner.
+   * - R5
+     - No row held the wordline to se time, so a timer with one replica cell
+       instead of four passed every macro row.
+     - A row at the plan's budget.
+     - macro_wl_to_se (0.5 ns max) at every corner.
+   * - R6
+     - The notes described the timer as saving swing, while the wordline's
+       50% fall lags se by a few hundred ps and the sense amplifier's kick
+       reaches an open cell.
+     - The design notes (section 10.1) and the datasheet describe the timer
+       as a sequencer after a full swing and give the lag and the kick.
+     - macro_read prints wl_fall_after_se_ps, kick_mv and open_cell_min_mv
+       at every corner.
+   * - R7
+     - Reading the node capacitance at -z, or dividing by the finger factor
+       instead of multiplying, passed every test.
+     - A synthetic monitor whose capacitance varies with z, with dies at
+       1.45 and 1.55 sigma either side of both edges, and a test of the
+       finger spread's mean current, exp(sigma^2 / 2).
+     - tests/test_misdetect.py, each new test run against its slip on a
+       scratch copy (it failed there) and on the code (it passes).
+   * - R8
+     - CI would take about 250 CPU minutes, past what two cores finish in
+       CI's 120 minutes.
+     - Section 11 of the design notes.
+     - user plus sys of .ci/run in the closing note of each change.
+   * - R9
+     - The datasheet gave figures from a scratch run of a superseded design
+       (idle current, current in the cores) and from row_decoder, which no
+       CI row ran. doc/crossings.md and doc/schematic.md predate the macro.
+     - macro_idd prints the idle current, row_decoder runs in CI under
+       project rows, and the README and datasheet give the commit and
+       verdict of the two older tables. ``make macro-calibrate`` gives the
+       calibration on the macro's p-well (doc/macro_calibrate.md).
+     - macro_idle_current, macro_wordline_rise, macro_clk_to_wordline,
+       macro_unselected_wordline.
+   * - R10
+     - The timer's decks were written with helpers of the misdetection
+       model.
+     - The deck writing moved into snapsense/model/spice.py beside the
+       simulation runner.
+     - tests/test_model.py.

@@ -26,7 +26,10 @@ xcol1 bl1 blb1
 + vdd 0 pw vdd column16
 
 xcsel_inv  csel   0 0 vdd vdd csel_b  sky130_fd_sc_hd__inv_1
-xwen       clk    we  0 0 vdd vdd wen_b   sky130_fd_sc_hd__nand2_1
+xwenp1     wen_b  clk    vdd    vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; write enable, two drivers' gates
+xwenp2     wen_b  we     vdd    vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xwenn1     wen_b  clk    wen_s  0  sky130_fd_pr__nfet_01v8  l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xwenn2     wen_s  we     0    0  sky130_fd_pr__nfet_01v8  l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xwrite0    bl0 blb0 din wen_b csel   vdd 0  write_driver
 xwrite1    bl1 blb1 din wen_b csel_b vdd 0  write_driver
 xcore      bl0 blb0 bl1 blb1 clk se csel dout vdd 0  read_core

@@ -28,7 +28,7 @@ rwe      we_drive   we    50
 vrbl     rbl        0     pwl(0 {vdd} 1n {vdd} {1n + t_ramp} 0 {2n + t_ramp} 0 {2n + 2*t_ramp} {vdd})
 
 xreplica rbl rwl clk vdd 0 pw vdd replica_column
-xtimer   clk we rbl rwl wl_en se vdd 0 se_timer
+xtimer   clk we 0 rbl rwl wl_en se vdd 0 se_timer
 
 * ----------------------------------------------------------------------------
 * Timer outputs loaded as in timer_slice.inc

@@ -24,7 +24,7 @@ vwe      we_drive   0     {vdd}
 rwe      we_drive   we    50
 
 xreplica rbl rwl clk vdd 0 pw vdd replica_column
-xtimer   clk we rbl rwl wl_en se vdd 0 se_timer
+xtimer   clk we 0 rbl rwl wl_en se vdd 0 se_timer
 
 * ----------------------------------------------------------------------------
 * Timer outputs loaded as in timer_slice.inc

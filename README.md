@@ -164,11 +164,17 @@ The two commands are:
 build/signoff/NAME/spec/table.md and every figure in values.csv beside it.
 `make plots` draws the datasheet's model curves (doc/model_*.png) from the
 model's folders of the last `make test`, or runs the model at every corner
-where there are none. Three more whole runs stay outside CI and commit
+where there are none. Four more whole runs stay outside CI and commit
 their tables: `make macro-march` (every address of the macro at tt,
-doc/macro_march.md), `make crossings` (each block's testbenches at the
-crossings of the ranges, doc/crossings.md) and `make schematic` (the
-specification's rows with read_core as a schematic, doc/schematic.md).
+doc/macro_march.md), `make macro-calibrate` (the calibration on the macro's
+p-well at ss, tt and ff, doc/macro_calibrate.md), `make crossings` (each
+block's testbenches at the crossings of the ranges, doc/crossings.md) and
+`make schematic` (the specification's rows with read_core as a schematic,
+doc/schematic.md). Each table names the commit of its run. The last two
+predate the macro and ngspice's HSPICE compatibility mode: doc/crossings.md
+is from commit f9961da (SIGNOFF PASS) and doc/schematic.md from commit
+367c694 (SIGNOFF FAIL, because its configuration leaves the model, logic
+and flow rows unmeasured, as the table shows). Neither was run again since.
 
 The folders hold the following. build/ is generated and not committed.
 
