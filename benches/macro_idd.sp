@@ -21,7 +21,7 @@ save v(sel_fbb) v(sel_zbb) v(sel_rbb) i(vsupply)
 
 * idle window after the last cycle
 let t_idle_end = t_end + 200n
-tran 200p $&t_idle_end 0 1n
+tran 200p $&t_idle_end
 
 * bias check
 meas tran sel_fbb_level find v(sel_fbb) at=$&t_bias_check

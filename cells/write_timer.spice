@@ -14,12 +14,12 @@
 * returns four gates after it. So the drivers never fight the precharge.
 xpre   clk_int  vss  vss  vdd  vdd  pre_copy  sky130_fd_sc_hd__buf_2 ; read_core's precharge buffer
 cpre   pre_copy vss  6f   ; wire estimate, read_core's 5.5 um of precharge gates and their wire
-xenpc  wen_b    clk       vdd   vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=4.0  ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 33 driver gates and 60 um of wire, about 90 fF. Wide, so the drivers let go ahead of the precharge at sf, -40 C
+xenpc  wen_b    clk       vdd   vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=3.0  ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 33 driver gates and 60 um of wire, about 90 fF. Wide, so the drivers let go ahead of the precharge at sf, -40 C
 xenpp  wen_b    pre_copy  vdd   vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=1.0  ad=0.29 as=0.29 pd=2.58 ps=2.58
 xenpw  wen_b    we        vdd   vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=1.0  ad=0.29 as=0.29 pd=2.58 ps=2.58
 xennp  wen_b    pre_copy  en_a  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=3.0  ad=0.87 as=0.87 pd=6.58 ps=6.58 ; pre_copy comes last, next to the output
 xennw  en_a     we        en_c  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=3.0  ad=0.87 as=0.87 pd=6.58 ps=6.58
-xennc  en_c     clk       vss   vss  sky130_fd_pr__nfet_01v8  l=0.15 w=3.0  ad=0.87 as=0.87 pd=6.58 ps=6.58
+xennc  en_c     clk       vss   vss  sky130_fd_pr__nfet_01v8  l=0.15 w=2.0  ad=0.58 as=0.58 pd=4.58 ps=4.58 ; small, as the clk pin's load sets clk to wordline at ss
 
 * ----------------------------------------------------------------------------
 * Dummy column

@@ -1239,28 +1239,27 @@ in the eight cores, 49.5 uA in the timer, 15.3 uA in the clock buffer,
 10.2 uA in the decoder, 3.9 uA in the address buffers and 3.2 uA in the
 replica column, with 35 nA while idle. The cores are drawn and fixed in this
 step, and se alone must charge about 250 fF of their inputs every read,
-about 22 uA. The row stays open in signoff/pending, at 202.7 uA in the CI
-run of commit 3708fe3.
+about 22 uA. Attempt 6 adds the input latches, whose enables swing about
+80 fF every cycle (about 7 uA by hand), the x2 predecode and a0 buffers,
+and write_timer's copy of the precharge buffer. It was not split by
+ammeter. The row stays open in signoff/pending, at 218.5 uA in the CI run of
+commit c893547, which also gives 58.6 nA idle (macro_idd, the last 40 ns
+of a 200 ns idle window).
 
 10.5 Results
 ------------
 
-The CI run of commit 3708fe3 (.ci/run in a clean clone with an empty HOME,
-1530 s on 8 cores) gave the figures of the datasheet's section 5, all with
-the extracted read_core. Every corner read back 32 of 32 bits with the
-replica's own sense enable, from 0.808 ns (ff) to 1.625 ns (ss) of access
-from clk, with 1347 mV (fs) to 1866 mV (sf) at se. timer_mismatch, one read
-a sample, gave a mean of 1346.7 mV and a sigma of 35.4 mV at fs over 40
-samples (95% upper bound of the sigma 43.6 mV). The p-well ripple ran from
-10.0 mV (sf) to 13.4 mV (fs), and the supply current was 202.7 uA at tt.
-Against the CI run of commit 4fcd3b7, the last before the measures of
-section 11, every figure of the slice's and the macro's rows agreed within
-0.05% except these: the macro's p-well ripple at fs (13.35 to 13.38 mV), its
-supply current (203.08 to 202.68 uA, whose window now starts 70 ns
-earlier), the systematic offset at ff (0.958 to 0.983 mV), the slice's
-p-well ripple (up to 0.012 mV), the macro's n-well forward bias at ss
-(83.01 to 83.14 mV), the model's errors at fs and sf (up to 0.06 points)
-and the timer rows, which now judge one read.
+The CI run of commit c893547 (.ci/run in a clean clone with an empty HOME,
+3028 s on 8 cores) gave the figures of the datasheet's section 5, all
+with the extracted read_core. Every corner, and fs and ss at their other
+temperature end, read back 56 of 56 bits with the replica's own sense
+enable and with every input moved at 0.3 ns hold and 1.5 ns setup, from
+0.828 ns (ff) to 1.696 ns (ss) of access from clk, with 1346 mV (fs) to 1867 mV (sf) at se.
+timer_mismatch, one read a sample, gave a mean of 1354.0 mV and a sigma of
+32.5 mV at fs over 40 samples (95% upper bound of the sigma
+40.0 mV). The p-well ripple ran from 7.23 mV (sf) to 9.51 mV (fs, -40 C), the
+undriven bitline stayed above 85.9% of vdd in every write, and the
+supply current was 218.5 uA at tt.
 
 11 CI time
 ==========
@@ -1313,9 +1312,49 @@ a whole run.
 
 The whole run of commit 3708fe3, without the last measure, took 147 minutes
 of CPU and 1530 s on 8 cores, and that of commit 42d4893, with every
-measure, 134 minutes (user 7878 s, sys 175 s) and 1451 s. The table gives
-the longest jobs of the latter, as the run times of their simulations added
-up (one thread a simulation).
+measure, 134 minutes (user 7878 s, sys 175 s) and 1451 s.
+
+The input latches, the write lead and the new function test then added to
+the macro's testbenches: macro_read grew from eight to eleven cycles and
+from five to seven runs (fs at -40 C and ss at 85 C), with more devices
+and more saved nodes, and row_decoder, input_latch and the idle window of
+macro_idd joined CI. The CI run of commit 79e58f0 took 139 minutes (user
+8203 s, sys 121 s) and 1792 s with make test at five jobs, while a march of
+the macro ran beside it. Three measures followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Measure
+     - Trial
+     - Effect on the figures
+   * - Steps of at most 1 ns in the macro's testbenches (tran's tmax),
+       against 200 ps before
+     - macro_read at tt, 396 s to 353 s of CPU (scratch runs of the same
+       deck side by side). The default truncation tolerance instead of
+       trtol=1 took 276 s.
+     - the same figures to 2.4 ps and 0.5 mV. The default tolerance moved
+       access by 22 ps and hid most of the undriven bitline's dip, so
+       trtol=1 stays.
+   * - The rows at the other temperature end name one temperature each
+     - signoff ran fs and ss at both ends under a row with both, twice
+       at their own temperature (nine runs of macro_read instead of seven)
+     - none
+   * - The unselected wordline row at ff alone, the wordline rise at ss
+       alone, the input latch at each corner's own temperature
+     - row_decoder two runs instead of five, input_latch five instead of
+       ten
+     - none. ff had the largest unselected wordline (4.43 mV against 0.98
+       to 1.77 mV), ss the slowest edge and latch.
+
+A simulation of the macro holds about 2.7 GB, so ``make test`` runs signoff
+with one job for each 4 GB of memory, at most one a core. That bounds the
+wall time, not the CPU time.
+
+The CI run of commit c893547 took 167 minutes (user 9835 s, sys 176 s)
+and 3028 s. The table gives its longest jobs, as the run times of their
+simulations added up (one thread a simulation).
 
 .. list-table::
    :header-rows: 1
@@ -1323,32 +1362,36 @@ up (one thread a simulation).
    * - Job
      - Runs
      - CPU
-   * - model, with its rerun at tt for the replica fault
-     - 6
-     - 28 min
    * - macro_read
-     - 5
-     - 25 min
+     - 7
+     - 44.5 min
+   * - macro_idd
+     - 1
+     - 18.8 min
    * - calibrate
      - 10
-     - 19 min
+     - 16.1 min
    * - timer_mismatch
      - 40
-     - 17 min
-   * - read
-     - 10
-     - 17 min
+     - 15.4 min
    * - march
      - 5
-     - 13 min
-   * - sa_offset
-     - 45
-     - 6 min
+     - 11.6 min
+   * - read
+     - 10
+     - 10.9 min
 
-macro_read did not shorten with the earlier first cycle (241 to 482 s a
-corner, against 253 to 435 s with the first cycle at 150 ns), so its time
-lies in the eight cycles with ripple. In the run of commit 3708fe3 the
-model's offset search took 321 s at sf against 95 to 101 s at the other
-corners. Its first three transients at sf took 32 to 37 s each in a scratch
-run, so no single search step holds the time, and the cause is not known.
-
+The simulations of the table and the rest of signoff's benches add up to 137
+of the 167 minutes. The model with its rerun for the replica fault, the
+logic flow, the Python tests and the build take the rest, and were not timed
+one by one. That run is over the budget. A march of the macro ran beside it, and two
+runs of macro_read at its end, so part of the time is contention, but the
+longest single simulation, macro_idd at 18.8 minutes, is also over the
+15 minutes allowed to one simulation. With steps of at most 1 ns its 200 ns
+idle window took far longer than with 200 ps steps (237 s for the whole
+run in a signoff sim at tt), so macro_idd takes 200 ps steps again. The
+closing figure for the release is that of the next CI run. In the run of
+commit 3708fe3
+the model's offset search took 321 s at sf against 95 to 101 s at the other
+corners, and macro_read at sf takes the longest of its corners too. The
+cause is not known.

@@ -75,9 +75,9 @@ the replica wordline. When the replica bitline trips its detector, sense
 enable rises in all eight sense amplifiers and the wordline falls. In a
 write the wordline waits until a copy of the write driver has pulled a
 dummy bitline low. a0..a4, we and din are latched, and must be stable from
-1.6 ns before clk's rise until 0.3 ns after it. At the worst corner of the
-run below, clk to wordline is @CLKWL@, wordline to sense enable @WLSE@ and clk
-to dout @ACCESS@. A
+1.6 ns before clk's rise until 0.3 ns after it. At the worst corner (ss),
+clk to wordline is 594.7 ps, wordline to sense enable 442 ps and clk to
+dout 1.687 ns (signoff sim of the release, datasheet section 5). A
 calibration at 27 C raises cal, raises win after the 2 us window and drops
 cal 5 ns later while win is still high, and cal's falling edge latches the
 bias. Before a second calibration, hold rst_n low with cal low until the
@@ -88,49 +88,56 @@ slice's ports.
 ## 3 Results
 
 The table lists the specification's rows, measured on the slice, and the
-macro's rows, with the figure at tt and the worst figure with its corner,
-as in the datasheet (sections 5 and 6). All figures come from one CI run of
-commit 3708fe3 (.ci/run in a clean clone with an empty HOME, 1530 s on 8
-cores, 147 minutes of CPU), which ended SIGNOFF PASS for signoff/read_core.toml and SIGNOFF
-OPEN for signoff/snapsense.toml, open on the two macro rows listed in
-signoff/pending. Extracted means read_core from its Magic extraction
-(capacitance only) inside the schematic of every other block, schematic a
-testbench without read_core, and model the Python model, whose decks hold
-the extracted core.
+macro's main rows, with the figure at tt and the worst figure with its
+corner, as in the datasheet (sections 5 and 6). All figures come from one
+CI run of commit c893547 (.ci/run in a clean clone with an empty HOME,
+3028 s on 8 cores, 167 minutes of CPU beside other runs), which ended
+SIGNOFF PASS for signoff/read_core.toml and SIGNOFF FAIL for
+signoff/snapsense.toml, on macro_clk_to_wordline (601.7 ps at ss against
+600 ps) besides the open supply current row. The release lightens the clk
+pin's load in write_timer, and a signoff sim run at ss then gave 594.7 ps.
+Extracted means read_core from its Magic extraction (capacitance only)
+inside the schematic of every other block, schematic a testbench without
+read_core, and model the Python model, whose decks hold the extracted core.
 
 | Row | Limit | tt | Worst (corner) | Source |
 |---|---|---|---|---|
-| read_access | 4.0 ns max | 0.997 ns (85 C) | 1.187 ns (ss, 85 C) | extracted, slice |
-| read_access_stretch | 3.0 ns max (stretch) | 0.997 ns (85 C) | 1.187 ns (ss, 85 C) | extracted, slice |
-| bitline_differential | 100 mV min | 1652 mV (85 C) | 1482 mV (fs, 85 C) | extracted, slice |
+| read_access | 4.0 ns max | 0.996 ns (85 C) | 1.187 ns (ss, 85 C) | extracted, slice |
+| read_access_stretch | 3.0 ns max (stretch) | 0.996 ns (85 C) | 1.187 ns (ss, 85 C) | extracted, slice |
+| bitline_differential | 100 mV min | 1654 mV (85 C) | 1483 mV (fs, 85 C) | extracted, slice |
 | sa_offset_sigma | 12 mV max | 10.80 mV (40 samples, 95% bound 13.30 mV) | tt only | extracted |
 | sa_resolve | 800 ps max | ss only | 669 ps (ss, 85 C) | extracted |
 | bin_fbb_at_ss | 0.25 V min | ss only | 0.300 V (ss) | extracted, slice |
 | bin_zbb_at_tt | -0.05 to 0.05 V | -5.7 uV (1.62 V) | -5.7 uV (1.62 V) | extracted, slice |
 | bin_rbb_at_ff | -0.25 V max | ff only | -0.300 V (ff) | extracted, slice |
-| read_supply_current | 50 uA max | 17.1 uA | tt only | extracted, slice |
-| model_bitline_differential | 15% max | 0.29% | 0.52% (ff) | model |
+| read_supply_current | 50 uA max | 17.3 uA | tt only | extracted, slice |
+| model_bitline_differential | 15% max | 0.30% | 0.52% (ff) | model |
 | function_typical | 64 bits min | 64 | tt only | extracted, slice |
 | function | 64 bits min | 64 | 64 at every corner | extracted, slice |
 | logic_bench, logic_reset | 0 max | 0 failures, 0 unknowns | no corner | logic |
 | flow_routed | 0 max | 0 violations | no corner | flow |
 | flow_setup_slack, flow_hold_slack | 0 ns min | 1.608 ns, 0.399 ns | slow, fast Liberty | flow |
-| macro_function (project) | 32 bits min | 32 | 32 at every corner | extracted, macro |
-| macro_read_access (project) | 4.0 ns max | 1.049 ns | 1.625 ns (ss) | extracted, macro |
-| macro_dv_se (project) | 100 mV min | 1651 mV | 1347 mV (fs) | extracted, macro |
-| macro_dv_se_3sigma (project) | 100 mV min | fs only | 1241 mV (fs, 40 samples) | extracted, timer slice |
-| macro_pwell_ripple (project) | 10 mV max | 12.0 mV | 13.4 mV (fs), open | extracted, macro |
-| macro_supply_current (project) | 200 uA max | 202.7 uA, open | tt only | extracted, macro |
-| model_timer (project) | 15% max | 0.58% | 1.89% (ss) | model |
+| macro_function (project) | 56 bits min | 56 | 56 at every corner and at fs, -40 C and ss, 85 C | extracted, macro |
+| macro_read_access (project) | 4.0 ns max | 1.078 ns | 1.696 ns (ss) | extracted, macro |
+| macro_dv_se (project) | 100 mV min | 1652 mV | 1346 mV (fs) | extracted, macro |
+| macro_dv_se_3sigma (project) | 100 mV min | fs only | 1257 mV (fs, 40 samples) | extracted, timer slice |
+| macro_wl_to_se (project) | 500 ps max | 294 ps | 442 ps (ss) | extracted, macro |
+| macro_pwell_ripple (project) | 10 mV max | 7.56 mV | 9.51 mV (fs, -40 C) | extracted, macro |
+| macro_write_undriven (project) | 80% min | 87.2% | 85.9% (sf) | extracted, macro |
+| macro_setup_margin (project) | 0 ps min | 898 ps | 530 ps (ss) | extracted, macro |
+| macro_supply_current (project) | 200 uA max | 218.5 uA, open | tt only | extracted, macro |
+| model_timer (project) | 15% max | 3.01% | 3.87% (ff) | model |
 
-The datasheet gives the project's other rows (p-well ripple of the slice,
-calibration at sf and fs, replica currents, bitcell margins, comparator
-offsets, the model's mid-swing, sense-node and misdetection rows), all met.
-read_core alone, in signoff/read_core.toml, passes DRC, LVS and
-core_resolve. The two open rows stay in signoff/pending after the attempts
-recorded in the design notes (doc/design_notes.rst, sections 10.3 and
-10.4). The march of every address of the macro read back 512 of 512 bits
-at tt (extracted read_core, commit 4fcd3b7, doc/macro_march.md).
+The datasheet gives the project's other rows (the macro's write order and
+margin, input setup and hold, latch, decoder, idle current and n-well rows,
+the slice's p-well ripple, calibration at sf and fs, replica currents,
+bitcell margins, comparator offsets, the model's mid-swing, sense-node and
+misdetection rows), all met. read_core alone, in signoff/read_core.toml,
+passes DRC, LVS and core_resolve. The supply current row stays in
+signoff/pending after the attempts recorded in the design notes
+(doc/design_notes.rst, section 10.4). The march of every address of the
+macro read back 512 of 512 bits at tt (extracted read_core, commit c893547,
+doc/macro_march.md).
 
 ## 4 Layout
 
@@ -158,7 +165,7 @@ signoff/pending.
 The two commands are:
 
     make sim     # the slice at typical: march at tt, prints bits_ok (about 3 minutes)
-    make test    # Python tests, then signoff run on every configuration in signoff/ (about 25 minutes on 8 cores, 134 minutes of CPU)
+    make test    # Python tests, then signoff run on every configuration in signoff/ (about 50 minutes on 8 cores, at one job for each 4 GB of memory)
 
 `make test` leaves each configuration's table in
 build/signoff/NAME/spec/table.md and every figure in values.csv beside it.
