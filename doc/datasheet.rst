@@ -146,13 +146,15 @@ section 5, is summarised below.
    * - Address, we and din setup before clk rises, hold after it rises
      - 1.6 ns, 0.3 ns
    * - clk 50% to wordline 50%
-     - 556 ps (ss)
+     - 601.7 ps (ss), 594.7 ps in the release (section 5)
    * - Wordline 50% to se 50%
-     - 435 ps (ss)
+     - 442 ps (ss)
+   * - Wordline 50% fall after se 50%
+     - 419 ps (ss)
    * - se skew over the eight sense amplifiers
-     - 6.1 ps (ff)
+     - 6.2 ps (ff)
    * - Read access, clk 50% to dout 50%
-     - 1.625 ns (ss)
+     - 1.696 ns (ss), 1.687 ns in the release
 
 A calibration runs at 27 C. cal rises and forces zero bias while it is high,
 the monitor discharges for 2 us, win rises and both comparators decide, and
@@ -563,18 +565,18 @@ bound.
      - Source
    * - read_access
      - 4.0 ns max
-     - 0.997 ns (85 C)
+     - 0.996 ns (85 C)
      - 1.187 ns (ss, 85 C)
      - extracted
    * - read_access_stretch
      - 3.0 ns max (stretch)
-     - 0.997 ns (85 C)
+     - 0.996 ns (85 C)
      - 1.187 ns (ss, 85 C)
      - extracted
    * - bitline_differential
      - 100 mV min
-     - 1652 mV (85 C)
-     - 1482 mV (fs, 85 C)
+     - 1654 mV (85 C)
+     - 1483 mV (fs, 85 C)
      - extracted
    * - sa_offset_sigma
      - 12 mV max
@@ -603,12 +605,12 @@ bound.
      - extracted
    * - read_supply_current
      - 50 uA max
-     - 17.1 uA
+     - 17.3 uA
      - tt only
      - extracted
    * - model_bitline_differential
      - 15% max
-     - 0.29%
+     - 0.30%
      - 0.52% (ff)
      - model
    * - function_typical
@@ -648,13 +650,13 @@ bound.
      - flow
    * - model_mid_swing (project)
      - 15% max
-     - 0.57%
-     - 0.57% (tt)
+     - 0.56%
+     - 0.56% (tt)
      - model
    * - model_sense_100mv (project)
      - 15% max
-     - 2.05%
-     - 2.97% (sf)
+     - 2.00%
+     - 3.00% (sf)
      - model
    * - misdetection (project)
      - 5% max
@@ -664,12 +666,12 @@ bound.
    * - sa_offset_systematic (project)
      - -2 to 2 mV
      - 0.25 mV
-     - 0.98 mV (sf)
+     - 0.98 mV (ff, sf)
      - extracted
    * - pwell_ripple (project)
      - 10 mV max
-     - 2.05 mV (85 C)
-     - 5.85 mV (fs, 85 C)
+     - 2.04 mV (85 C)
+     - 5.82 mV (fs, 85 C)
      - extracted
    * - calibration_rbb_at_sf (project)
      - -0.25 V max
@@ -748,16 +750,20 @@ with the corner's bin on the p-well. The design notes (section 8) describe
 its decks. Its headline figures, from the CI run of section 5, are:
 
 * the model's bitline differential lies within 0.52% of the drawn core's
-  at sense enable at every corner (worst ff) and within 0.58% 0.3 ns after
-  the wordline, and its time to 100 mV at the sense amplifier's inputs
-  within 2.97% (worst sf),
-* the shortest sense delay that keeps the read failure probability under
-  1e-9 is 59.0 ps after the wordline's 50% point (ss, FBB) at the corners'
-  own bins, against the slice's 0.6 ns and the macro's 220 to 435 ps,
-* the timer's differential at the macro's sense enable lies within 1.89%
-  of the transistors' (worst ss),
+  at sense enable at every corner (worst ff) and within 0.56% 0.3 ns after
+  the wordline (worst tt), and its time to 100 mV at the sense amplifier's
+  inputs within 3.00% (worst sf),
+* the replica bitline's time from the wordline to the detector's trip lies
+  within 3.87% of the transistors' (worst ff, model_timer),
 * the corner misdetection probability of the 16-finger replica is 4.57%
   at 27 C.
+
+The tables of sections 7.1 and 7.2, and the shortest sense delay that
+keeps the read failure probability under 1e-9 (59.0 ps after the
+wordline's 50% point, ss, FBB, against the slice's 0.6 ns and the macro's
+228 to 442 ps), come from the CI run of commit 3708fe3, before the slice's
+write drivers held their undriven bitline. In the run of section 5 each
+error of section 7.1 moved by less than 0.1 point.
 
 7.1 Bitline differential
 ------------------------
@@ -1059,7 +1065,7 @@ selector are not drawn, so no area is given for them.
 =============
 
 Reading at 50 MHz at tt, 1.8 V, 27 C without ripple, the macro draws
-202.7 uA from vdd (macro_idd) and the slice 17.1 uA (idd_read), both with
+218.5 uA from vdd (macro_idd) and the slice 17.3 uA (idd_read), both with
 the extracted core, in the CI run of section 5. The bias rails carry only
 junction and switch leakage once the p-well has settled. The largest steady currents are 101.6 nA out of
 vfbb with FBB at sf, 85 C, and 14.6 nA into vrbb with RBB at sf, 85 C. A

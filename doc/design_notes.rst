@@ -1198,7 +1198,7 @@ written column fell. In reads the replica's own strip set the worst dip at
 tt and ss, because its four cells discharge rbl in every read. Attempt 5
 removes both causes (section 10.2). macro_read now prints the ripple of the
 reads and of the writes apart, and the row holds the worse. The reads set
-it at every corner, up to 9.58 mV at fs, -40 C.
+it at every corner, up to 9.51 mV at fs, -40 C in the CI run of section 10.5.
 
 10.4 Supply current
 -------------------
