@@ -66,18 +66,24 @@ macro-march: build
 macro-calibrate: build
 	$(call offline_run,offline/macro_calibrate.toml,macro_calibrate)
 
-# The datasheet's curves, from the model's runs in the last make test, or
-# from a run of the model at every corner where there is none
-MODEL_RUNS ?= build/signoff/snapsense/spec/model
-OWN_RUNS   := build/model_runs
+# The datasheet's curves, from the model's and the misdetection's runs in the
+# last make test, or from own runs where there are none
+MODEL_RUNS     ?= build/signoff/snapsense/spec/model
+MISDETECT_RUNS ?= build/signoff/snapsense/spec/misdetect
+OWN_RUNS       := build/model_runs
 
 plots: build layout-png
 	$(PYTHON3) -m pip install --quiet numpy scipy matplotlib
-	runs=$(MODEL_RUNS); \
+	runs=$(MODEL_RUNS); misdetect=$(MISDETECT_RUNS); \
 	if [ ! -f $$runs/tt/model.json ]; then \
-	    $(SIGNOFF) sim $(CONFIG) model --out $(OWN_RUNS) && runs=$(OWN_RUNS)/spec/model; \
+	    $(SIGNOFF) sim $(CONFIG) model --out $(OWN_RUNS)/model && runs=$(OWN_RUNS)/model/spec/model; \
 	fi; \
-	$(PYTHON3) -m snapsense.model.plots $$runs doc --note "make plots, model runs of commit $$(git rev-parse --short HEAD)"
+	if [ ! -f $$misdetect/tt/misdetect.csv ]; then \
+	    $(SIGNOFF) sim $(CONFIG) misdetect --corner tt --out $(OWN_RUNS)/misdetect && \
+	    misdetect=$(OWN_RUNS)/misdetect/spec/misdetect; \
+	fi; \
+	$(PYTHON3) -m snapsense.model.plots $$runs doc --misdetect $$misdetect/tt/misdetect.csv \
+	    --note "make plots, model runs of commit $$(git rev-parse --short HEAD)"
 
 clean:
 	rm -rf build

@@ -94,7 +94,11 @@ let worst_recal = 0
 foreach phase 0 1
   alterparam phase = $phase
   reset
-  tran 0.5n $&t_end
+  * Steps of at most 2 ns: at ss the bench took 105 s of CPU instead of
+  * 144 s with steps of at most 0.5 ns, with the p-well after calibration
+  * within 20 uV and the monitor's discharge within 0.06 mV (scratch runs of
+  * one deck side by side).
+  tran 0.5n $&t_end 0 2n
 
   * p-well after each calibration, averaged over two ripple periods
   let t_read1 = t_cal1_c + window_c + 5n + settle_c

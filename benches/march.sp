@@ -22,7 +22,10 @@ save v(clk) v(se) v(csel) v(expect) v(dout) v(xdut.pw)
 + v(sel_fbb) v(sel_zbb) v(sel_rbb)
 set wr_singlescale
 set wr_vecnames
-tran 100p $&t_end
+* Steps of at most 1 ns: at tt the march took 65 s of CPU instead of 146 s
+* with steps of at most 100 ps, with the same 64 bits and p-well ripple
+* (scratch runs of one deck side by side).
+tran 100p $&t_end 0 1n
 
 * bias check
 meas tran sel_fbb_level find v(sel_fbb) at=$&t_bias_check

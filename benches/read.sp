@@ -6,6 +6,12 @@
 * ----------------------------------------------------------------------------
 
 .param ripple_pp = 0.1
+* The default truncation tolerance with steps of at most 50 ps put access
+* 10.7 ps late and the kick 9 mV low at tt, -40 C, against trtol=1 with steps
+* of at most 10 ps. trtol=1 with steps of at most 200 ps lands within 1.3 ps,
+* 0.9 mV of differential and 0.5 mV of kick, in half the CPU time of the
+* former (scratch runs of one deck side by side).
+.option trtol=1
 .include $ROOT/build/stimulus/read_stimulus.inc
 .include $ROOT/benches/snapsense_bench.inc
 
@@ -25,7 +31,7 @@ set wr_vecnames
 foreach phase 0 1 2 3
   alterparam phase = $phase
   reset
-  tran 50p $&t_end
+  tran 50p $&t_end 0 200p
 
   * bias check
   meas tran sel_fbb_level find v(sel_fbb) at=$&t_bias_check

@@ -238,7 +238,7 @@ def format_driven(name, signal):
     return lines
 
 
-def write_include(path, cycles, cells, generator, windows=False, latches=True):
+def write_include(path, cycles, cells, generator, windows=False, latches=True, both_nodes=False):
     lines = stimulus.include_header(path, cycles, generator)
     signal = signals_for(cycles, windows)
     for name in INPUTS:
@@ -247,18 +247,20 @@ def write_include(path, cycles, cells, generator, windows=False, latches=True):
     for name in EXPECTS:
         lines += stimulus.format_pwl(name, signal[name])
     lines.append("")
-    lines += stimulus.format_initial(cells)
+    lines += stimulus.format_initial(cells, both_nodes)
     if latches:
         lines += sense_latches(cycles, BITS)
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-# The timer decks set their one sense latch themselves.
+# Plan, stored data, input windows, sense latches set, and the cells' initial
+# conditions on both nodes. The timer decks set their one sense latch
+# themselves, and their slice's 32 cells keep both nodes (format_initial).
 INCLUDES = {
-    "macro_read": (READ_PLAN, read_initial, True, True),
-    "macro_idd": (IDD_PLAN, idd_initial, False, True),
-    "macro_march": (march_plan(), march_initial, False, True),
-    "timer": (TIMER_PLAN, timer_initial, False, False),
+    "macro_read": (READ_PLAN, read_initial, True, True, False),
+    "macro_idd": (IDD_PLAN, idd_initial, False, True, False),
+    "macro_march": (march_plan(), march_initial, False, True, False),
+    "timer": (TIMER_PLAN, timer_initial, False, False, True),
 }
 
 
@@ -268,9 +270,9 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     directory = Path(arguments.directory)
     directory.mkdir(parents=True, exist_ok=True)
-    for name, (cycles, initial, windows, latches) in INCLUDES.items():
+    for name, (cycles, initial, windows, latches, both_nodes) in INCLUDES.items():
         write_include(directory / f"{name}_stimulus.inc", cycles, initial(),
-                      "python3 -m snapsense.macro_stimulus", windows, latches)
+                      "python3 -m snapsense.macro_stimulus", windows, latches, both_nodes)
 
 
 if __name__ == "__main__":

@@ -228,11 +228,28 @@ def format_pwl(name, signal, node=None):
     return lines
 
 
-def format_initial(cells):
-    lines = []
+def format_initial(cells, both_nodes=True):
+    """The cells' stored data as initial conditions, on q and qb, or on q
+    alone, where the cell's own inverter sets qb in the operating point. In
+    every iteration of the operating point ngspice clears each such node's
+    row against every node of the circuit, and its first, direct attempt
+    failed in 87 of the 98 operating points of these testbenches in CI's
+    run of commit 8aa6004 before it stepped gmin. With q alone and no direct
+    attempt (noopiter), the operating point of the macro's read at tt took
+    26 s instead of 109 s, with the same figures. The slices hold 32 cells,
+    whose conditions cost a few seconds, and in the timer slice's read at tt
+    with steps of 2 ps or less, q alone took 70% more Newton iterations for
+    the same waveforms, so they keep both nodes."""
+    if not cells:
+        return []
+    lines = ["* stored data, and the operating point found by stepping gmin at once",
+             ".option noopiter"]
     for (row, column), bit in sorted(cells.items()):
         node = f"xdut.xcol{column}.xr{row}"
-        lines.append(f".ic v({node}.q)={spice_value(bit)} v({node}.qb)={spice_value(1 - bit)}")
+        line = f".ic v({node}.q)={spice_value(bit)}"
+        if both_nodes:
+            line += f" v({node}.qb)={spice_value(1 - bit)}"
+        lines.append(line)
     return lines
 
 

@@ -365,9 +365,19 @@ def test_every_cell_has_its_initial_state(includes, name):
         for column in range(COLUMNS):
             node = f"xdut.xcol{column}.xr{row}"
             bit = cells[(row, column)]
-            line = (f".ic v({node}.q)={stimulus.spice_value(bit)} "
-                    f"v({node}.qb)={stimulus.spice_value(1 - bit)}")
-            assert line in lines
+            assert f".ic v({node}.q)={stimulus.spice_value(bit)}" in lines
+
+
+def test_timer_cells_hold_both_nodes(tmp_path):
+    macro_stimulus.main([str(tmp_path)])
+    lines = [line for line in (tmp_path / "timer_stimulus.inc").read_text().splitlines()
+             if line.startswith(".ic v(xdut.xcol")]
+    assert len(lines) == ROWS * 2 and all(".qb)=" in line for line in lines)
+
+
+@pytest.mark.parametrize("name", PLANS)
+def test_operating_point_starts_at_gmin_stepping(includes, name):
+    assert ".option noopiter" in includes[name].splitlines()
 
 
 @pytest.mark.parametrize("name", PLANS)

@@ -457,8 +457,9 @@ def test_read_marks_cover_the_read():
     values = [float(value) for line in lines[1:-2] for value in line[1:].split()]
     times = np.array(values[0::2])
     start = stimulus.T_FIRST_CYCLE
-    assert times[0] == pytest.approx(start) and times[-1] == pytest.approx(start + timer.READ_WINDOW)
-    assert np.max(np.diff(times)) == pytest.approx(timer.READ_STEP, rel=1e-3)
+    assert times[0] == pytest.approx(start)
+    assert start + timer.READ_WINDOW - 1e-15 <= times[-1] < start + timer.READ_WINDOW + timer.MARK_GAP
+    assert np.max(np.diff(times)) == pytest.approx(timer.MARK_GAP, rel=1e-3)
     assert not any(values[1::2])
 
 

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from snapsense import stimulus
-from snapsense.model import bitline, failure, misdetect, sense, spice, timer
+from snapsense.model import bitline, failure, sense, spice, timer
 from snapsense.waveform import WaveformError, first_crossing
 
 BIASES = {"rbb": -0.3, "zbb": 0.0, "fbb": 0.3}
@@ -287,10 +287,6 @@ def main():
     timer_figures, timer_record = timer.figures(corner, cells[bin_name], capacitance, coupling,
                                                 sense_node)
     figures.update(timer_figures)
-
-    # corner misdetection, from the typical run, which holds every die
-    if corner.process == "tt":
-        figures.update(misdetect.figures(corner))
 
     record = {
         "corner": corner.name, "bin": bin_name, "vdd": corner.vdd, "temp": corner.temp,

@@ -97,14 +97,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="draw the model's datasheet curves")
     parser.add_argument("runs", help="folder with one model run folder for each corner")
     parser.add_argument("output", help="folder for the PNG files")
+    parser.add_argument("--misdetect", required=True,
+                        help="misdetect.csv of the misdetection's typical run")
     parser.add_argument("--note", default="", help="source line printed under each plot")
     arguments = parser.parse_args(argv)
     runs = load_runs(arguments.runs)
     output = Path(arguments.output)
     drawn = [bitline_plot(runs, output / "model_bitline.png"),
              failure_plot(runs, output / "model_read_failure.png"),
-             misdetection_plot(Path(arguments.runs) / "tt" / "misdetect.csv",
-                               output / "model_misdetection.png")]
+             misdetection_plot(Path(arguments.misdetect), output / "model_misdetection.png")]
     for figure, path in drawn:
         figure.text(0.99, 0.01, arguments.note, fontsize=6, color="grey", ha="right", va="bottom")
         figure.savefig(path, dpi=100)

@@ -25,9 +25,14 @@ TRIP_LIMIT = 5e-9
 TRIP_STEP = 1e-12
 SENSE_FLOOR = 0.01
 
-# Fine steps from each read's clock edge to past its sense enable
+# Fine steps from each read's clock edge to past its sense enable. ngspice
+# takes each mark as a breakpoint, starts the step after it small and doubles
+# it up to the next, so marks 3.6 ps apart keep every step within 2 ps (at
+# most 1.92 ps at tt). The tt deck then took 2,654 time points where marks
+# 2 ps apart took 4,135, with the same trip and sense enable to 0.01 ps.
 READ_WINDOW = 1.5e-9
 READ_STEP = 2e-12
+MARK_GAP = 3.6e-12
 
 
 # ----------------------------------------------------------------------------
@@ -390,15 +395,15 @@ def model_read(read, cell, capacitance, replica_capacitance, trip_level, on_rwl,
 # Simulations and figures
 # ----------------------------------------------------------------------------
 
-def read_marks(plan=PLAN, window=READ_WINDOW, step=READ_STEP):
+def read_marks(plan=PLAN, window=READ_WINDOW, step=MARK_GAP):
     """A source on a node of its own with a corner every step through each
-    read's window. ngspice takes each corner as a breakpoint, so it takes no
-    longer step there and keeps its own steps elsewhere."""
+    read's window. ngspice takes each corner as a breakpoint, so its steps
+    there stay short (read_timer checks them) and elsewhere are its own."""
     times = []
     for index, cycle in enumerate(plan):
         if not cycle.write:
             start = stimulus.first_cycle_time(plan) + index * stimulus.T_CYCLE
-            times += list(start + step * np.arange(round(window / step) + 1))
+            times += list(start + step * np.arange(int(np.ceil(window / step - 1e-9)) + 1))
     if not times:
         raise spice.SimulationError("the plan holds no read")
     points = [f"{when:.6e} 0" for when in times]
