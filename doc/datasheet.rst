@@ -744,9 +744,10 @@ caught by their row.
 7 Model
 =======
 
-The model (snapsense/model, run as the command bench model) states four
-equations and takes every parameter from its own decks at the same corner,
-with the corner's bin on the p-well. The design notes (section 8) describe
+The model (snapsense/model, run as the command benches model and
+misdetect) states four equations and takes every parameter from its own
+decks at the same corner, with the corner's bin on the p-well. The design
+notes (section 8) describe
 its decks. Its headline figures, from the CI run of section 5, are:
 
 * the model's bitline differential lies within 0.52% of the drawn core's

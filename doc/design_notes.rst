@@ -796,11 +796,13 @@ The failures met on the drawn core are:
 8 Model
 =======
 
-The model is one command bench, model (``python3 -m snapsense.model``). At
-each corner it runs its own decks (snapsense/model/decks) through the corner's
-sign-off header and netlist, with the corner's bin on the p-well, and takes
-every parameter from them. read_core is the extracted layout in every deck
-that holds it.
+The model is two command benches: model (``python3 -m snapsense.model``)
+at every corner, and misdetect (``python3 -m snapsense.model.misdetect``),
+the corner misdetection of section 8.3, at tt alone, so that a fault planted
+in the monitor reruns the misdetection alone. Each runs its own decks
+(snapsense/model/decks) through the corner's sign-off header and netlist,
+with the corner's bin on the p-well, and takes every parameter from them.
+read_core is the extracted layout in every deck that holds it.
 
 8.1 Bitline differential
 ------------------------

@@ -223,9 +223,7 @@ def sense_latches(cycles, bits):
     first = next(cycle for cycle in cycles if not cycle.write)
     lines = []
     for bit in range(bits):
-        node = f"xdut.xcore{bit}.xsa"
-        level = 1 - first.bits[bit]
-        lines.append(f".ic v({node}_q)={stimulus.spice_value(level)} v({node}_q_b)={stimulus.spice_value(1 - level)}")
+        lines.append(stimulus.sense_latch(f"xdut.xcore{bit}.xsa", 1 - first.bits[bit]))
     return lines
 
 

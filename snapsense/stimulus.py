@@ -253,6 +253,22 @@ def format_initial(cells, both_nodes=True):
     return lines
 
 
+def sense_latch(node, level):
+    """Initial condition of a sense amplifier's set-reset latch, dout at
+    level. Set, it does not stand at its metastable point in an operating
+    point found by stepping gmin, from which it would fall either way."""
+    return f".ic v({node}_q)={spice_value(level)} v({node}_q_b)={spice_value(1 - level)}"
+
+
+def first_read_latch(cycles, node="xdut.xcore.xsa"):
+    """The slice's latch starts opposite to the first bit it reads, so the
+    first read moves dout. Without it the read's supply current at tt fell
+    from 17.30 to 16.84 uA once the operating point started at gmin
+    stepping, which left the latch at its metastable point."""
+    reads = [cycle for cycle in cycles if not cycle.write]
+    return [sense_latch(node, 1 - reads[0].bit)] if reads else []
+
+
 def format_ripple_phase():
     delays = ripple_delays()
     choice = f"{delays[-1]:.6e}"
@@ -287,6 +303,7 @@ def write_include(path, cycles, cells, generator, ripple_phases=False):
         lines += format_pwl(name, signal)
     lines.append("")
     lines += format_initial(cells)
+    lines += first_read_latch(cycles)
     Path(path).write_text("\n".join(lines) + "\n")
 
 
