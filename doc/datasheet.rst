@@ -146,15 +146,15 @@ section 5, is summarised below.
    * - Address, we and din setup before clk rises, hold after it rises
      - 1.6 ns, 0.3 ns
    * - clk 50% to wordline 50%
-     - 601.7 ps (ss), 594.7 ps in the release (section 5)
+     - 594.7 ps (ss)
    * - Wordline 50% to se 50%
      - 442 ps (ss)
    * - Wordline 50% fall after se 50%
      - 419 ps (ss)
    * - se skew over the eight sense amplifiers
-     - 6.2 ps (ff)
+     - 6.0 ps (ff, sf)
    * - Read access, clk 50% to dout 50%
-     - 1.696 ns (ss), 1.687 ns in the release
+     - 1.687 ns (ss)
 
 A calibration runs at 27 C. cal rises and forces zero bias while it is high,
 the monitor discharges for 2 us, win rises and both comparators decide, and
@@ -242,8 +242,8 @@ Rows that name other temperatures or supplies run there as well (read at
 ===============
 
 Every figure in this section and the next comes from one CI run of commit
-c893547 (.ci/run in a clean clone with an empty HOME, 3028 s on 8 cores,
-167 minutes of CPU), which ended SIGNOFF PASS for signoff/read_core.toml
+1c80040 (.ci/run in a clean clone with an empty HOME, 1649 s on 8 cores,
+125 minutes of CPU), which ended SIGNOFF PASS for signoff/read_core.toml
 and SIGNOFF OPEN for signoff/snapsense.toml, open only on the supply
 current row listed in signoff/pending. The macro's figures are extracted,
 meaning read_core from its Magic extraction (capacitance only) inside the
@@ -267,15 +267,6 @@ open cell's least differential is q - qb of each read cell of rows 0 and
    :header-rows: 1
    :widths: 13 6 10 10 10 10 8 8 10 10
 
-The second table gives the writes and the wells. The undriven bitline is
-the one that the driver holds at vdd, taken from clk's rise to the
-wordline's fall. The write margin is the time from the written cell's last
-crossing to its wordline's 50% fall. The enable and release times are the
-drivers' enable (wen_b) against the cores' precharge gate, at their 50%
-points, at clk's rise and fall. The ripple is half the peak-to-peak of the
-p-well at the first and last columns and at the replica, over the reads and
-over the writes apart.
-
    * - Corner (bin)
      - Bits
      - Access from clk
@@ -288,74 +279,160 @@ over the writes apart.
      - Open cell, least
    * - tt (ZBB)
      - 56
-     - 1.078 ns
-     - 390 ps
-     - 294 ps
-     - 1652 mV
-     - 5.7 ps
-     - 301 mV
+     - 1.075 ns
+     - 387 ps
+     - 293 ps
+     - 1655 mV
+     - 5.8 ps
+     - 303 mV
      - 284 ps
      - 1642 mV
    * - ss (FBB)
      - 56
-     - 1.696 ns
-     - 602 ps
+     - 1.687 ns
+     - 595 ps
      - 442 ps
-     - 1526 mV
+     - 1529 mV
      - 5.0 ps
-     - 236 mV
+     - 238 mV
      - 419 ps
      - 1486 mV
    * - ff (RBB)
      - 56
-     - 0.828 ns
-     - 311 ps
+     - 0.826 ns
+     - 309 ps
      - 228 ps
-     - 1745 mV
-     - 6.2 ps
-     - 353 mV
+     - 1746 mV
+     - 6.0 ps
+     - 355 mV
      - 230 ps
-     - 1818 mV
+     - 1821 mV
    * - sf (RBB)
      - 56
-     - 0.895 ns
-     - 329 ps
-     - 265 ps
-     - 1867 mV
-     - 5.6 ps
-     - 324 mV
-     - 241 ps
-     - 1855 mV
+     - 0.892 ns
+     - 327 ps
+     - 264 ps
+     - 1868 mV
+     - 6.0 ps
+     - 325 mV
+     - 242 ps
+     - 1858 mV
    * - fs (FBB)
      - 56
-     - 1.364 ns
-     - 482 ps
+     - 1.359 ns
+     - 477 ps
      - 342 ps
-     - 1346 mV
-     - 5.1 ps
-     - 257 mV
+     - 1347 mV
+     - 4.8 ps
+     - 258 mV
      - 344 ps
-     - 1449 mV
+     - 1450 mV
    * - fs, -40 C
      - 56
-     - 1.334 ns
-     - 470 ps
+     - 1.328 ns
+     - 466 ps
      - 345 ps
-     - 1514 mV
+     - 1516 mV
      - 4.7 ps
-     - 248 mV
+     - 249 mV
      - 330 ps
-     - 1480 mV
+     - 1481 mV
    * - ss, 85 C
      - 56
-     - 1.619 ns
-     - 570 ps
-     - 406 ps
-     - 1435 mV
-     - 5.0 ps
+     - 1.611 ns
+     - 564 ps
+     - 407 ps
+     - 1438 mV
+     - 5.2 ps
      - 255 mV
      - 402 ps
      - 1455 mV
+
+The second table gives the writes and the wells. The undriven bitline is
+the one that the driver holds at vdd, taken from clk's rise to the
+wordline's fall. The write margin is the time from the written cell's last
+crossing to its wordline's 50% fall. The enable and release times are the
+drivers' enable (wen_b) against the cores' precharge gate, at their 50%
+points, at clk's rise and fall. The ripple is half the peak-to-peak of the
+p-well at the first and last columns and at the replica, over the reads and
+over the writes apart.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 13 11 11 11 11 11 11 11 10
+
+   * - Corner (bin)
+     - Undriven bitline, least
+     - Driven bitline at wordline
+     - Write margin
+     - Enable after release
+     - Release before precharge
+     - Ripple, reads
+     - Ripple, writes
+     - N-well forward
+   * - tt (ZBB)
+     - 87.3%
+     - 20 mV
+     - 9.30 ns
+     - 111 ps
+     - 156 ps
+     - 7.61 mV
+     - 6.48 mV
+     - 78 mV
+   * - ss (FBB)
+     - 87.5%
+     - 10 mV
+     - 8.79 ns
+     - 135 ps
+     - 247 ps
+     - 8.10 mV
+     - 7.54 mV
+     - 81 mV
+   * - ff (RBB)
+     - 86.7%
+     - 34 mV
+     - 9.51 ns
+     - 96 ps
+     - 121 ps
+     - 8.98 mV
+     - 7.44 mV
+     - 161 mV
+   * - sf (RBB)
+     - 85.8%
+     - 24 mV
+     - 9.40 ns
+     - 78 ps
+     - 122 ps
+     - 7.20 mV
+     - 6.63 mV
+     - 139 mV
+   * - fs (FBB)
+     - 86.2%
+     - 16 mV
+     - 9.12 ns
+     - 164 ps
+     - 209 ps
+     - 9.09 mV
+     - 8.44 mV
+     - 82 mV
+   * - fs, -40 C
+     - 87.8%
+     - 10 mV
+     - 9.11 ns
+     - 127 ps
+     - 180 ps
+     - 9.57 mV
+     - 8.77 mV
+     - 82 mV
+   * - ss, 85 C
+     - 87.5%
+     - 18 mV
+     - 8.90 ns
+     - 171 ps
+     - 246 ps
+     - 7.87 mV
+     - 7.53 mV
+     - 81 mV
 
 The third table gives the input timing as applied at the pins, through the
 input drivers, and the time by which the predecode had settled within 10%
@@ -363,7 +440,39 @@ of a rail ahead of wl_en's rise, least over cycles.
 
 .. list-table::
    :header-rows: 1
-   :widths: 13 11 11 11 11 11 11 11 10
+
+   * - Corner (bin)
+     - Setup at the pins
+     - Hold at the pins
+     - Predecode settled ahead of wl_en
+   * - tt (ZBB)
+     - 1547 ps
+     - 268 ps
+     - 889 ps
+   * - ss (FBB)
+     - 1574 ps
+     - 252 ps
+     - 516 ps
+   * - ff (RBB)
+     - 1541 ps
+     - 264 ps
+     - 1024 ps
+   * - sf (RBB)
+     - 1564 ps
+     - 264 ps
+     - 818 ps
+   * - fs (FBB)
+     - 1532 ps
+     - 268 ps
+     - 909 ps
+   * - fs, -40 C
+     - 1544 ps
+     - 269 ps
+     - 860 ps
+   * - ss, 85 C
+     - 1555 ps
+     - 258 ps
+     - 662 ps
 
 The input latch alone (input_latch testbench, one latch and its enable with
 the loads of the macro) passes D to Q in 254 ps at worst (ss) and holds
@@ -390,24 +499,24 @@ worst figure with its corner.
      - 56 at fs, -40 C and ss, 85 C
    * - macro_read_access (and _fs_cold, _ss_hot)
      - 4.0 ns max
-     - 1.078 ns
-     - 1.696 ns (ss)
+     - 1.075 ns
+     - 1.687 ns (ss)
    * - macro_dv_se
      - 100 mV min
-     - 1652 mV
-     - 1346 mV (fs)
+     - 1655 mV
+     - 1347 mV (fs)
    * - macro_dv_se_3sigma
      - 100 mV min
      - fs only
      - 1257 mV (fs, 40 samples)
    * - macro_wl_to_se
      - 500 ps max
-     - 294 ps
+     - 293 ps
      - 442 ps (ss)
    * - macro_clk_to_wordline
      - 600 ps max
      - ss only
-     - 601.7 ps (ss), 594.7 ps in the release
+     - 594.7 ps (ss)
    * - macro_wordline_rise
      - 150 ps max
      - ss only
@@ -418,40 +527,40 @@ worst figure with its corner.
      - 4.8 mV (ff, row_decoder)
    * - macro_pwell_ripple (and _fs_cold, _ss_hot)
      - 10 mV max
-     - 7.56 mV
-     - 9.51 mV (fs, -40 C)
+     - 7.61 mV
+     - 9.57 mV (fs, -40 C)
    * - macro_nwell_forward
      - 300 mV max
-     - 79 mV
-     - 162 mV (ff)
+     - 78 mV
+     - 161 mV (ff)
    * - macro_write_undriven (and _fs_cold, _ss_hot)
      - 80% min
-     - 87.2%
-     - 85.9% (sf)
+     - 87.3%
+     - 85.8% (sf)
    * - macro_write_margin
      - 0 ns min
-     - 9.32 ns
-     - 8.81 ns (ss)
+     - 9.30 ns
+     - 8.79 ns (ss)
    * - macro_write_enable_order
      - 0 ps min
-     - 98 ps
-     - 69 ps (sf)
+     - 111 ps
+     - 78 ps (sf)
    * - macro_write_release_order
      - 0 ps min
-     - 190 ps
-     - 156 ps (sf)
+     - 156 ps
+     - 121 ps (ff)
    * - macro_input_setup
      - 1600 ps max
-     - 1552 ps
-     - 1582 ps (ss)
+     - 1547 ps
+     - 1574 ps (ss)
    * - macro_input_hold
      - 300 ps max
-     - 263 ps
-     - 264 ps (fs)
+     - 268 ps
+     - 268 ps (tt)
    * - macro_setup_margin (and _fs_cold, _ss_hot)
      - 0 ps min
-     - 898 ps
-     - 530 ps (ss)
+     - 889 ps
+     - 516 ps (ss)
    * - input_latch_d_to_q
      - 450 ps max
      - 160 ps
@@ -466,32 +575,24 @@ worst figure with its corner.
      - tt only, open
    * - macro_idle_current
      - 1000 nA max
-     - 58.6 nA
+     - 58.7 nA
      - tt only
    * - model_timer
      - 15% max
-     - 3.01%
-     - 3.87% (ff)
-
-In that run macro_clk_to_wordline missed its 600 ps by 1.7 ps at ss. The
-release takes write_timer's clk devices down from 4.0 and 3.0 um to 3.0 and
-2.0 um, which lightens the clk pin. A signoff sim run of macro_read at ss on
-the release gave 594.7 ps from clk to wordline, 1.687 ns of access, 247 ps
-from the drivers' release to the precharge's return, and every other
-figure of the ss rows of this section within 20 ps and 3.3 mV of the table.
-The closing figures of the release come from its own CI run.
+     - 2.99%
+     - 3.85% (ff)
 
 timer_mismatch holds one column pair of the macro's read path (latches,
 decoder, both columns, replica column, timer, write timer, one read_core
 and its write drivers, the other seven cores' se and clock inputs as
 loads) and reads one word, row 0 of the odd column, in each of 40 samples
-with mismatch at fs, 85 C. The differential at se has a mean of 1354.0 mV
-and a sigma of 32.5 mV (95% upper bound 40.0 mV), so the mean less
-three sigma is 1257 mV, or 1234 mV with the bound.
+with mismatch at fs, 85 C. The differential at se has a mean of 1354.1 mV
+and a sigma of 32.3 mV (95% upper bound 39.8 mV), so the mean less
+three sigma is 1257 mV, or 1235 mV with the bound.
 
 The macro draws 218.5 uA from vdd reading at 50 MHz at tt, 1.8 V, 27 C
-without ripple (macro_idd, four reads of alternating words), and 58.6 nA
-over the last 40 ns of a 200 ns idle window after them (59.8 nA and
+without ripple (macro_idd, four reads of alternating words), and 58.7 nA
+over the last 40 ns of a 200 ns idle window after them (59.9 nA and
 57.4 nA in its two halves, so the leakage is still settling). A scratch
 run of an earlier design (design notes, section 10.4) put about 130 uA in
 the eight cores, which are unchanged since.
@@ -510,16 +611,16 @@ the run above.
      - 137 ps (row_decoder)
    * - clk 50% to wordline 50%, ss, -40 C
      - 0.6 ns
-     - 601.7 ps (594.7 ps in the release)
+     - 594.7 ps
    * - Wordline 50% to se 50%
      - 0.5 ns
      - 442 ps (ss)
    * - se skew over the eight sense amplifiers
      - 20 ps
-     - 6.2 ps (ff)
+     - 6.0 ps (ff, sf)
    * - clk 50% to dout 50%
      - 2.0 ns
-     - 1.696 ns (ss)
+     - 1.687 ns (ss)
    * - Differential at se, mean less 3 sigma
      - 150 mV
      - 1257 mV (fs)
@@ -528,11 +629,14 @@ the run above.
      - 218.5 uA
    * - P-well ripple
      - 10 mV
-     - 9.51 mV (fs, -40 C)
+     - 9.57 mV (fs, -40 C)
 
 The march of every address, with address-dependent data and its inverse
 (512 bits at tt), runs outside CI as ``make macro-march``, and
-doc/macro_march.md holds its table. Its run of commit c893547 read back 512 of 512 bits with address-dependent data, with the extracted read_core and every other block as a schematic. Its row's description still names the checkerboard of the earlier plan. The calibration on the macro's
+doc/macro_march.md holds its table. Its run of commit c893547 read back
+512 of 512 bits with address-dependent data, with the extracted read_core
+and every other block as a schematic. Its row's description still names
+the checkerboard of the earlier plan. The calibration on the macro's
 p-well runs outside CI as ``make macro-calibrate`` at ss, tt and ff
 (doc/macro_calibrate.md). Its run of commit d79d6bc latched 0.300 V at ss
 (and again after a reset), 2.5 uV at tt and -0.300 V at ff. That commit
@@ -565,18 +669,18 @@ bound.
      - Source
    * - read_access
      - 4.0 ns max
-     - 0.996 ns (85 C)
-     - 1.187 ns (ss, 85 C)
+     - 0.990 ns (85 C)
+     - 1.192 ns (ss, 85 C)
      - extracted
    * - read_access_stretch
      - 3.0 ns max (stretch)
-     - 0.996 ns (85 C)
-     - 1.187 ns (ss, 85 C)
+     - 0.990 ns (85 C)
+     - 1.192 ns (ss, 85 C)
      - extracted
    * - bitline_differential
      - 100 mV min
-     - 1654 mV (85 C)
-     - 1483 mV (fs, 85 C)
+     - 1658 mV (85 C)
+     - 1486 mV (fs, 85 C)
      - extracted
    * - sa_offset_sigma
      - 12 mV max
@@ -595,8 +699,8 @@ bound.
      - extracted
    * - bin_zbb_at_tt
      - -0.05 to 0.05 V
-     - -5.7 uV (1.62 V)
-     - -5.7 uV (1.62 V)
+     - -9.1 uV (1.62 V)
+     - -9.1 uV (1.62 V)
      - extracted
    * - bin_rbb_at_ff
      - -0.25 V max
@@ -670,8 +774,8 @@ bound.
      - extracted
    * - pwell_ripple (project)
      - 10 mV max
-     - 2.04 mV (85 C)
-     - 5.82 mV (fs, 85 C)
+     - 2.10 mV (85 C)
+     - 5.86 mV (fs, 85 C)
      - extracted
    * - calibration_rbb_at_sf (project)
      - -0.25 V max
@@ -747,15 +851,15 @@ caught by their row.
 The model (snapsense/model, run as the command benches model and
 misdetect) states four equations and takes every parameter from its own
 decks at the same corner, with the corner's bin on the p-well. The design
-notes (section 8) describe
-its decks. Its headline figures, from the CI run of section 5, are:
+notes (section 8) describe its decks. Its headline figures, from the CI run
+of section 5, are:
 
 * the model's bitline differential lies within 0.52% of the drawn core's
   at sense enable at every corner (worst ff) and within 0.56% 0.3 ns after
   the wordline (worst tt), and its time to 100 mV at the sense amplifier's
   inputs within 3.00% (worst sf),
 * the replica bitline's time from the wordline to the detector's trip lies
-  within 3.87% of the transistors' (worst ff, model_timer),
+  within 3.85% of the transistors' (worst ff, model_timer),
 * the corner misdetection probability of the 16-finger replica is 4.57%
   at 27 C.
 
@@ -926,8 +1030,8 @@ read. They are a bound on the bitline and the sense node alone. They leave
 out the skew and jitter of se, a cell weaker than the typical one of the
 corner, and the confidence bound of a sigma taken from 30 samples, so no
 design may time its sense enable from them. The slice's 0.6 ns and the
-macro's self-timed 220 to 435 ps lie far beyond them, with the differential
-at se at least 1.34 V.
+macro's self-timed 228 to 442 ps (section 5) lie far beyond them, with the
+differential at se at least 1.34 V.
 
 7.3 Replica timer
 -----------------

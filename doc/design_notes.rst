@@ -1200,7 +1200,7 @@ written column fell. In reads the replica's own strip set the worst dip at
 tt and ss, because its four cells discharge rbl in every read. Attempt 5
 removes both causes (section 10.2). macro_read now prints the ripple of the
 reads and of the writes apart, and the row holds the worse. The reads set
-it at every corner, up to 9.51 mV at fs, -40 C in the CI run of section 10.5.
+it at every corner, up to 9.57 mV at fs, -40 C in the CI run of section 10.5.
 
 10.4 Supply current
 -------------------
@@ -1245,23 +1245,23 @@ about 22 uA. Attempt 6 adds the input latches, whose enables swing about
 80 fF every cycle (about 7 uA by hand), the x2 predecode and a0 buffers,
 and write_timer's copy of the precharge buffer. It was not split by
 ammeter. The row stays open in signoff/pending, at 218.5 uA in the CI run of
-commit c893547, which also gives 58.6 nA idle (macro_idd, the last 40 ns
+commit 1c80040, which also gives 58.7 nA idle (macro_idd, the last 40 ns
 of a 200 ns idle window).
 
 10.5 Results
 ------------
 
-The CI run of commit c893547 (.ci/run in a clean clone with an empty HOME,
-3028 s on 8 cores) gave the figures of the datasheet's section 5, all
-with the extracted read_core. Every corner, and fs and ss at their other
+The CI run of commit 1c80040 (.ci/run in a clean clone with an empty HOME,
+1649 s on 8 cores) gave the figures of the datasheet's section 5, all with
+the extracted read_core. Every corner, and fs and ss at their other
 temperature end, read back 56 of 56 bits with the replica's own sense
 enable and with every input moved at 0.3 ns hold and 1.5 ns setup, from
-0.828 ns (ff) to 1.696 ns (ss) of access from clk, with 1346 mV (fs) to 1867 mV (sf) at se.
-timer_mismatch, one read a sample, gave a mean of 1354.0 mV and a sigma of
-32.5 mV at fs over 40 samples (95% upper bound of the sigma
-40.0 mV). The p-well ripple ran from 7.23 mV (sf) to 9.51 mV (fs, -40 C), the
-undriven bitline stayed above 85.9% of vdd in every write, and the
-supply current was 218.5 uA at tt.
+0.826 ns (ff) to 1.687 ns (ss) of access from clk, with 1347 mV (fs) to
+1868 mV (sf) at se. timer_mismatch, one read a sample, gave a mean of
+1354.1 mV and a sigma of 32.3 mV at fs over 40 samples (95% upper bound of
+the sigma 39.8 mV). The p-well ripple ran from 7.20 mV (sf) to 9.57 mV (fs,
+-40 C), the undriven bitline stayed above 85.8% of vdd in every write, and
+the supply current was 218.5 uA at tt.
 
 11 CI time
 ==========
@@ -1386,14 +1386,127 @@ simulations added up (one thread a simulation).
 The simulations of the table and the rest of signoff's benches add up to 137
 of the 167 minutes. The model with its rerun for the replica fault, the
 logic flow, the Python tests and the build take the rest, and were not timed
-one by one. That run is over the budget. A march of the macro ran beside it, and two
+one by one. That run was over the budget. A march of the macro ran beside it, and two
 runs of macro_read at its end, so part of the time is contention, but the
-longest single simulation, macro_idd at 18.8 minutes, is also over the
+longest single simulation, macro_idd at 18.8 minutes, was also over the
 15 minutes allowed to one simulation. With steps of at most 1 ns its 200 ns
 idle window took far longer than with 200 ps steps (237 s for the whole
-run in a signoff sim at tt), so macro_idd takes 200 ps steps again. The
-closing figure for the release is that of the next CI run. In the run of
-commit 3708fe3
-the model's offset search took 321 s at sf against 95 to 101 s at the other
-corners, and macro_read at sf takes the longest of its corners too. The
-cause is not known.
+run in a signoff sim at tt), so macro_idd takes 200 ps steps again. In the
+run of commit 3708fe3 the model's offset search took 321 s at sf against 95
+to 101 s at the other corners, and macro_read at sf takes the longest of
+its corners too. The cause is not known.
+
+The CI run of commit 8aa6004, with nothing else on the machine, took 178.7
+minutes (user 10545 s, sys 180 s) and 2490 s: macro_read 46.4 minutes,
+timer_mismatch 20.2, calibrate 18.0, march 16.5 and read 13.9, the model
+28.8 over its five corners, and 5.7 more for its rerun under the replica
+fault (each the wall time of its one-thread simulations added up).
+ngspice's own accounting (``rusage all``) of single decks of that run then
+showed where the time went. Each measure below was tried on one deck of that
+run, side by side with the deck as it was.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Measure
+     - Trial
+     - Effect on the figures
+   * - The operating point found by stepping gmin at once (``.option
+       noopiter``, written with the stored data), and the macro's cells set
+       on q alone
+     - In each iteration of the operating point ngspice clears the row of
+       every node with an initial condition against every node of the
+       circuit, and its first, direct attempt failed in 87 of the 98
+       operating points of the testbenches with stored data. macro_read at
+       tt spent 109 s of its 372 s there, and 26 s with both measures. The
+       timer slice at fs: 5.9 s to 2.2 s with both, and 6.5 s to 4.0 s in
+       another pair of runs with noopiter alone, which the slices take.
+     - The macro's figures the same to the printed digits. In the model's
+       timer read, with steps of 2 ps or less, q alone took 70% more Newton
+       iterations for the same waveforms, so the slices keep q and qb.
+   * - The slice's sense latch set opposite to its first read, as the
+       macro's are
+     - Without it, the operating point found by stepping gmin left the
+       latch at its metastable point, where the direct attempt had left it
+       at a rail, and read_supply_current fell from 17.30 to 16.84 uA (CI
+       run of commit b4958ba).
+     - 17.30 uA again, at the first read moving dout.
+   * - march at steps of at most 1 ns instead of 100 ps
+     - tt: 146 s to 65 s of CPU
+     - 64 bits, and the p-well ripple the same to 0.01 uV
+   * - calibrate at steps of at most 2 ns instead of 0.5 ns
+     - ss: 144 s to 105 s
+     - the p-well after calibration within 20 uV, the monitor's discharge
+       within 0.06 mV
+   * - read at trtol=1 and steps of at most 200 ps, instead of the default
+       tolerance and 50 ps
+     - tt, -40 C: 76 s to 39 s
+     - Against trtol=1 at 10 ps (0.9575 ns of access), the old setting gave
+       0.9682 ns and the new 0.9588 ns, and the kick 243, 252 and 252 mV.
+       In CI the rows moved by up to 1.6% (read_access at ff, -40 C, 0.8663
+       to 0.8523 ns) and the slice's p-well ripple by up to 6% (ff, 85 C).
+   * - The model's timer read marked every 3.6 ps instead of 2 ps
+     - tt: 2,654 time points instead of 4,135, every step still 2 ps or
+       less
+     - the trip and sense enable within 0.01 ps, model_timer within 0.02
+       points
+   * - The misdetection as a command bench of its own (misdetect)
+     - The replica fault reruns it alone (2.3 minutes in CI) instead of the
+       whole typical model (5.7 minutes)
+     - none (4.572%)
+   * - Tried and not taken: row_decoder at trtol=1 and steps of at most
+       50 ps instead of 10 ps
+     - ss: 124 s to 44 s
+     - the wordline rise 137.5 to 145.4 ps against its 150 ps row, so the
+       bench keeps its steps
+   * - Tried and not taken: timer_mismatch at steps of at most 1 ns
+     - fs: 606 time points instead of 885
+     - the same figures, but 30.0 s of CPU against 26.8 s, in more Newton
+       iterations a point
+
+The CI run of commit 1c80040, with nothing else on the machine, took 125.0
+minutes of CPU (user 7337 s, sys 162 s) and 1649 s at five jobs, under the
+150-minute budget with 25 minutes to spare, and the CI run of commit
+b4958ba, before the slice's sense latch was set, 130.4 minutes. The table
+gives the longest jobs of the run of commit 1c80040, each the run times of
+its one-thread simulations added up.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Job
+     - Runs
+     - CPU
+     - Longest run
+   * - macro_read
+     - 7
+     - 37.7 min
+     - 7.0 min (sf)
+   * - the model
+     - 5
+     - 19.0 min
+     - 7.0 min (sf, of which its offset search 4.7)
+   * - timer_mismatch
+     - 40
+     - 16.6 min
+     - 0.5 min
+   * - calibrate
+     - 10
+     - 11.6 min
+     - 1.9 min
+   * - march
+     - 5
+     - 6.7 min
+     - 1.5 min
+   * - read
+     - 10
+     - 5.6 min
+     - 0.6 min
+
+The five longest single simulations were macro_read at sf (422 s), fs at
+-40 C (363 s), ss (320 s), ss at 85 C (297 s) and tt (293 s), each under the
+15 minutes allowed to one. signoff's benches add up to 99.0 minutes, the
+model and misdetect to 21.0, and the faults' reruns to 2.7 (2.1 of them the
+misdetection under the replica fault). The logic flow, the Python tests
+(51 s) and the build take the rest.

@@ -534,8 +534,9 @@ and section 5 gives the later review of S2 and S3 as built.
        a second calibration only where forward bias was latched, and the
        first cycle of every testbench at 80 ns instead of 150 ns (design
        notes, section 11).
-     - user plus sys of .ci/run, 134 minutes for commit 42d4893 (design
-       notes, section 11).
+     - user plus sys of .ci/run, 134 minutes for commit 42d4893, and
+       125.0 minutes for commit 1c80040 with the macro's latches,
+       write path and temperature ends (design notes, section 11).
    * - S2
      - medium
      - The macro captures none of its inputs, so its setup and hold cover
@@ -638,9 +639,16 @@ datasheet's section 5.
        scratch copy (it failed there) and on the code (it passes).
    * - R8
      - CI would take about 250 CPU minutes, past what two cores finish in
-       CI's 120 minutes.
-     - Section 11 of the design notes.
-     - user plus sys of .ci/run in the closing note of each change.
+       CI's 120 minutes. With this section's fixes it took 178.7 minutes
+       (commit 8aa6004).
+     - Section 11 of the design notes: the operating point found by
+       stepping gmin at once with the macro's cells set on q alone, longer
+       steps in the march and calibrate benches, trtol=1 in the read
+       bench, sparser marks in the model's timer read, and the
+       misdetection as a bench of its own.
+     - user plus sys of .ci/run: 125.0 minutes for commit 1c80040
+       (design notes, section 11), and in the closing note of each
+       change.
    * - R9
      - The datasheet gave figures from a scratch run of a superseded design
        (idle current, current in the cores) and from row_decoder, which no

@@ -90,25 +90,22 @@ slice's ports.
 The table lists the specification's rows, measured on the slice, and the
 macro's main rows, with the figure at tt and the worst figure with its
 corner, as in the datasheet (sections 5 and 6). All figures come from one
-CI run of commit c893547 (.ci/run in a clean clone with an empty HOME,
-3028 s on 8 cores, 167 minutes of CPU beside other runs), which ended
-SIGNOFF PASS for signoff/read_core.toml and SIGNOFF FAIL for
-signoff/snapsense.toml, on macro_clk_to_wordline (601.7 ps at ss against
-600 ps) besides the open supply current row. The release lightens the clk
-pin's load in write_timer, and a signoff sim run at ss then gave 594.7 ps.
-Extracted means read_core from its Magic extraction (capacitance only)
+CI run of commit 1c80040 (.ci/run in a clean clone with an empty HOME,
+1649 s on 8 cores, 125 minutes of CPU), which ended SIGNOFF PASS for
+signoff/read_core.toml and SIGNOFF OPEN for signoff/snapsense.toml, open
+only on the supply current row listed in signoff/pending. Extracted means read_core from its Magic extraction (capacitance only)
 inside the schematic of every other block, schematic a testbench without
 read_core, and model the Python model, whose decks hold the extracted core.
 
 | Row | Limit | tt | Worst (corner) | Source |
 |---|---|---|---|---|
-| read_access | 4.0 ns max | 0.996 ns (85 C) | 1.187 ns (ss, 85 C) | extracted, slice |
-| read_access_stretch | 3.0 ns max (stretch) | 0.996 ns (85 C) | 1.187 ns (ss, 85 C) | extracted, slice |
-| bitline_differential | 100 mV min | 1654 mV (85 C) | 1483 mV (fs, 85 C) | extracted, slice |
+| read_access | 4.0 ns max | 0.990 ns (85 C) | 1.192 ns (ss, 85 C) | extracted, slice |
+| read_access_stretch | 3.0 ns max (stretch) | 0.990 ns (85 C) | 1.192 ns (ss, 85 C) | extracted, slice |
+| bitline_differential | 100 mV min | 1658 mV (85 C) | 1486 mV (fs, 85 C) | extracted, slice |
 | sa_offset_sigma | 12 mV max | 10.80 mV (40 samples, 95% bound 13.30 mV) | tt only | extracted |
 | sa_resolve | 800 ps max | ss only | 669 ps (ss, 85 C) | extracted |
 | bin_fbb_at_ss | 0.25 V min | ss only | 0.300 V (ss) | extracted, slice |
-| bin_zbb_at_tt | -0.05 to 0.05 V | -5.7 uV (1.62 V) | -5.7 uV (1.62 V) | extracted, slice |
+| bin_zbb_at_tt | -0.05 to 0.05 V | -9.1 uV (1.62 V) | -9.1 uV (1.62 V) | extracted, slice |
 | bin_rbb_at_ff | -0.25 V max | ff only | -0.300 V (ff) | extracted, slice |
 | read_supply_current | 50 uA max | 17.3 uA | tt only | extracted, slice |
 | model_bitline_differential | 15% max | 0.30% | 0.52% (ff) | model |
@@ -118,15 +115,15 @@ read_core, and model the Python model, whose decks hold the extracted core.
 | flow_routed | 0 max | 0 violations | no corner | flow |
 | flow_setup_slack, flow_hold_slack | 0 ns min | 1.608 ns, 0.399 ns | slow, fast Liberty | flow |
 | macro_function (project) | 56 bits min | 56 | 56 at every corner and at fs, -40 C and ss, 85 C | extracted, macro |
-| macro_read_access (project) | 4.0 ns max | 1.078 ns | 1.696 ns (ss) | extracted, macro |
-| macro_dv_se (project) | 100 mV min | 1652 mV | 1346 mV (fs) | extracted, macro |
+| macro_read_access (project) | 4.0 ns max | 1.075 ns | 1.687 ns (ss) | extracted, macro |
+| macro_dv_se (project) | 100 mV min | 1655 mV | 1347 mV (fs) | extracted, macro |
 | macro_dv_se_3sigma (project) | 100 mV min | fs only | 1257 mV (fs, 40 samples) | extracted, timer slice |
-| macro_wl_to_se (project) | 500 ps max | 294 ps | 442 ps (ss) | extracted, macro |
-| macro_pwell_ripple (project) | 10 mV max | 7.56 mV | 9.51 mV (fs, -40 C) | extracted, macro |
-| macro_write_undriven (project) | 80% min | 87.2% | 85.9% (sf) | extracted, macro |
-| macro_setup_margin (project) | 0 ps min | 898 ps | 530 ps (ss) | extracted, macro |
+| macro_wl_to_se (project) | 500 ps max | 293 ps | 442 ps (ss) | extracted, macro |
+| macro_pwell_ripple (project) | 10 mV max | 7.61 mV | 9.57 mV (fs, -40 C) | extracted, macro |
+| macro_write_undriven (project) | 80% min | 87.3% | 85.8% (sf) | extracted, macro |
+| macro_setup_margin (project) | 0 ps min | 889 ps | 516 ps (ss) | extracted, macro |
 | macro_supply_current (project) | 200 uA max | 218.5 uA, open | tt only | extracted, macro |
-| model_timer (project) | 15% max | 3.01% | 3.87% (ff) | model |
+| model_timer (project) | 15% max | 2.99% | 3.85% (ff) | model |
 
 The datasheet gives the project's other rows (the macro's write order and
 margin, input setup and hold, latch, decoder, idle current and n-well rows,
@@ -165,13 +162,13 @@ signoff/pending.
 The two commands are:
 
     make sim     # the slice at typical: march at tt, prints bits_ok (about 3 minutes)
-    make test    # Python tests, then signoff run on every configuration in signoff/ (about 50 minutes on 8 cores, at one job for each 4 GB of memory)
+    make test    # Python tests, then signoff run on every configuration in signoff/ (about 30 minutes on 8 cores, at one job for each 4 GB of memory; about 125 minutes of CPU)
 
 `make test` leaves each configuration's table in
 build/signoff/NAME/spec/table.md and every figure in values.csv beside it.
 `make plots` draws the datasheet's model curves (doc/model_*.png) from the
-model's folders of the last `make test`, or runs the model at every corner
-where there are none. Four more whole runs stay outside CI and commit
+model's and the misdetection's folders of the last `make test`, or runs
+them where there are none. Four more whole runs stay outside CI and commit
 their tables: `make macro-march` (every address of the macro at tt,
 doc/macro_march.md), `make macro-calibrate` (the calibration on the macro's
 p-well at ss, tt and ff, doc/macro_calibrate.md), `make crossings` (each
